@@ -1,0 +1,3 @@
+"""Sizer for gated-hold latched comparators on IHP SG13G2."""
+
+__version__ = "0.1.0"

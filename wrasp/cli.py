@@ -1,0 +1,36 @@
+"""The wrasp command."""
+
+import argparse
+import sys
+
+from wrasp.sizes import SizesError
+
+
+def _schematic(args):
+    from wrasp import schematic
+    schematic.write(args.sizes, args.out)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="wrasp", description="Sizer for gated-hold latched comparators on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("schematic", help="write the xschem schematic and symbol from sizes.toml")
+    command.add_argument("--sizes", default="design/comparator/sizes.toml")
+    command.add_argument("--out", default="design/comparator", help="folder for comparator.sch and comparator.sym")
+    command.set_defaults(run=_schematic)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except SizesError as error:
+        print(f"wrasp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
