@@ -29,6 +29,9 @@ def main(argv=None):
     except SizesError as error:
         print(f"wrasp: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"wrasp: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

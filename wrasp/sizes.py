@@ -39,6 +39,8 @@ def _number(path, key, table, name):
     value = table[name]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizesError(f"{path}: {key}.{name} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise SizesError(f"{path}: {key}.{name} must be a finite number, not {value!r}")
     return value
 
 
@@ -74,6 +76,8 @@ def load(path):
         text = path.read_text()
     except OSError as error:
         raise SizesError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: not valid TOML (not UTF-8 text)") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -1,0 +1,66 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CONFIG := signoff/comparator.toml
+CORES ?= 2
+
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+SIZES := design/comparator/sizes.toml
+
+.PHONY: all install schematic netlist layout views rebuilt transient test signoff pending check lock clean
+
+all: views transient
+
+install: $(BIN)/.installed
+
+$(BIN)/.installed: pyproject.toml
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 2; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# every view is remade on each call, because each takes seconds
+schematic: install
+	$(BIN)/wrasp schematic --sizes $(SIZES) --out design/comparator
+
+netlist:
+	scripts/netlist.sh design/comparator/comparator.sch build/netlist
+
+layout:
+	@mkdir -p build/gds
+	klayout -zz -rd sizes=$(SIZES) -rd out=build/gds/comparator.gds -r layout/comparator.py
+
+views: schematic
+	$(MAKE) --no-print-directory netlist layout
+
+# schematic written afresh beside the committed one, for the rebuilt check
+rebuilt: install
+	$(BIN)/wrasp schematic --sizes $(SIZES) --out build/design/comparator
+
+transient:
+	signoff sim $(CONFIG) transient --corner tt --out build/sim/transient -j $(CORES)
+
+test: install
+	$(BIN)/python -m pytest -q
+
+signoff:
+	signoff run $(CONFIG) -j $(CORES)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# the committed schematic is netlisted as it stands, and pending is printed even when sign-off fails
+check: install
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory netlist layout rebuilt
+	status=0; signoff run $(CONFIG) -j $(CORES) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
