@@ -9,6 +9,8 @@ export OMP_NUM_THREADS := 1
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZES := design/comparator/sizes.toml
+# the package is run from this tree, so a patched copy of the project builds its own views
+WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 
 .PHONY: all install schematic netlist layout views rebuilt transient test signoff pending check lock clean
 
@@ -23,8 +25,8 @@ $(BIN)/.installed: pyproject.toml
 	touch $@
 
 # every view is remade on each call, because each takes seconds
-schematic: install
-	$(BIN)/wrasp schematic --sizes $(SIZES) --out design/comparator
+schematic:
+	$(WRASP) schematic --sizes $(SIZES) --out design/comparator
 
 netlist:
 	scripts/netlist.sh design/comparator/comparator.sch build/netlist
@@ -37,11 +39,12 @@ views: schematic
 	$(MAKE) --no-print-directory netlist layout
 
 # schematic written afresh beside the committed one, for the rebuilt check
-rebuilt: install
-	$(BIN)/wrasp schematic --sizes $(SIZES) --out build/design/comparator
+rebuilt:
+	$(WRASP) schematic --sizes $(SIZES) --out build/design/comparator
 
 transient:
 	signoff sim $(CONFIG) transient --corner tt --out build/sim/transient -j $(CORES)
+	@cat build/sim/transient/spec/table.md
 
 test: install
 	$(BIN)/python -m pytest -q

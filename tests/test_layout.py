@@ -1,0 +1,113 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wrasp import topology
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "comparator" / "sizes.toml"
+GENERATOR = ROOT / "layout" / "comparator.py"
+METALS = {8, 10, 30, 50}
+LABEL_PURPOSE = 25
+
+# run by klayout itself, since the test's own python need not have the klayout module
+READER = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+print("tops", " ".join(cell.name for cell in layout.top_cells()))
+top = layout.top_cell()
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each(pya.Shapes.STexts):
+        text = shape.text
+        metal = pya.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
+        inside = metal.interacting(pya.Region(pya.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() > 0
+        print("label", info.layer, info.datatype, text.string, int(inside))
+"""
+
+
+def klayout_path():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's PCells cannot be found"
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    assert path.is_dir(), f"{path} is missing"
+    assert shutil.which("klayout"), "klayout is not on PATH"
+    return path
+
+
+def generate(sizes, out):
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()))
+    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
+
+
+def sizes_with(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert old in text, f"the committed sizes have no {old!r}"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.fixture(scope="module")
+def committed_layout(tmp_path_factory):
+    out = tmp_path_factory.mktemp("layout") / "comparator.gds"
+    run = generate(SIZES, out)
+    assert run.returncode == 0, run.stderr
+    reader = out.parent / "reader.py"
+    reader.write_text(READER)
+    read = subprocess.run(["klayout", "-zz", "-rd", f"gds={out}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=300)
+    assert read.returncode == 0, read.stderr
+    return read.stdout
+
+
+def test_committed_sizes_give_one_top_cell_named_comparator(committed_layout):
+    tops = re.search(r"^tops (.*)$", committed_layout, re.M)[1].split()
+    assert tops == ["comparator"]
+
+
+def test_every_port_has_a_label_on_metal_in_the_top_cell(committed_layout):
+    labels = re.findall(r"^label (\d+) (\d+) (\S+) (\d)$", committed_layout, re.M)
+    on_metal = {text for layer, purpose, text, inside in labels
+                if int(layer) in METALS and int(purpose) == LABEL_PURPOSE and inside == "1"}
+    assert set(topology.PORTS) <= on_metal, f"unlabelled ports: {sorted(set(topology.PORTS) - on_metal)}"
+
+
+@pytest.mark.parametrize("old, new, group", [
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", "input_pair"),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3", "latch_nmos"),
+    ("[reset]\nw = 0.3", "[reset]\nw = 0.255", "reset"),
+    ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }", "ready_buffer.nmos"),
+])
+def test_unsupported_fingers_are_refused_without_a_layout(tmp_path, old, new, group):
+    out = tmp_path / "comparator.gds"
+    run = generate(sizes_with(tmp_path, old, new), out)
+    assert run.returncode != 0
+    assert group in run.stderr, run.stderr
+    assert not out.exists()
+
+
+def test_a_finger_just_wide_enough_is_drawn(tmp_path):
+    # 0.3 um is the narrowest finger that the PCell contacts on any 5 nm step
+    out = tmp_path / "comparator.gds"
+    run = generate(sizes_with(tmp_path, "[reset]\nw = 0.3", "[reset]\nw = 0.305"), out)
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0
+
+
+@pytest.mark.parametrize("contents", [None, "[input_pair\nw = "])
+def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
+    sizes = tmp_path / "sizes.toml"
+    if contents is not None:
+        sizes.write_text(contents)
+    out = tmp_path / "comparator.gds"
+    run = generate(sizes, out)
+    assert run.returncode != 0
+    assert "sizes.toml" in run.stderr, run.stderr
+    assert not out.exists()
