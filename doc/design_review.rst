@@ -1,0 +1,174 @@
+Design review
+=============
+
+The architecture was reviewed before the first block was built, in three parts (ordinary operation, budgets, and limits and errors), and its revised clocking once more. A second review of the plan added the cases of the last table. The tables give, for every finding, the case that failed, its severity, the fix that the design carries, and the test or run that covers it. A finding that no test covers yet names the issue part that will cover it.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With separate switches, sp and sn keep different charge through reset, and the next flip point moved by 5 mV with the previous decision at tt.
+     - serious
+     - The equaliser M13 (PMOS on clkb) shorts sp to sn through reset, and the latch enable is shared. The source nodes stay separate, because a shared node drew 40 uA through the hold phase.
+     - The structure: tests/test_topology.py, test_source_nodes_are_separate_and_equalised_in_reset. The memory itself is not yet covered; the hysteresis row and the two-cycle case of the offset bench cover it (offset issue, parts 1 and 3).
+   * - N2
+     - A NAND3 reading outp and outn in fixed stack positions gave -1.31 mV of systematic offset at tt and -1.89 mV at ff hot.
+     - serious
+     - Every gate that reads outp and outn is two half gates with the inputs in opposite stack positions (M30 to M37).
+     - The structure: tests/test_topology.py, test_every_gate_reading_both_outputs_is_split_with_opposite_order. The swapped-input offset at five corners is not yet covered (offset issue, tests).
+   * - N3
+     - Bisections of two full periods, the ripple cases and 2,000 noise decisions exceed 45 minutes on two cores.
+     - serious
+     - Short transients from reset for each search step, ripple in its own bench, and a measured time table.
+     - The CI time of each issue, measured on two cores and kept in the comparator chapter (section CI time).
+   * - N4
+     - With M9 shorted, no output falls, the delay measure fails and the run is void, which is no catch.
+     - serious
+     - Energy comes from integrals between fixed times that use no delay measure, and the delay measures are in the bench's may_fail.
+     - tests/test_faults.py, test_hold_gate_pair_short_still_prints_energy, and the fault hold_gate_pair_short in signoff/comparator.toml.
+   * - N5
+     - xschem wrote the netlist to the kit's simulations folder and left the top level commented.
+     - minor
+     - The netlist is written with -o build/netlist and a project xschemrc that sets top_is_subckt.
+     - tests/test_netlist.py, test_netlist_matches_topology_and_sizes and test_benches_use_the_port_order.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The first-cut offset is about 44 mV by the kit's coefficients (48 mV over 12 samples), led by the latch PMOS, the latch enable and the switches.
+     - serious
+     - Shared latch enable, switches deep in triode, a latch-enable delay, longer latch and switch channels, and a term-by-term budget in the model chapter.
+     - Not yet covered. The first-cut sizes are not offset-sized. The 40-sample Monte Carlo (offset issue, part 3) and the model budget (offset model issue, part 3) cover it.
+   * - B2
+     - Three modelled pairs give 31.1 mV against 43.5 mV for all five, so the model would fail its 30% bar in 42% of seed sets.
+     - serious
+     - Every pair the kit varies, dL from the device tables, and a model error budget of -15% to +5% against 200 samples.
+     - Not yet covered (offset model issue, parts 3 and 5).
+   * - B3
+     - 0.5 fF on von alone moved the flip point by 28.7 mV.
+     - serious
+     - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
+     - The mirrored routing is drawn by layout/comparator.py. The extracted capacitances are printed by wrasp predict (offset model issue, part 5), and the offset_systematic row judges the result (offset issue, part 3).
+   * - B4
+     - 7,590 transients at 0.5 to 1 s exceed the CI budget.
+     - serious
+     - As N3.
+     - As N3.
+   * - B5
+     - The probit fit spreads by 8.8% at 400 decisions, and trnoise does not repeat.
+     - serious
+     - trrandom seeded from the run, and test tolerances from the fit statistics.
+     - Not yet covered (noise issue, tests).
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 10 mV in series with one gate moved the flip point by 19.0 mV on M1 and 21.8 mV on M5 at tt, so the latch pairs dominate the offset.
+     - serious
+     - As B1, with a lower bound on the latch-enable delay.
+     - Not yet covered (offset model issue, the series-gate test of every G).
+   * - L2
+     - The memory of N1 reached 8.9 mV at ff hot.
+     - serious
+     - As N1.
+     - Not yet covered (offset issue, the two-cycle test at tt and ff hot).
+   * - L3
+     - The NAND3 asymmetry of N2 reverses its sign exactly when outp and outn swap.
+     - serious
+     - As N2, and the offset bracket is widened to 300 mV for the half_width_input fault.
+     - As N2.
+   * - L4
+     - The transient bench crashed with M9 shorted.
+     - serious
+     - As N4.
+     - As N4.
+   * - L5
+     - An infeasible solve would block every CI run.
+     - serious
+     - The infeasible result is written to sizes.toml with the violated constraints, and the rerun in make check passes when it reproduces that record.
+     - Not yet covered (sizer issue).
+
+Revised clocking
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With M9 shorted, side p wins every decision and energy falls, so that fault does not fail energy.
+     - serious
+     - hold_gate_short is caught by offset_systematic, and hold_gate_pair_short (M9 and M10 shorted) by energy.
+     - hold_gate_pair_short: its [[fault]] entry and tests/test_faults.py. hold_gate_short is not yet covered (offset issue, part 4).
+   * - C2
+     - The switch pairs M14/M15 and M9/M10 move the flip point by 2.6 mV for 10 mV on a gate.
+     - serious
+     - The model finds its pairs in the netlist.
+     - Not yet covered (offset model issue, part 3).
+   * - C3
+     - A latch-enable delay on both edges kept the latch PMOS fighting the reset devices at the start of reset (14 to 15 fJ a period).
+     - serious
+     - clk2 is a NAND2 of clkb and its delayed copy, so only the enabling edge is delayed.
+     - The structure: tests/test_topology.py, test_latch_enable_is_delayed_on_its_enabling_edge_only. The energy split is not yet covered (speed issue, part 1).
+   * - C4
+     - The first decision after a long reset took 423 ps at ss cold against 400 ps settled.
+     - minor
+     - The transient bench prints a delay for the first decision after 100 ns of reset.
+     - benches/comparator/transient.sp, judged in the delay row at every corner.
+   * - C5
+     - The feasibility script substituted short size names inside longer ones, so two NMOS were drawn 1 um wide.
+     - minor
+     - The project reads every size by its key from sizes.toml and writes no text substitution.
+     - tests/test_netlist.py, test_netlist_matches_topology_and_sizes, which reads every size back from the netlist.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Near the flip point von and vop rise together until the latch NMOS carry the input current, and output inverters that trip below that level let both outputs fall, so clk3 and rdy fire with no decision. A run at tt within 40 nV of the flip point with plain output inverters (NMOS 0.5 um) left the higher output at 31.8% of vdd, and 29.4 to 48.7% at the other corners, while 10 mV of overdrive did not show it.
+     - serious
+     - Each output NMOS takes its source from the opposite latch node (M27 and M29), so an output falls only when von and vop differ by a threshold. The filter costs about 50 ps at tt (306 ps against 250 to 261 ps with plain inverters of the same size, transient bench on the schematic).
+     - The rows held_output (transient bench, 10 mV) and held_output_near_flip (metastable bench, within 40 nV of the flip point) in signoff/comparator.toml, tests/test_benches.py, test_held_output_on_synthetic_outputs, and tests/test_topology.py, test_outputs_fall_only_on_a_difference_of_the_latch_nodes.
