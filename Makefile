@@ -14,7 +14,7 @@ WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 
 .PHONY: all install schematic netlist layout views rebuilt transient test signoff pending check lock clean
 
-all: views transient
+all: install views transient
 
 install: $(BIN)/.installed
 
@@ -31,9 +31,12 @@ schematic:
 netlist:
 	scripts/netlist.sh design/comparator/comparator.sch build/netlist
 
+# the kit's PCell library writes its modules to the temporary folder and deletes them after
+# loading, so klayout runs that start together need folders of their own
 layout:
 	@mkdir -p build/gds
-	klayout -zz -rd sizes=$(SIZES) -rd out=build/gds/comparator.gds -r layout/comparator.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -rd sizes=$(SIZES) -rd out=build/gds/comparator.gds -r layout/comparator.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 views: schematic
 	$(MAKE) --no-print-directory netlist layout

@@ -133,7 +133,7 @@ Ports
 Sizes
 -----
 
-design/comparator/sizes.toml holds the first-cut sizes, written by hand from the base point of the feasibility study with the evaluation switches on the clock edge and 3 um switches. Widths are the total of all fingers. The sizes are not offset-sized, and the delay and energy rows are not met with them.
+design/comparator/sizes.toml holds the hand-written first-cut sizes, taken from the base point of the feasibility study with the evaluation switches on the clock edge and 3 um switches. Widths are the total of all fingers. The sizes are not offset-sized, and the delay and energy rows are not met with them.
 
 Testbenches
 -----------

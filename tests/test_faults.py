@@ -59,7 +59,9 @@ def test_layout_without_guard_ring_is_still_drawn(tmp_path):
     # the fault must reach the DRC deck as a layout, not stop the generator
     copy = patched_copy(tmp_path, FAULTS / "guard_ring_removed.patch")
     gds = tmp_path / "comparator.gds"
-    environment = os.environ | {"KLAYOUT_PATH": f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"}
+    # the kit's PCell library loads through the temporary folder, which must not be shared with other klayout runs
+    environment = os.environ | {"KLAYOUT_PATH": f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                                "TMPDIR": str(tmp_path)}
     subprocess.run(["klayout", "-zz", "-rd", f"out={gds}", "-r", "layout/comparator.py"], cwd=copy, env=environment,
                    check=True, timeout=300, capture_output=True)
     assert gds.stat().st_size > 0
