@@ -12,8 +12,9 @@ from wrasp import sizes as sizes_file  # noqa: E402
 
 TOP = "comparator"
 TECHNOLOGY = "sg13g2"
-# a floorplan whose wires find no way is tried again with this many more tracks in every gap, one at a time
-SPARE_TRACKS = 3
+# a layout whose wires do not fit is drawn again with this much more room (nm) in every channel, a few times
+SPARE = 420
+RETRIES = 2
 
 
 def draw(size_path):
@@ -24,10 +25,11 @@ def draw(size_path):
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-    for spare in range(SPARE_TRACKS + 1):
+    for attempt in range(RETRIES + 1):
         top.clear()
-        plan = floorplan.build(by_device)
-        floorplan.place(plan, layout, wiring.extra_gaps(plan), spare)
+        plan = floorplan.build(by_device, layout)
+        channels = wiring.plan_channels(plan, floorplan.well_half(plan))
+        floorplan.place(plan, channels, attempt * SPARE)
         for unit in plan.units:
             unit.draw(canvas)
         devices.well_ring(canvas, plan.well)
@@ -35,8 +37,8 @@ def draw(size_path):
         try:
             router = wiring.route(plan, canvas)
         except LayoutError as error:
-            if spare == SPARE_TRACKS:
-                raise LayoutError(f"{error}, even with {spare} more tracks in every gap") from None
+            if attempt == RETRIES:
+                raise LayoutError(f"{error}, even with {attempt * SPARE} nm more in every channel") from None
             continue
         wiring.label_ports(plan, router, canvas)
         return layout, plan

@@ -1,44 +1,49 @@
-"""Rows of the comparator, mirrored about x = 0, and the rings around them."""
+"""Rows of the comparator, mirrored about x = 0 in the core, with the clock and decision logic above them."""
 
 from dataclasses import dataclass, field
 
-from layout.devices import ACTIV_SPACE, RING, NWELL_OVER_RING, LayoutError, Unit, check_finger, nm, snap
+from layout.devices import ACTIV_SPACE, NWELL_OVER_RING, RING, LayoutError, Unit, check_finger, nm, snap
 from wrasp import topology
 
-# rows from top to bottom: device kind, the groups whose devices of that kind it holds, and the side of the gate contacts
-ROWS = (
-    ("nmos", ("output", "decision_nand"), "below"),
-    ("nmos", ("latch_nmos", "reset"), "below"),
-    ("pmos", ("latch_pmos", "latch_enable", "output", "decision_nand"), "below"),
-    ("pmos", ("input_pair",), "above"),
-    ("pmos", ("equaliser", "hold_switch", "eval_switch"), "below"),
-    ("pmos", ("clock_inverter", "enable_delay", "enable_nand", "ready_buffer"), "above"),
-    ("nmos", ("clock_inverter", "enable_delay", "enable_nand", "ready_buffer"), "above"),
-)
-COMMON_CENTROID = "input_pair"
-INTERDIGITATED = ("latch_nmos", "latch_pmos")
 SUPPLIES = ("vdd", "vss")
 RAIL = {"nmos": "vss", "pmos": "vdd"}
-TRACK = 420
+UP, DOWN = 1, -1
+# a strip wired both ways joins the channels above and below its row
+BOTH = 2
 
 # clearances (nm)
-ROW_GAP = 3 * TRACK
-PAD_REACH = 150
 RING_INSIDE = 350
 WELL_TO_NMOS = 350
-SIDE = TRACK
+PAD_REACH = 150
+# a gate contact placed beside a device keeps this far from the strip next to it, so that both strips pass it
+PAD_OFFSET = 460
+# centre-to-centre reach within which two vertical Metal2 wires of different nets collide
+REACH = 410
+
+COMMON_CENTROID = "input_pair"
 
 
 @dataclass
 class Row:
+    name: str
     kind: str
-    groups: tuple
-    gate_below: bool
     units: list = field(default_factory=list)
-    symmetric: bool = True
+    # where the strips of this row send their wires unless a unit says otherwise, and where its rail lies
+    strips: int = DOWN
+    rail: int = DOWN
     y: int = 0
     low: int = 0
     high: int = 0
+
+
+@dataclass
+class Link:
+    """A vertical wire of the net of a reference pin through the rows between two channels, on Metal2 or Metal4."""
+    unit: str
+    column: object
+    x: int
+    channels: tuple
+    layer: str = "metal2"
 
 
 @dataclass
@@ -46,8 +51,10 @@ class Plan:
     rows: list
     mirror_nets: dict
     centroid: dict
+    links: list = field(default_factory=list)
     well: tuple = None
     ring: tuple = None
+    channels: object = None
 
     @property
     def units(self):
@@ -56,6 +63,12 @@ class Plan:
     def unit(self, device):
         """The (first) unit of a device, by its instance name."""
         return next(unit for unit in self.units if unit.device and unit.device.name == device)
+
+    def named(self, name):
+        return next(unit for unit in self.units if unit.name == name)
+
+    def pmos_rows(self):
+        return [index for index, row in enumerate(self.rows) if row.kind == "pmos"]
 
 
 def mirror_map():
@@ -122,6 +135,8 @@ def mirror_map():
     return nets, partners, left
 
 
+# units
+
 def _sources_first(device, fingers):
     return [device.source if column % 2 == 0 else device.drain for column in range(fingers + 1)]
 
@@ -140,7 +155,6 @@ def _common_centroid(first, second, size, group):
     half = size.ng // 2
     finger, length = nm(size.w) // size.ng, nm(size.l)
     outer = _sources_first(first, half)
-    # the middle unit has a source on its centre line, under its gate contact
     middle = [second.source if (column + half) % 2 == 0 else second.drain for column in range(2 * half + 1)]
     units = [
         _dummy(f"{group}_dummy_left", first.kind, finger, length),
@@ -149,8 +163,6 @@ def _common_centroid(first, second, size, group):
         Unit(f"{first.name}_right", first.kind, finger, length, half, outer[::-1], first.gate, first),
         _dummy(f"{group}_dummy_right", first.kind, finger, length, right=True),
     ]
-    units[2].pad_column = half
-    units[3].pad_column = half
     return units
 
 
@@ -174,107 +186,403 @@ def _interdigitated(first, second, size, group):
     return units
 
 
-def _single(device, size, side):
-    """A whole device: drain toward the centre on either side, gate contact over the outer strip or on the centre line."""
+def _single(device, size, flip=False):
+    """A whole device, source on the left and drain on the right (the other way round with flip)."""
     check_finger(device.size_key, nm(size.w), size.ng)
     columns = _sources_first(device, size.ng)
-    if side == "right":
+    if flip:
         columns = columns[::-1]
-    unit = Unit(device.name, device.kind, nm(size.w) // size.ng, nm(size.l), size.ng, columns, device.gate, device)
-    unit.pad_column = {"left": 0, "right": size.ng, "centre": None}[side]
-    return unit
+    return Unit(device.name, device.kind, nm(size.w) // size.ng, nm(size.l), size.ng, columns, device.gate, device)
 
 
-def build(sizes):
-    """Units in rows, from the sizes by device name; nothing is placed yet."""
-    nets, partners, lefts = mirror_map()
-    placed = set()
-    rows = []
-    centroid = {}
-    for kind, groups, gate_side in ROWS:
-        row = Row(kind, groups, gate_side == "below")
-        members = [device for device in topology.DEVICES if device.kind == kind and device.group in groups]
-        row.symmetric = all(device.name in partners and topology.device(partners[device.name]) in members for device in members)
-        if not row.symmetric:
-            for device in sorted(members, key=lambda device: (groups.index(device.group), topology.DEVICES.index(device))):
-                row.units.append(_single(device, sizes[device.name], "left"))
-            placed.update(device.name for device in members)
-        else:
-            blocks, left, right = [], [], []
-            for group in groups:
-                for device in members:
-                    if device.group != group or device.name in placed:
-                        continue
-                    partner = topology.device(partners[device.name])
-                    placed.update((device.name, partner.name))
-                    if partner.name in lefts:
-                        device, partner = partner, device
-                    if group == COMMON_CENTROID:
-                        blocks.append(_common_centroid(device, partner, sizes[device.name], group))
-                        centroid = {"first": device, "second": partner, "units": blocks[-1]}
-                    elif partner is device:
-                        blocks.append([_single(device, sizes[device.name], "centre")])
-                    elif group in INTERDIGITATED:
-                        blocks.append(_interdigitated(device, partner, sizes[device.name], group))
-                    else:
-                        left.insert(0, _single(device, sizes[device.name], "left"))
-                        right.append(_single(partner, sizes[partner.name], "right"))
-            if len(blocks) > 1:
-                raise LayoutError(f"the row of {', '.join(groups)} has more than one block for its centre line")
-            row.units = left + (blocks[0] if blocks else []) + right
-        for unit in row.units:
-            unit.gate_below = row.gate_below
-        rows.append(row)
-    missing = [device.name for device in topology.DEVICES if device.name not in placed]
-    if missing:
-        raise LayoutError(f"no row holds {', '.join(missing)}; give their groups a row in the floorplan")
-    kinds = [row.kind for row in rows]
-    if "pmos" in kinds and kinds[kinds.index("pmos"):len(kinds) - kinds[::-1].index("pmos")].count("nmos"):
-        raise LayoutError("the pmos rows must follow one another, since they share one n-well")
-    return Plan(rows, nets, centroid)
+def _image(unit, partner=None):
+    """The unit across the centre line: its partner device (or a dummy), columns and contacts the other way round."""
+    if unit.dummy:
+        name = unit.name.replace("_left", "_right") if "_left" in unit.name else unit.name + "_image"
+        image = Unit(name, unit.kind, unit.finger, unit.length, unit.fingers, list(unit.columns), unit.gate)
+    else:
+        nets = {getattr(unit.device, terminal): getattr(partner, terminal) for terminal in ("drain", "gate", "source")}
+        image = Unit(partner.name if unit.name == unit.device.name else unit.name.replace(unit.device.name, partner.name),
+                     unit.kind, unit.finger, unit.length, unit.fingers, [nets[net] for net in unit.columns[::-1]],
+                     partner.gate, partner)
+    image.cell, image.shape = unit.cell, unit.shape
+    image.gate_below = unit.gate_below
+    width = unit.width
+    image.pads = [width - pad for pad in unit.pad_xs()]
+    last = len(unit.columns) - 1
+    image.directions = {("tie" if key == "tie" else last - key): value for key, value in unit.directions.items()}
+    image.x = -unit.x - width
+    return image
 
 
-def place(plan, layout, gaps=None, spare=0):
-    """x and y of every unit, the n-well ring around the pmos rows and the guard ring around everything.
+# gate contacts
 
-    gaps adds space (nm) below a row, by its index from the top, and spare adds tracks to every gap and side.
-    """
-    gaps = gaps or {}
-    row_gap = ROW_GAP + spare * TRACK
-    side = SIDE + spare * TRACK
-    for unit in plan.units:
+def pad_over(unit, column):
+    unit.pads = [unit.shape.columns[column]]
+
+
+def pad_middle(unit):
+    left, right = unit.shape.fingers[0][0], unit.shape.fingers[-1][1]
+    unit.pads = [snap((left + right) // 2)]
+
+
+def pad_beside(unit, side):
+    """A contact beside the device, so that every strip can pass its bar; side -1 is the left."""
+    columns = unit.shape.columns
+    unit.pads = [columns[0] - PAD_OFFSET] if side < 0 else [columns[-1] + PAD_OFFSET]
+
+
+# rows
+
+def _row_at(row, units, x):
+    """Units side by side from x rightward, ACTIV_SPACE apart unless a unit carries its own gap."""
+    for unit in units:
+        x += getattr(unit, "gap", ACTIV_SPACE) if unit is not units[0] else 0
+        unit.x = x - unit.shape.activ[0]
+        x += unit.width
+    row.units.extend(units)
+
+
+def _outward(row, units, inner, partners):
+    """Units of the left half from the centre line outward, the first with its inner edge at -inner, and their images."""
+    x = -inner
+    images = []
+    for unit in units:
+        x -= getattr(unit, "gap", 0) if unit is not units[0] else 0
+        unit.x = x - unit.width
+        x = unit.x
+        partner = None if unit.dummy else topology.device(partners[unit.device.name])
+        images.append(_image(unit, partner))
+    row.units.extend(units[::-1] + images)
+    return units
+
+
+def _prepare(layout, *units):
+    for unit in units:
         unit.prepare(layout)
-    for row in plan.rows:
-        total = sum(unit.width for unit in row.units) + ACTIV_SPACE * (len(row.units) - 1)
-        x = -snap(total / 2)
-        for unit in row.units:
-            unit.x = x - unit.shape.activ[0]
-            x += unit.width + ACTIV_SPACE
+    return units
 
-    # rows upwards from the bottom; a change of well adds the n-well ring and its clearances
-    top = None
-    for index in range(len(plan.rows) - 1, -1, -1):
-        row = plan.rows[index]
-        low = min(unit.extent()[0] for unit in row.units)
-        high = max(unit.extent()[1] for unit in row.units)
-        if top is None:
-            base = -low
-        else:
-            gap = row_gap + gaps.get(index, 0)
-            if plan.rows[index + 1].kind != row.kind:
-                gap += RING_INSIDE + RING + NWELL_OVER_RING + WELL_TO_NMOS
-            base = top + gap - low
-        base = snap(base, 10)
-        row.y, row.low, row.high = base, base + low, base + high
-        for unit in row.units:
-            unit.y = base
-        top = row.high
 
-    half = max(max(abs(unit.x + unit.shape.activ[0]), abs(unit.x + unit.shape.activ[2])) for unit in plan.units) + PAD_REACH
-    pmos = [row for row in plan.rows if row.kind == "pmos"]
-    if pmos:
-        inside = RING_INSIDE + RING // 2
-        plan.well = (-half - inside, min(row.low for row in pmos) - inside, half + inside, max(row.high for row in pmos) + inside)
-    outer = half + RING_INSIDE + RING + NWELL_OVER_RING + WELL_TO_NMOS + side
-    plan.ring = (-outer, min(row.low for row in plan.rows) - row_gap, outer, max(row.high for row in plan.rows) + row_gap)
+# logic columns, left to right: an nmos above a pmos with one gate
+LOGIC = (
+    ("M39", "M38"), ("M41", "M40"),
+    ("M37", "M35"), ("M36", "M34"), ("M32", "M30"), ("M33", "M31"),
+    ("M25", "M22"), ("M24", "M23"),
+    ("M17", "M16"), ("M19", "M18"), ("M21", "M20"),
+)
+
+
+def build(sizes, layout):
+    """Units in rows, with their bars, contacts and wire directions, placed across; the heights come later."""
+    nets, partners, lefts = mirror_map()
+    rows = []
+
+    def unit_of(name, flip=False):
+        unit = _single(topology.device(name), sizes[name], flip)
+        unit.prepare(layout)
+        return unit
+
+    # logic: an nmos row under the top of the guard ring, its pmos row inside the top of the n-well
+    logic_n = Row("logic_n", "nmos", strips=DOWN, rail=UP)
+    logic_p = Row("logic_p", "pmos", strips=UP, rail=DOWN)
+    pairs = []
+    for nmos_name, pmos_name in LOGIC:
+        nmos, pmos = unit_of(nmos_name), unit_of(pmos_name)
+        nmos.gate_below = True
+        _logic_nmos(nmos)
+        pad_over(pmos, pmos.columns.index(pmos.device.source))
+        pmos.directions = {pmos.columns.index(pmos.device.source): DOWN}
+        pairs.append((nmos, pmos))
+    _logic_columns(logic_n, logic_p, pairs)
+    rows += [logic_n, logic_p]
+
+    # switches: gates up toward the logic, strips down to the input pair
+    switches = Row("switches", "pmos", strips=DOWN, rail=DOWN)
+    equaliser = unit_of("M13")
+    equaliser.columns = [topology.device("M13").drain, topology.device("M13").source]
+    pad_middle(equaliser)
+    equaliser.x = -equaliser.width // 2
+    hold, evaluation = unit_of("M9"), unit_of("M14", flip=True)
+    for unit in (hold, evaluation):
+        unit.pad_column = None
+        pad_over(unit, len(unit.columns) // 2)
+    hold.gap = 0
+    evaluation.gap = ACTIV_SPACE
+    _outward(switches, [hold, evaluation], equaliser.width // 2 + ACTIV_SPACE, partners)
+    switches.units.insert(len(switches.units) // 2, equaliser)
+    rows.append(switches)
+
+    # input pair: gate contacts over the drains, gates and sources up, drains down
+    pair = Row("pair", "pmos", strips=DOWN, rail=DOWN)
+    first, second = topology.device("M3"), topology.device("M4")
+    if first.name not in lefts:
+        first, second = second, first
+    block = list(_prepare(layout, *_common_centroid(first, second, sizes[first.name], COMMON_CENTROID)))
+    for unit in block:
+        if unit.dummy:
+            unit.directions = {"tie": DOWN}
+            continue
+        drains = [column for column, net in enumerate(unit.columns) if net == unit.device.drain]
+        unit.pads = [unit.shape.columns[column] for column in drains]
+        unit.directions = {column: UP for column, net in enumerate(unit.columns) if net == unit.device.source}
+    _row_at(pair, block, -snap((sum(unit.width for unit in block) + ACTIV_SPACE * (len(block) - 1)) / 2))
+    rows.append(pair)
+    centroid = {"first": first, "second": second, "units": block}
+
+    # latch pmos with the latch enable and the output pmos beside it
+    latch_p = Row("latch_p", "pmos", strips=DOWN, rail=DOWN)
+    block = list(_prepare(layout, *_interdigitated(topology.device("M5"), topology.device("M6"), sizes["M5"],
+                                                    "latch_pmos")))
+    inner, dummy = block[1], block[0]
+    for unit in (inner, dummy):
+        unit.gate_below = True
+    if LATCH["pmos_drain_out"]:
+        inner.columns = inner.columns[::-1]
+    pad_over(inner, len(inner.columns) - 1 if LATCH["pmos_drain_out"] else 0)
+    # the latch node passes through its pmos drain, from the input pair's drains above to the nmos below
+    inner.directions = {inner.columns.index(inner.device.drain): BOTH}
+    enable, output = unit_of("M11", LATCH["enable_flip"]), unit_of("M26", LATCH["output_p_flip"])
+    enable.gate_below = True
+    pad_over(enable, enable.columns.index(enable.device.drain))
+    _contact(output, LATCH["output_p_contact"])
+    enable.gap, output.gap = LATCH["enable_gap"], LATCH["output_p_gap"]
+    dummy.gap = ACTIV_SPACE
+    outward = [enable, output] if LATCH["enable_first"] else [output, enable]
+    _outward(latch_p, [inner, dummy] + outward, LATCH["pmos_centre"] // 2, partners)
+    rows.append(latch_p)
+
+    # latch nmos with the reset and the output nmos beside it
+    latch_n = Row("latch_n", "nmos", strips=UP, rail=DOWN)
+    block = list(_prepare(layout, *_interdigitated(topology.device("M1"), topology.device("M2"), sizes["M1"],
+                                                    "latch_nmos")))
+    inner, dummy = block[1], block[0]
+    dummy.gate_below = True
+    pad_over(inner, len(inner.columns) - 1 if LATCH["nmos_contact_in"] else 0)
+    reset, output = unit_of("M7", LATCH["reset_flip"]), unit_of("M27", LATCH["output_n_flip"])
+    _contact(reset, LATCH["reset_contact"])
+    _contact(output, LATCH["output_n_contact"])
+    dummy.gap = ACTIV_SPACE
+    reset.gap, output.gap = LATCH["reset_gap"], LATCH["output_n_gap"]
+    outward = [reset, output] if LATCH["reset_first"] else [output, reset]
+    _outward(latch_n, [inner, dummy] + outward, LATCH["nmos_centre"] // 2, partners)
+    _top_align(latch_n)
+    rows.append(latch_n)
+
+    for row in rows:
+        _settle(row)
+    plan = Plan(rows, nets, centroid)
+    placed = {unit.device.name for unit in plan.units if unit.device}
+    missing = [item.name for item in topology.DEVICES if item.name not in placed]
+    if missing:
+        raise LayoutError(f"no row holds {', '.join(missing)}; give them a place in the floorplan")
+    plan.links = links(plan)
     return plan
+
+
+# the latch rows: which way the strips of each device face, where its gate contact goes and how far it stands from
+# the unit before it; the gaps between two pmos keep their pSD merged or apart
+LATCH = {
+    "pmos_drain_out": True, "pmos_centre": 210,
+    "enable_first": True, "enable_flip": False, "enable_gap": 210,
+    "output_p_flip": False, "output_p_contact": "down outer", "output_p_gap": 670,
+    "nmos_contact_in": True, "nmos_centre": 210,
+    "reset_first": False, "reset_flip": False, "reset_contact": "down drain", "reset_gap": 630,
+    "output_n_flip": False, "output_n_contact": "up outer", "output_n_gap": 630,
+}
+
+
+def _contact(unit, where):
+    """Bar up or down, and the gate contact over a strip or beside the device (inner is toward the centre line)."""
+    side, _, place = where.partition(" ")
+    unit.gate_below = side == "down"
+    device = unit.device
+    if place in ("", "middle"):
+        pad_middle(unit)
+    elif place == "drain":
+        pad_over(unit, unit.columns.index(device.drain))
+    elif place == "source":
+        pad_over(unit, unit.columns.index(device.source))
+    else:
+        pad_beside(unit, 1 if place == "inner" else -1)
+
+
+def _top_align(row):
+    """Units with their bar up stand with the top of their Activ level with the tallest, so that a bar reaching
+    over a neighbour passes above its Activ."""
+    tallest = max(unit.shape.activ[3] for unit in row.units)
+    for unit in row.units:
+        unit.lift = 0 if unit.gate_below else tallest - unit.shape.activ[3]
+
+
+def _logic_nmos(unit):
+    """An nmos of the logic: a source on the rail goes up past nothing, the drain down past the bar; in a stack
+    the node between the two devices goes up."""
+    device = unit.device
+    source = unit.columns.index(device.source)
+    drain = unit.columns.index(device.drain)
+    if device.drain in (other.source for other in topology.DEVICES if other.kind == "nmos" and other is not device):
+        # the lower device of a stack: both strips go up, the contact sits between them
+        pad_middle(unit)
+        unit.directions = {source: UP, drain: UP}
+    else:
+        pad_over(unit, source)
+        unit.directions = {source: UP, drain: DOWN}
+
+
+def _logic_columns(upper, lower, pairs):
+    """Columns left to right, each nmos above its pmos with their gate contacts on one line."""
+    x = 0
+    right = {"n": None, "p": None}
+    for nmos, pmos in pairs:
+        # gate contacts aligned: origin of the nmos from that of the pmos
+        shift = pmos.pad_xs()[0] - nmos.pad_xs()[0]
+        candidates = [x]
+        if right["n"] is not None:
+            candidates.append(right["n"] + ACTIV_SPACE - shift - nmos.shape.activ[0])
+            candidates.append(_bar_clear(upper.units[-1], nmos, shift))
+        if right["p"] is not None:
+            candidates.append(right["p"] + ACTIV_SPACE - pmos.shape.activ[0])
+            candidates.append(_bar_clear(lower.units[-1], pmos, 0))
+        origin = max(candidates)
+        if right["p"] is not None:
+            # pSD of two pmos either merges or keeps its spacing
+            space = origin + pmos.shape.activ[0] - right["p"]
+            if PSD_MERGE < space < PSD_APART:
+                origin += PSD_APART - space
+        pmos.x = origin
+        nmos.x = origin + shift
+        right["n"] = nmos.x + nmos.shape.activ[2]
+        right["p"] = pmos.x + pmos.shape.activ[2]
+        upper.units.append(nmos)
+        lower.units.append(pmos)
+    # centre the block
+    left = min(min(unit.x + unit.shape.activ[0] for unit in row.units) for row in (upper, lower))
+    offset = -snap((left + max(right.values())) / 2)
+    for unit in upper.units + lower.units:
+        unit.x += offset
+
+
+def _bar_clear(before, unit, shift):
+    """Lowest origin (of the pmos of the column) at which the unit's bar and contacts clear those of the unit before."""
+    bar = before.bar_extent()
+    own = unit.bar_extent()
+    metal = max(before.pad_xs()) + REACH - min(unit.pad_xs() + list(unit.shape.columns))
+    return max(before.x + bar[1] + POLY_SPACE - own[0], before.x + metal) - shift
+
+
+POLY_SPACE = 180
+# Activ spacing of two pmos under which their pSD overlaps, and from which it keeps pSD.b
+PSD_MERGE = 360
+PSD_APART = 670
+
+
+def _settle(row):
+    """Direction of every strip: as the unit says, a rail toward its ring, the rest as the row says; a strip under a
+    gate contact must leave away from the bar."""
+    for unit in row.units:
+        if unit.dummy:
+            unit.directions.setdefault("tie", row.rail)
+            continue
+        away = -unit.bar_direction()
+        for column, net in enumerate(unit.columns):
+            x = unit.shape.columns[column]
+            blocked = any(abs(x - pad) < REACH for pad in unit.pad_xs())
+            wanted = unit.directions.get(column)
+            if wanted is None:
+                wanted = row.rail if net in SUPPLIES else row.strips
+                if blocked:
+                    wanted = away
+            if blocked and wanted not in (away,):
+                raise LayoutError(f"{unit.name}: the strip of {net} cannot pass its gate contact")
+            unit.directions[column] = wanted
+
+
+def links(plan):
+    """Wires that join a net's parts in two channels: Metal2 over a dummy of the latch pmos for the latch nodes,
+    Metal4 from the logic down for the clocks and the outputs."""
+    rows = {row.name: index for index, row in enumerate(plan.rows)}
+    found = []
+    # each latch node also reaches the far half of its channel below, over the dummy of the latch pmos there
+    for unit in plan.rows[rows["latch_p"]].units:
+        if unit.dummy:
+            inner = 1 if unit.x < 0 else 0
+            found.append(Link("M6" if unit.x < 0 else "M5", "drain", unit.column_x(inner),
+                              (rows["pair"] + 1, rows["latch_p"] + 1)))
+    logic = rows["logic_n"] + 1
+    below = rows["latch_p"] + 1
+    switches = rows["switches"]
+    reset = len(plan.rows) if plan.unit("M7").gate_below else below
+    # the clock comes down the centre line past the switches to the reset; the inverted clock beside it
+    found.append(Link("M7", "gate", 0, (logic, reset), "metal4"))
+    found.append(Link("M13", "gate", REACH, (logic, switches), "metal4"))
+    for device, terminal, channel in (("M11", "gate", below), ("M12", "gate", below), ("M26", "drain", below),
+                                      ("M28", "drain", below), ("M9", "gate", switches), ("M10", "gate", switches)):
+        unit = plan.unit(device)
+        x = unit.gate_pin()[0] if terminal == "gate" else unit.column_x(unit.columns.index(getattr(unit.device, terminal)))
+        found.append(Link(device, terminal, x, (logic, channel), "metal4"))
+    return _spread(found)
+
+
+def _spread(links):
+    """Metal4 links that would come too near one another move apart, a link and its image alike."""
+    metal4 = sorted((link for link in links if link.layer == "metal4"), key=lambda link: (abs(link.x), link.x))
+    placed = []
+    done = set()
+    for link in metal4:
+        if id(link) in done:
+            continue
+        image = next((other for other in metal4 if other is not link and other.x == -link.x and link.x
+                      and other.channels == link.channels and id(other) not in done), None)
+        group = [link] + ([image] if image else [])
+        sign = 1 if link.x >= 0 else -1
+        for step in range(0, 3000, 10):
+            for offset in (step, -step):
+                xs = [item.x + (offset if item.x * sign >= 0 else -offset) for item in group]
+                if all(abs(x - other.x) >= REACH or not _overlaps(item.channels, other.channels)
+                       for x, item in zip(xs, group) for other in placed) and (len(xs) < 2 or abs(xs[0] - xs[1]) >= REACH):
+                    break
+            else:
+                continue
+            break
+        for x, item in zip(xs, group):
+            item.x = x
+            placed.append(item)
+            done.add(id(item))
+    return links
+
+
+def _overlaps(first, second):
+    return min(first) < max(second) and min(second) < max(first)
+
+
+def well_half(plan):
+    """Half the width of the n-well ring's centre line: every unit with its bar, plus a margin."""
+    half = max(max(abs(unit.x + unit.shape.activ[0]), abs(unit.x + unit.shape.activ[2]),
+                   abs(unit.x + unit.bar_extent()[0]), abs(unit.x + unit.bar_extent()[1]))
+               for unit in plan.units) + PAD_REACH
+    return half + RING_INSIDE + RING // 2
+
+
+def place(plan, channels, spare=0):
+    """Heights of the rows from what their channels need, then the n-well ring around the pmos rows and the guard
+    ring around everything; spare adds room to every channel."""
+    rows = plan.rows
+    rows[-1].y = 0
+    for index in range(len(rows) - 2, -1, -1):
+        rows[index].y = snap(rows[index + 1].y + channels.gap(index + 1) + spare, 10)
+    for index, row in enumerate(rows):
+        low, high = channels.extent[index][:2]
+        row.low, row.high = row.y + low, row.y + high
+        for unit in row.units:
+            unit.y = row.y + unit.lift
+    pmos = [row for row in rows if row.kind == "pmos"]
+    half = channels.well_half
+    inside = RING_INSIDE + RING // 2
+    plan.well = (-half, min(row.low for row in pmos) - inside, half, max(row.high for row in pmos) + inside)
+    outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2 + GUARD_SIDE
+    plan.ring = (-outer, channels.bottom_ring() - spare, outer, channels.top_ring() + spare)
+    plan.channels = channels
+    return plan
+
+
+GUARD_SIDE = 200

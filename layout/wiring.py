@@ -1,329 +1,604 @@
-"""Wires of the comparator: trunks of the common-centroid row, crossings of the centre line, and the router's jobs."""
+"""Wires of the comparator: each net crosses a channel between two rows on a Metal3 trunk, reached from its pins by
+Metal2, and a few links join its parts in different channels."""
 
 from collections import defaultdict
+from dataclasses import dataclass, field
 
-from layout.devices import WIRE, WIRE_SPACE, LayoutError
-from layout.floorplan import SUPPLIES, TRACK
-from layout.routing import Blocked, Router
+from layout.devices import NWELL_OVER_RING, RING, WIRE, WIRE_SPACE, LayoutError
+from layout.floorplan import BOTH, DOWN, REACH, RING_INSIDE, SUPPLIES, UP, WELL_TO_NMOS
+from layout.routing import END, Drawing
 from wrasp import topology
 
-# nets routed first, in this order; the others follow by name
-FIRST = ("vdd", "vss", "von", "sp", "xp", "vl", "outp", "dna", "clk3")
-# the trunks of the common-centroid row lie at least this far (nm) from its pins, so that its anchors clear them
-STUB = 510
-# a job that finds no way takes up the wires of the jobs this near (nm) to where it was going, this often at most
-RIP_REACH = 1200
-RETRIES = 8
-# places tried for the crossing of a pair of nets
-CROSSING_TRIES = 40
-# tracks that a wire keeps clear of rows, and that pins of another net keep clear of a trunk (nm)
-ROW_CLEARANCE = 400
-ANCHOR_OFFSET = 205
+# a first trunk keeps this far below the Metal2 of the row above, and a last one above that of the row below (nm)
+CLEAR = END + WIRE_SPACE
+# trunks side by side, and trunks whose stubs meet end to end from the two rows
+PITCH = 420
+STACK = 2 * END + WIRE_SPACE
+# trunks on one lane keep this far apart between their via centres
+ALONG = 2 * END + WIRE_SPACE
+# trunks split to break a cycle, at most, in one channel
+DOGLEGS = 4
+# the key of a ring among the trunks of a channel
+RING_KEY = "ring"
+# vias of one trunk closer than this share one
+VIA_PITCH = 410
+# stubs from two rows that meet on one line need no trunk when they are this near
+DIRECT = 100
+# gap between rows of one kind, and the guard ring from the nearest row
+ROW_SPACE = 300
+GUARD_GAP = 600
+WELL_GAP = RING_INSIDE + RING + NWELL_OVER_RING + WELL_TO_NMOS
+# nets whose trunks span the same length on both sides, so that their loads match
+MATCHED = ("M1", "M2")
+# a trunk is cut where its stubs leave a gap this wide, if links join the parts
+SPLIT = 2500
 
 
-def grid_above(y):
-    return -(-y // TRACK) * TRACK
+@dataclass
+class Stub:
+    net: str
+    x: int
+    side: int
+    row: int = None
+    y: int = 0
+    layer: str = "metal2"
+    link: object = None
+    # a pin wired both ways: its stubs above and below share this
+    passage: object = None
 
 
-def grid_below(y):
-    return (y // TRACK) * TRACK
+@dataclass
+class Trunk:
+    net: str
+    low: int
+    high: int
+    depth: int = None
+    sides: tuple = ()
+    # the stub sides that land on this trunk, where a net's trunk is split in two (a dogleg)
+    sides_of: tuple = None
+    joint: object = None
 
+
+@dataclass
+class Channel:
+    index: int
+    stubs: list = field(default_factory=list)
+    trunks: dict = field(default_factory=dict)
+    directs: list = field(default_factory=list)
+    ring: str = None
+    ring_depth: int = None
+    depth: int = 0
+
+
+class Channels:
+    """What every channel holds, and how far apart the rows must stand for it."""
+
+    def __init__(self, plan, well_half):
+        self.plan = plan
+        self.well_half = well_half
+        self.matched = {plan.unit(name).device.drain for name in MATCHED}
+        rows = plan.rows
+        self.items = [Channel(index) for index in range(len(rows) + 1)]
+        self.extent = {}
+        for index, row in enumerate(rows):
+            for unit in row.units:
+                unit.y = unit.lift
+            pins = [pin for unit in row.units for pin in unit.pin_list()]
+            self.extent[index] = (min(unit.extent()[0] + unit.lift for unit in row.units),
+                                  max(unit.extent()[1] + unit.lift for unit in row.units),
+                                  min(pin.y for pin in pins) - END, max(pin.y for pin in pins) + END)
+            for pin in pins:
+                if not pin.direction:
+                    raise LayoutError(f"{pin.unit.name}: no direction for its pin on {pin.net}")
+                passage = pin if pin.direction == BOTH else None
+                if pin.direction in (UP, BOTH):
+                    self.items[index].stubs.append(Stub(pin.net, pin.x, DOWN, index, pin.y, passage=passage))
+                if pin.direction in (DOWN, BOTH):
+                    self.items[index + 1].stubs.append(Stub(pin.net, pin.x, UP, index, pin.y, passage=passage))
+        for link in plan.links:
+            self._link(link)
+        self._rings()
+        for channel in self.items:
+            self._trunks(channel)
+        self._split()
+        for channel in self.items:
+            self._lanes(channel)
+
+    # contents
+
+    def _link(self, link):
+        unit = self.plan.unit(link.unit)
+        net = getattr(unit.device, link.column) if isinstance(link.column, str) else unit.columns[link.column]
+        first, last = link.channels
+        touched = [first, last]
+        if link.layer == "metal4":
+            touched += [index for index in range(first + 1, last)
+                        if any(stub.net == net for stub in self.items[index].stubs)]
+        for index in touched:
+            side = UP if index == last and last > first else DOWN
+            if link.layer == "metal4":
+                side = 0
+            self.items[index].stubs.append(Stub(net, link.x, side, None, 0, link.layer, link))
+
+    def _rings(self):
+        """The guard ring in the first and last channel, and the n-well ring where a pmos row meets an nmos row."""
+        rows = self.plan.rows
+        self.items[0].ring = "vss"
+        self.items[-1].ring = "vss"
+        for index in range(1, len(rows)):
+            if rows[index - 1].kind != rows[index].kind:
+                self.items[index].ring = "vdd"
+
+    def _trunks(self, channel):
+        by_net = defaultdict(list)
+        for stub in channel.stubs:
+            by_net[stub.net].append(stub)
+        for net, stubs in by_net.items():
+            if net == channel.ring:
+                continue
+            metal2 = [stub for stub in stubs if stub.layer == "metal2"]
+            if len(stubs) == 2 and len(metal2) == 2 and {stub.side for stub in stubs} == {UP, DOWN} \
+                    and abs(stubs[0].x - stubs[1].x) <= DIRECT:
+                channel.directs.append(stubs)
+                continue
+            xs = [stub.x for stub in stubs]
+            if net in SUPPLIES:
+                for group in _clusters(sorted(xs)):
+                    sides = self._ring_sides(net, group)
+                    bounds = [group[0], group[-1]] + [self._side_x(side) for side in sides]
+                    channel.trunks.setdefault(net, []).append(Trunk(net, min(bounds), max(bounds), sides=sides))
+                continue
+            if len(stubs) < 2:
+                raise LayoutError(f"{net} has a single wire end in the channel below row {channel.index}")
+            channel.trunks[net] = [Trunk(net, min(xs), max(xs))]
+        matched = self.matched
+        for net in matched:
+            image = self.plan.mirror_nets.get(net)
+            if net in channel.trunks and image in channel.trunks:
+                low = min(channel.trunks[net][0].low, -channel.trunks[image][0].high)
+                high = max(channel.trunks[net][0].high, -channel.trunks[image][0].low)
+                channel.trunks[net][0].low, channel.trunks[net][0].high = low, high
+                channel.trunks[image][0].low, channel.trunks[image][0].high = -high, -low
+
+    def _split(self):
+        """Cut a trunk into its parts on either side of a wide gap wherever links still join every part of the net."""
+        for channel in self.items[::-1]:
+            for net, group in list(channel.trunks.items()):
+                if net in SUPPLIES or len(group) != 1:
+                    continue
+                stubs = [stub for stub in channel.stubs if stub.net == net]
+                parts = _clusters(sorted(stub.x for stub in stubs), SPLIT)
+                if net in self.matched:
+                    # a latch node splits at the centre line, so that each half lies on a lane with its image
+                    parts = [part for part in ([x for x in sorted(stub.x for stub in stubs) if x < 0],
+                                               [x for x in sorted(stub.x for stub in stubs) if x >= 0]) if part]
+                if len(parts) < 2:
+                    continue
+                trial = [Trunk(net, part[0], part[-1]) for part in parts]
+                channel.trunks[net] = trial
+                if not self._joined(net):
+                    channel.trunks[net] = group
+
+    def _joined(self, net):
+        """Whether the parts of a net's trunks in every channel are joined by its links."""
+        parts = {}
+        for channel in self.items:
+            for number, trunk in enumerate(channel.trunks.get(net, [])):
+                parts[(channel.index, number)] = (channel.index, number)
+
+        def root(item):
+            while parts[item] != item:
+                item = parts[item]
+            return item
+
+        joints = {}
+        for channel in self.items:
+            for stub in channel.stubs:
+                key = stub.link if stub.link is not None else stub.passage
+                if stub.net == net and key is not None:
+                    joints.setdefault(id(key), []).append((channel, stub))
+        for ends in joints.values():
+            found = []
+            for channel, stub in ends:
+                for number, trunk in enumerate(channel.trunks.get(net, [])):
+                    if trunk.low <= stub.x <= trunk.high:
+                        found.append((channel.index, number))
+            for end in found[1:]:
+                parts[root(end)] = root(found[0])
+        return len({root(item) for item in parts}) <= 1
+
+    def _ring_sides(self, net, xs):
+        if xs[0] < 0 < xs[-1]:
+            return (-1, 1)
+        return (-1,) if (xs[0] + xs[-1]) < 0 else (1,)
+
+    def _side_x(self, side):
+        return self.well_half * side
+
+    # lanes
+
+    def _lanes(self, channel):
+        for first in channel.stubs:
+            for second in channel.stubs:
+                if first.side == second.side != 0 and first.net != second.net and first.layer == second.layer == "metal2" \
+                        and first.row == second.row and abs(first.x - second.x) < REACH:
+                    raise LayoutError(f"{first.net} and {second.net} leave row {first.row} side by side at "
+                                      f"{first.x / 1000:g} and {second.x / 1000:g} um")
+        for stubs in channel.directs:
+            for other in channel.stubs:
+                if other.net != stubs[0].net and other.layer == "metal2" and any(abs(other.x - stub.x) < REACH for stub in stubs):
+                    raise LayoutError(f"{stubs[0].net} runs straight through the channel below row {channel.index - 1}, "
+                                      f"but {other.net} has a wire end beside it at {other.x / 1000:g} um")
+
+        for _ in range(DOGLEGS + 1):
+            try:
+                self._assign(channel)
+                return
+            except LayoutError as error:
+                if not self._dogleg(channel, str(error)):
+                    raise
+
+    def _owner(self, channel, stub):
+        if stub.net == channel.ring:
+            return RING_KEY
+        trunk = _home(channel, stub)
+        return id(trunk) if trunk is not None else None
+
+    def _dogleg(self, channel, message):
+        """Split the trunk of a net caught in a cycle into one for the stubs from above and one for those from
+        below, joined by the first of its stubs from below that can run on to the upper trunk."""
+        for net, group in sorted(channel.trunks.items()):
+            if net not in message.split("below row")[0] or net in SUPPLIES or net in self.matched or len(group) != 1 \
+                    or group[0].sides_of is not None:
+                continue
+            stubs = [stub for stub in channel.stubs if stub.net == net and stub.layer == "metal2"]
+            upper = [stub.x for stub in stubs if stub.side == UP]
+            lower = [stub for stub in stubs if stub.side == DOWN]
+            if not upper or not lower:
+                continue
+            for joint in lower:
+                if any(other.net != net and abs(other.x - joint.x) < REACH and other.layer == "metal2"
+                       for other in channel.stubs if other.side == UP):
+                    continue
+                top = Trunk(net, min(upper + [joint.x]), max(upper + [joint.x]), sides_of=(UP,))
+                bottom = Trunk(net, min(stub.x for stub in lower), max(stub.x for stub in lower), sides_of=(DOWN,))
+                top.joint = joint
+                channel.trunks[net] = [top, bottom]
+                return True
+        return False
+
+    def _assign(self, channel):
+        trunks = [trunk for group in channel.trunks.values() for trunk in group]
+
+        def owner(stub):
+            return self._owner(channel, stub)
+
+        above = defaultdict(set)
+        for upper in channel.stubs:
+            for lower in channel.stubs:
+                if upper.side != UP or lower.side != DOWN or upper.net == lower.net:
+                    continue
+                if upper.layer != "metal2" or lower.layer != "metal2" or abs(upper.x - lower.x) >= REACH:
+                    continue
+                first, second = owner(upper), owner(lower)
+                if first is not None and second is not None:
+                    above[first].add(second)
+        channel.above = above
+        fixed = {}
+        if channel.ring == "vdd":
+            channel.ring_depth = self._well_depth(channel)
+            if channel.ring_depth is not None:
+                fixed[RING_KEY] = channel.ring_depth
+        order = self._order(trunks, above, channel)
+        placed = []
+        for group in order:
+            offsets = [0]
+            if len(group) == 2 and not _overlap(*group):
+                # a trunk and its image, apart: one lane
+                offsets.append(0)
+            elif len(group) == 2:
+                offsets.append(STACK if id(group[1]) in above.get(id(group[0]), set()) else PITCH)
+            depth = self._fit(group, offsets, placed, above, fixed)
+            for offset, trunk in zip(offsets, group):
+                trunk.depth = depth + offset
+                placed.append(trunk)
+        channel.depth = max([trunk.depth for trunk in trunks] + [0])
+
+    def _well_depth(self, channel):
+        """Depth of the n-well ring below the first lane, where the pmos row is above the channel."""
+        upper = channel.index - 1
+        if self.plan.rows[upper].kind != "pmos":
+            return None
+        low, _, metal_low, _ = self.extent[upper]
+        return metal_low - CLEAR - (low - RING_INSIDE - RING // 2)
+
+    def _order(self, trunks, above, channel):
+        """Groups of trunks (a trunk with its image where the two overlap or mirror each other) in an order that puts
+        every trunk below the ones that must stay above it."""
+        mirror = self.plan.mirror_nets
+        groups, seen = [], set()
+        for trunk in sorted(trunks, key=lambda trunk: (trunk.low, trunk.net)):
+            if id(trunk) in seen:
+                continue
+            image = mirror.get(trunk.net)
+            partner = None
+            if image and image != trunk.net and image in channel.trunks and trunk.net not in SUPPLIES:
+                for other in channel.trunks[image]:
+                    if id(other) in seen:
+                        continue
+                    if _overlap(trunk, other) or (other.low, other.high) == (-trunk.high, -trunk.low):
+                        partner = other
+                        break
+            group = [trunk] + ([partner] if partner else [])
+            if partner and _overlap(trunk, partner) and id(trunk) in above.get(id(partner), set()):
+                if id(partner) in above.get(id(trunk), set()):
+                    raise LayoutError(f"{trunk.net} and {partner.net} must each lie above the other in the channel "
+                                      f"below row {channel.index - 1}; move their pins apart")
+                group = [partner, trunk]
+            seen.update(id(item) for item in group)
+            groups.append(group)
+        keys = [{id(trunk) for trunk in group} for group in groups]
+        ordered, done = [], set()
+        while len(ordered) < len(groups):
+            ready = [index for index in range(len(groups)) if index not in done and not any(
+                keys[index] & above.get(key, set()) for other in range(len(groups)) if other not in done and other != index
+                for key in keys[other])]
+            if not ready:
+                stuck = sorted({trunk.net for index in range(len(groups)) if index not in done for trunk in groups[index]})
+                raise LayoutError(f"the trunks of {', '.join(stuck)} below row {channel.index - 1} must each lie "
+                                  "above another; move their pins apart")
+            index = ready[0]
+            done.add(index)
+            ordered.append(groups[index])
+        return ordered
+
+    def _fit(self, group, offsets, placed, above, fixed):
+        """Shallowest depth for a group: clear of every trunk it overlaps, and below every trunk that must be above."""
+        candidates = {0}
+        for trunk in placed:
+            candidates.update((trunk.depth + PITCH, trunk.depth + STACK, trunk.depth + 2 * PITCH))
+        for depth in fixed.values():
+            candidates.update((depth + PITCH, depth + STACK))
+        for depth in sorted(candidates):
+            if all(self._fits(trunk, depth + offset, placed, above, fixed) for offset, trunk in zip(offsets, group)):
+                return depth
+        raise LayoutError("no depth for a trunk")
+
+    def _fits(self, trunk, depth, placed, above, fixed):
+        for other in placed:
+            space = PITCH
+            if (trunk.net in self.matched) != (other.net in self.matched):
+                # other nets keep a lane clear beside a latch node
+                space = 2 * PITCH
+            if _overlap(trunk, other) and abs(other.depth - depth) < space:
+                return False
+            if id(trunk) in above.get(id(other), set()) and depth < other.depth + STACK:
+                return False
+            if id(other) in above.get(id(trunk), set()) and other.depth < depth + STACK:
+                return False
+        for key, ring in fixed.items():
+            if id(trunk) in above.get(key, set()) and depth < ring + STACK:
+                return False
+        return True
+
+    # rows
+
+    def gap(self, index):
+        """Least distance between the origins of row index - 1 and row index, for the channel between them."""
+        upper, lower = self.extent[index - 1], self.extent[index]
+        rows = self.plan.rows
+        wells = WELL_GAP if rows[index - 1].kind != rows[index].kind else ROW_SPACE
+        channel = self.items[index]
+        metal = lower[3] + CLEAR + channel.depth + CLEAR - upper[2]
+        return max(metal, lower[1] + wells - upper[0])
+
+    def top_ring(self):
+        """y of the guard ring above the first row: clear of the row, and above the lanes of its channel."""
+        row, channel = self.plan.rows[0], self.items[0]
+        _, high, _, metal_high = self.extent[0]
+        lanes = metal_high + CLEAR + channel.depth + PITCH if channel.trunks else 0
+        return row.y + max(high + GUARD_GAP, lanes)
+
+    def bottom_ring(self):
+        row, channel = self.plan.rows[-1], self.items[-1]
+        low, _, metal_low, _ = self.extent[len(self.plan.rows) - 1]
+        lanes = metal_low - CLEAR - channel.depth - PITCH if channel.trunks else 0
+        return row.y + min(low - GUARD_GAP, lanes)
+
+
+def _home(channel, stub):
+    """The trunk that a stub lands on; the joint of a dogleg counts as landing on the upper part."""
+    for trunk in channel.trunks.get(stub.net, []):
+        if trunk.joint is stub:
+            return trunk
+    for trunk in channel.trunks.get(stub.net, []):
+        if trunk.sides_of is not None and stub.side not in trunk.sides_of:
+            continue
+        if trunk.low <= stub.x <= trunk.high:
+            return trunk
+    return None
+
+
+def _overlap(first, second):
+    return first.low - ALONG < second.high and second.low - ALONG < first.high
+
+
+def _clusters(xs, reach=3000):
+    groups = [[xs[0]]]
+    for x in xs[1:]:
+        if x - groups[-1][-1] > reach:
+            groups.append([])
+        groups[-1].append(x)
+    return groups
+
+
+def plan_channels(plan, well_half):
+    return Channels(plan, well_half)
+
+
+# drawing
 
 def route(plan, canvas):
-    """Route every net of the plan and draw the wires."""
+    """Draw every channel's trunks, stubs, rings landings and links, and finish them to the rules."""
+    channels = plan.channels
+    drawing = Drawing()
     pins = [pin for unit in plan.units for pin in unit.pins]
-    heights = centroid_heights(plan) if plan.centroid else {}
-    xs, ys = tracks(plan, pins, [y for pair in heights.values() for y in pair])
-    router = Router(xs, ys, [y for y in ys if y % TRACK == 0])
-    nodes = defaultdict(list)
     for pin in pins:
-        nodes[pin.net].append(router.pin(pin.net, pin.x, pin.y))
-    for net, found in nodes.items():
-        for node in found:
-            router.reserve(net, node)
+        drawing.block("metal2", (pin.x - WIRE // 2, pin.y - END, pin.x + WIRE // 2, pin.y + END), pin.net)
+        drawing.block("via1", (pin.x - 95, pin.y - 95, pin.x + 95, pin.y + 95), pin.net)
+    lanes = {}
+    for channel in channels.items:
+        top = _top(plan, channels, channel)
+        lanes[channel.index] = top
+        channel.top = top
+    pin_at = {}
+    for pin in pins:
+        pin_at[(pin.x, pin.y)] = pin
 
-    # vss lands on the guard ring, vdd on the n-well ring
-    for net, box in (("vss", plan.ring), ("vdd", plan.well)):
-        if box:
-            left, bottom, right, top = box
-            for side in ((left, bottom, right, bottom), (left, top, right, top), (left, bottom, left, top),
-                         (right, bottom, right, top)):
-                router.landing_line(net, *side)
-
-    # planned wires
-    trunk_nets = set()
-    if plan.centroid:
-        trunks(plan, router, heights)
-        keep_clear(plan, router, heights)
-        trunk_nets = {getattr(device, terminal) for device in (plan.centroid["first"], plan.centroid["second"])
-                      for terminal in ("drain", "gate", "source")}
-    for net, partner in sorted(plan.mirror_nets.items()):
-        if net < partner and net not in trunk_nets:
-            images = {router.mirror(node) for node in nodes.get(partner, [])}
-            mirrored = [node for node in nodes[net] if node in images]
-            if {-1, 1} <= {(router.point(node)[0] > 0) - (router.point(node)[0] < 0) for node in mirrored}:
-                crossing(router, net, partner, mirrored, plan.rows)
-    spines = spine_targets(plan, router)
-    fence = other_rows_fence(plan, router, spines)
-
-    # one job for each net, or for a net and its image
-    order = [net for net in FIRST if net in nodes] + sorted(net for net in nodes if net not in FIRST)
-    jobs, seen = [], set()
-    for net in order:
-        if net not in seen:
-            partner = plan.mirror_nets.get(net, net)
-            jobs.append((net, partner) if partner != net else (net,))
-            seen.update((net, partner))
-
-    def run(job):
-        net = job[0]
-        partner = plan.mirror_nets.get(net)
-        if partner is not None:
-            images = {router.mirror(node) for node in nodes.get(partner, [])}
-            router.route_pair(net, partner, [node for node in nodes[net] if node in images] + spines.get(net, []))
-        router.fence = fence
-        try:
-            for one in job:
-                router.route(one, nodes[one])
-        finally:
-            router.fence = None
-        for one in job:
-            router.join(one)
-
-    # a job that finds no way takes up the wires in its path and goes again before their jobs
-    tries = defaultdict(int)
-    waiting = list(jobs)
-    while waiting:
-        job = waiting.pop(0)
-        try:
-            run(job)
-        except Blocked as error:
-            tries[job] += 1
-            if tries[job] > RETRIES:
-                raise
-            router.urgent.update((error.point, (-error.point[0], error.point[1])))
-            owners = router.owners(error.point, RIP_REACH) - set(job)
-            blocking = [other for other in jobs if set(other) & owners]
-            for other in [job] + blocking:
-                for net in other:
-                    router.rip(net)
-            waiting = [job] + blocking + [other for other in waiting if other not in blocking]
-
-    router.thin_cuts()
-    router.fill_gaps()
-    router.fill_areas()
-    router.fill_gaps()
-    router.paint(canvas)
-    return router
-
-
-def tracks(plan, pins, heights):
-    """x of every pin and of a uniform grid where no pin is near; y of every pin, the grid and the rings."""
-    xs = {pin.x for pin in pins}
-    ys = {pin.y for pin in pins} | set(heights)
-    left, bottom, right, top = plan.ring
-    grid = [step * TRACK for step in range(left // TRACK, right // TRACK + 1)]
-    xs |= {x for x in grid if all(abs(x - other) >= WIRE + WIRE_SPACE for other in xs)}
-    xs |= {left, right}
-    ys |= set(range(grid_above(bottom), top + 1, TRACK)) | {bottom, top}
-    if plan.well:
-        xs |= {plan.well[0], plan.well[2]}
-        ys |= {plan.well[1], plan.well[3]}
-    return xs, ys
-
-
-def extra_gaps(plan):
-    """Room between rows, by the index of the row above the gap: the trunks of the common-centroid row, and a
-    track for each net that leaves the mirrored rows."""
-    gaps = defaultdict(int)
     rows = plan.rows
-    for index, row in enumerate(rows):
-        if plan.centroid and plan.centroid["units"][0] in row.units:
-            above, below = (2, 4) if row.gate_below else (4, 2)
-            if index > 0:
-                gaps[index - 1] += above * TRACK
-            gaps[index] += below * TRACK
-        if index + 1 < len(rows) and row.symmetric != rows[index + 1].symmetric:
-            gaps[index] += len(shared_nets(plan)) * TRACK
-    return gaps
+    for channel in channels.items:
+        top = channel.top
+        ring_y = _ring_y(plan, channel)
+        for first in channel.stubs:
+            for second in channel.stubs:
+                if first.side == second.side != 0 and first.net != second.net and first.layer == second.layer == "metal2" \
+                        and first.row == second.row and abs(first.x - second.x) < REACH:
+                    raise LayoutError(f"{first.net} and {second.net} leave row {first.row} side by side at "
+                                      f"{first.x / 1000:g} and {second.x / 1000:g} um")
+        for stubs in channel.directs:
+            upper = next(stub for stub in stubs if stub.side == UP)
+            lower = next(stub for stub in stubs if stub.side == DOWN)
+            drawing.vertical("metal2", upper.net, upper.x, rows[upper.row].y + upper.y, rows[lower.row].y + lower.y, 0)
+        for stub in channel.stubs:
+            if stub.net == channel.ring:
+                start = rows[stub.row].y + stub.y
+                drawing.vertical("metal2", stub.net, stub.x, start, ring_y)
+                drawing.via("via1", stub.net, stub.x, ring_y)
+        for group in channel.trunks.values():
+            for trunk in group:
+                _trunk(drawing, plan, channel, trunk, top - trunk.depth)
+    _links(drawing, plan, channels)
+    fixed = [("metal2", (pin.x - WIRE // 2, pin.y - END, pin.x + WIRE // 2, pin.y + END), pin.net) for pin in pins]
+    drawing.fill_gaps(fixed)
+    drawing.fill_areas(fixed)
+    drawing.fill_gaps(fixed)
+    drawing.paint(canvas)
+    return drawing
 
 
-# common-centroid row
-
-def centroid_heights(plan):
-    """Trunk heights of the common-centroid row: gates and drains beyond its gate contacts, sources on the far side."""
-    units = plan.centroid["units"]
-    gate_y = units[1].gate_pin()[1]
-    source_y = units[1].pin_y(0)
-    outward = -1 if units[1].gate_below else 1
-    if outward > 0:
-        first, far = grid_above(gate_y + STUB), grid_below(source_y - STUB)
-    else:
-        first, far = grid_below(gate_y - STUB), grid_above(source_y + STUB)
-    near = [first + outward * TRACK * step for step in range(4)]
-    # the drain trunks lie between the gate trunks, so that each has a gate trunk on one side and the other drain
-    # trunk on the other
-    return {"gate": [near[0], near[3]], "drain": near[1:3], "source": [far, far - outward * TRACK]}
+def _top(plan, channels, channel):
+    """y of the first lane of a channel."""
+    rows = plan.rows
+    if channel.index == 0:
+        return plan.ring[3] - PITCH
+    upper = rows[channel.index - 1]
+    return upper.y + channels.extent[channel.index - 1][2] - CLEAR
 
 
-def trunks(plan, router, heights):
-    """A pair of trunks for each terminal of the common-centroid row, and anchors where the rest of a net joins them.
-
-    Every stub runs past both trunks of its pair and lands on its own with a via, and a net and its image reach
-    their trunks through Metal2 anchors that are mirror images spanning both trunks. So the two nets of a pair
-    have wires of one shape, although the row itself is no mirror image.
-    """
-    first, second = plan.centroid["first"], plan.centroid["second"]
-    inside = [pin for unit in plan.centroid["units"] if not unit.dummy for pin in unit.pins]
-    taken = {id(pin) for pin in inside}
-    outside = defaultdict(list)
-    for pin in (pin for unit in plan.units for pin in unit.pins):
-        if id(pin) not in taken:
-            outside[pin.net].append(pin.x)
-    for terminal in ("gate", "drain", "source"):
-        pair = (getattr(first, terminal), getattr(second, terminal))
-        levels = [router.level[y] for y in heights[terminal]]
-        stubs = [pin for pin in inside if pin.terminal == terminal]
-        for pin in stubs:
-            column, start = router.column[pin.x], router.level[pin.y]
-            far = max(levels, key=lambda level: abs(level - start))
-            step = 1 if far > start else -1
-            own = levels[pair.index(pin.net)]
-            router.fixed(pin.net, [(0, column, one) for one in range(start, far + step, step)])
-            router.fixed(pin.net, [(0, column, own), (1, column, own)])
-        reach = max(abs(pin.x) for pin in stubs)
-        sides = sorted({(x > 0) - (x < 0) for x in outside.get(pair[0], [])} - {0})
-        span = max([reach] + [anchor(router, pair, levels, side, outside[pair[0]], reach) for side in sides])
-        for net, level in zip(pair, levels):
-            router.fixed(net, [(1, router.column[x], level) for x in router.xs if -span <= x <= span])
+def _ring_y(plan, channel):
+    rows = plan.rows
+    if channel.index == 0:
+        return plan.ring[3]
+    if channel.index == len(rows):
+        return plan.ring[1]
+    if channel.ring == "vdd":
+        well = plan.well
+        upper = rows[channel.index - 1]
+        return well[1] if upper.kind == "pmos" else well[3]
+    return None
 
 
-def anchor(router, pair, levels, side, others, reach):
-    """Metal2 from one trunk of the pair to the other where the net's pins on one side join it, and its image;
-    the nearest place to those pins within the stubs' reach, or else beyond it. Returns its distance from the centre."""
-    net, image = pair
-    aim = sum(abs(x) for x in others if x * side > 0) / sum(1 for x in others if x * side > 0)
-    candidates = sorted((x for x in router.xs if x * side > 0), key=lambda x: (abs(x) > reach, abs(abs(x) - aim)))
-    step = 1 if levels[1] > levels[0] else -1
-    for x in candidates:
-        column = router.column[x]
-        wire = [(0, column, one) for one in range(levels[0], levels[1] + step, step)]
-        via, image_via = ((1, column, levels[0]), wire[0]), ((1, router.flip[column], levels[1]), router.mirror(wire[-1]))
-        if all(router.legal(a, b, net, image) for a, b in zip(wire, wire[1:])) and router.legal(*via, net, None) \
-                and router.legal(*image_via, image, None):
-            router.commit(net, [via[0]] + wire, fixed=True)
-            router.commit(image, [image_via[0]] + [router.mirror(node) for node in wire[::-1]], fixed=True)
-            return abs(x)
-    raise LayoutError(f"no room for the anchor of {net} on its trunk in the common-centroid row")
+def _trunk(drawing, plan, channel, trunk, y):
+    rows = plan.rows
+    stubs = [stub for stub in channel.stubs if stub.net == trunk.net and _home(channel, stub) is trunk
+             and stub is not trunk.joint]
+    vias = [stub.x for stub in stubs if stub.link is not None and stub.layer == "metal2"]
+    if trunk.joint is not None:
+        joint = trunk.joint
+        lower = next(item for item in channel.trunks[trunk.net] if item is not trunk)
+        drawing.vertical("metal2", trunk.net, joint.x, rows[joint.row].y + joint.y, y)
+        drawing.via("via2", trunk.net, joint.x, y)
+        drawing.via("via2", trunk.net, joint.x, channel.top - lower.depth)
+        vias.append(joint.x)
+    for stub in stubs:
+        if stub.layer != "metal2" or stub.link is not None:
+            continue
+        start = rows[stub.row].y + stub.y
+        far = _far_end(plan, channel, trunk, stub, y)
+        try:
+            drawing.vertical("metal2", trunk.net, stub.x, start, far)
+        except LayoutError:
+            drawing.vertical("metal2", trunk.net, stub.x, start, y)
+        # stubs this near share one via; their Metal2 overlaps or is joined by a fill
+        if all(abs(stub.x - x) >= VIA_PITCH for x in vias):
+            drawing.via("via2", trunk.net, stub.x, y)
+            vias.append(stub.x)
+    drawing.horizontal("metal3", trunk.net, y, trunk.low, trunk.high)
+    for side in trunk.sides:
+        x = plan.well[0] if side < 0 else plan.well[2]
+        drawing.via("via2", trunk.net, x, y)
+        drawing.vertical("metal2", trunk.net, x, y, y, 360)
+        drawing.via("via1", trunk.net, x, y)
 
 
-def keep_clear(plan, router, heights):
-    """Only the nets of the common-centroid row, and its dummies' rail, are routed over it and its trunks, since a
-    net passing near its middle would couple to the inner device more than to the outer one."""
-    units = plan.centroid["units"]
-    nets = {net for unit in units for net in unit.columns + [unit.gate]}
-    levels = [y for pair in heights.values() for y in pair]
-    left = min(unit.x + unit.shape.activ[0] for unit in units) - TRACK
-    right = max(unit.x + unit.shape.activ[2] for unit in units) + TRACK
-    low = min(min(levels), min(unit.y + unit.extent()[0] for unit in units)) - TRACK
-    high = max(max(levels), max(unit.y + unit.extent()[1] for unit in units)) + TRACK
-    router.keepouts.append(((left, low, right, high), nets))
+def _far_end(plan, channel, trunk, stub, y):
+    """Where a stub of a latch node ends: past the trunk of its image as well, so that the two nodes are wired
+    alike; other stubs end on their own trunk."""
+    if trunk.net not in plan.channels.matched:
+        return y
+    image = plan.mirror_nets.get(trunk.net)
+    partner = next((other for other in channel.trunks.get(image, []) if _overlap(trunk, other)), None)
+    if partner is None or partner.depth is None:
+        return y
+    far = channel.top - partner.depth
+    if not (stub.side == UP and far < y or stub.side == DOWN and far > y):
+        return y
+    low, high = min(far, y) - END - WIRE_SPACE, max(far, y) + END + WIRE_SPACE
+    rows = plan.rows
+    for other in channel.stubs:
+        if other.net == stub.net or other.layer != "metal2" or abs(other.x - stub.x) >= REACH:
+            continue
+        lane = next((channel.top - item.depth for item in channel.trunks.get(other.net, [])
+                     if item.low <= other.x <= item.high), None)
+        if lane is None:
+            return y
+        start = rows[other.row].y + other.y if other.row is not None else (channel.top if other.side == UP else lane)
+        if other.side == UP:
+            start = max(start, channel.top + CLEAR)
+        reach = (min(start, lane) - END, max(start, lane) + END)
+        if reach[0] < high and low < reach[1]:
+            return y
+    return far
 
 
-# crossings of the centre line
-
-def crossing(router, net, partner, targets, rows):
-    """Two trunks on neighbouring tracks where a net and its image cross the centre line, with mirrored anchors.
-
-    The net lands on the lower trunk at -near and +far, its image on the upper one at +near and -far, so both
-    trunks have one length and every anchor spans both tracks. Each place is tried by routing the pins to it.
-    """
-    aim = sum(router.point(node)[1] for node in targets) / len(targets)
-
-    def free(y):
-        return router.ys[0] < y < router.ys[-1] and not any(row.low - ROW_CLEARANCE < y < row.high + ROW_CLEARANCE
-                                                                for row in rows)
-
-    # in a channel between rows, with a free track on either side for the wires that come to the anchors
-    levels = sorted((level for level, y in enumerate(router.ys)
-                     if y % TRACK == 0 and all(free(y + step * TRACK) for step in (-1, 0, 1, 2))),
-                    key=lambda level: abs(router.ys[level] - aim))
-    offsets = [x for x in router.xs if x >= ANCHOR_OFFSET]
-    tried = 0
-    for low in levels:
-        high = router.level[router.ys[low] + TRACK]
-        for near in offsets:
-            far = next((x for x in offsets if x >= near + 2 * ANCHOR_OFFSET), None)
-            if far is None or tried >= CROSSING_TRIES:
-                break
-            wires = [(net, [(1, router.column[-near], low), (0, router.column[-near], low), (0, router.column[-near], high)]),
-                     (net, [(1, router.column[far], low), (0, router.column[far], low), (0, router.column[far], high)]),
-                     (net, [(1, router.column[x], low) for x in router.xs if -near <= x <= far]),
-                     (partner, [(1, router.column[near], high), (0, router.column[near], high), (0, router.column[near], low)]),
-                     (partner, [(1, router.column[-far], high), (0, router.column[-far], high), (0, router.column[-far], low)]),
-                     (partner, [(1, router.column[x], high) for x in router.xs if -far <= x <= near])]
-            if not all(router.legal(a, b, owner, None) for owner, path in wires for a, b in zip(path, path[1:])):
-                continue
-            for owner, path in wires:
-                router.commit(owner, path, fixed=True)
-            tried += 1
-            try:
-                # the trial routes are taken up again; they are routed in their turn
-                router.route_pair(net, partner, targets)
-                router.rip(net)
-                router.rip(partner)
-                return
-            except Blocked:
-                router.rip(net, planned=True)
-                router.rip(partner, planned=True)
-    raise LayoutError(f"no room for the crossing of {net} and {partner}")
+def _links(drawing, plan, channels):
+    """Metal2 links through a row, and Metal4 links from channel to channel with a Via3 on each trunk they meet."""
+    by_link = defaultdict(list)
+    for channel in channels.items:
+        for stub in channel.stubs:
+            if stub.link is not None:
+                trunk = _home(channel, stub)
+                by_link[id(stub.link)].append((stub, channel.top - trunk.depth))
+    for ends in by_link.values():
+        link = ends[0][0].link
+        ys = [y for _, y in ends]
+        net = ends[0][0].net
+        if link.layer == "metal2":
+            reach = []
+            for stub, y in ends:
+                channel = channels.items[next(index for index, item in enumerate(channels.items) if stub in item.stubs)]
+                trunk = _home(channel, stub)
+                reach.append(_far_end(plan, channel, trunk, stub, y))
+            drawing.vertical("metal2", net, link.x, min(ys + reach), max(ys + reach))
+            for y in ys:
+                drawing.via("via2", net, link.x, y)
+        else:
+            drawing.vertical("metal4", net, link.x, min(ys), max(ys))
+            for y in ys:
+                drawing.via("via3", net, link.x, y)
 
 
-# nets shared by the mirrored rows and the others
-
-def shared_nets(plan):
-    """Nets that are their own image and have pins in both the mirrored rows and the others."""
-    shared = []
-    for net, partner in sorted(plan.mirror_nets.items()):
-        if net == partner and net not in SUPPLIES:
-            serves = {row.symmetric for row in plan.rows for unit in row.units if net in unit.columns + [unit.gate]}
-            if serves == {True, False}:
-                shared.append(net)
-    return shared
-
-
-def spine_targets(plan, router):
-    """A point on the centre line between the mirrored rows and the others for each shared net, so that its mirrored
-    part reaches that far and only the rest is routed without its image."""
-    mirrored_rows = [row for row in plan.rows if row.symmetric]
-    other_rows = [row for row in plan.rows if not row.symmetric]
-    if not mirrored_rows or not other_rows:
-        return {}
-    if max(row.high for row in other_rows) < min(row.low for row in mirrored_rows):
-        low, high = max(row.high for row in other_rows), min(row.low for row in mirrored_rows)
-    else:
-        low, high = max(row.high for row in mirrored_rows), min(row.low for row in other_rows)
-    levels = [level for level, y in enumerate(router.ys)
-              if y % TRACK == 0 and low + ROW_CLEARANCE <= y <= high - ROW_CLEARANCE]
-    levels.sort(key=lambda level: abs(router.ys[level] - (low + high) / 2))
-    shared = shared_nets(plan)
-    if len(shared) > len(levels):
-        raise LayoutError(f"the gap between the mirrored rows and the others has {len(levels)} tracks for {len(shared)} nets")
-    return {net: [(1, router.column[0], level)] for net, level in zip(shared, levels)}
-
-
-def other_rows_fence(plan, router, spines):
-    """Heights that the routes without an image keep to: from the spines' tracks to the end of the other rows."""
-    if not spines:
-        return None
-    heights = [router.ys[node[2]] for targets in spines.values() for node in targets]
-    others = [row for row in plan.rows if not row.symmetric]
-    if min(row.low for row in others) < min(heights):
-        return (plan.ring[1], max(heights))
-    return (min(heights), plan.ring[3])
-
-
-def label_ports(plan, router, canvas):
+def label_ports(plan, drawing, canvas):
     """A label for every port on metal of its net: the supplies on their rings, the rest on their longest wire."""
     rings = {"vss": plan.ring, "vdd": plan.well}
     for port in topology.PORTS:
@@ -331,7 +606,7 @@ def label_ports(plan, router, canvas):
             left, _, right, top = rings[port]
             canvas.text("metal1", (left + right) // 2, top, port)
             continue
-        wires = [(layer, box) for layer, box, net, _ in router.drawn if net == port and layer.startswith("metal")]
+        wires = [(layer, box) for layer, box, net in drawing.drawn if net == port and layer.startswith("metal")]
         if not wires:
             raise LayoutError(f"the port {port} has no wire to carry its label")
         layer, box = max(wires, key=lambda item: max(item[1][2] - item[1][0], item[1][3] - item[1][1]))
