@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from layout.devices import ACTIV_SPACE, NWELL_OVER_RING, RING, LayoutError, Unit, check_finger, nm, snap
+from layout.devices import (ACTIV_SPACE, BAR_GAP, CONT, CONT_IN_POLY, GATE_PAD, M1_WIDTH, NWELL_OVER_RING, RING,
+                            LayoutError, Unit, check_finger, nm, snap)
 from wrasp import topology
 
 SUPPLIES = ("vdd", "vss")
@@ -47,10 +48,68 @@ class Link:
 
 
 @dataclass
+class Web:
+    """The gates of the input pair, joined in poly beside the row. In the left half the bars of one device lie above
+    the row and those of the other below it, and the other way round in the right half. The first device runs from
+    its upper left bar through the middle of the row to its lower right bar in poly; the second is bridged over it in
+    Metal1 from a contact on its lower left bar to one on its upper right bar. Contacts of the first device at the
+    mirror images of these carry its label."""
+    units: list
+    labels: dict = field(default_factory=dict)
+
+    def lower(self):
+        """y of the middle of the lower bars, where the units stand now."""
+        return min(sum(unit.bar_span()) // 2 for unit in self.units if unit.gate_below)
+
+    def draw(self, canvas):
+        def group(below, side):
+            return [unit for unit in self.units if unit.gate_below == below and (2 * unit.x + unit.width) * side > 0]
+
+        upper_left, upper_right = group(False, -1), group(False, 1)
+        lower_left, lower_right = group(True, -1), group(True, 1)
+        groups = (upper_left, upper_right, lower_left, lower_right)
+        crossing = {unit.gate for unit in upper_left + lower_right}
+        bridged = {unit.gate for unit in upper_right + lower_left}
+        if not all(groups) or len(crossing) != 1 or len(bridged) != 1:
+            raise LayoutError("the gates of the input pair do not alternate above and below the row in its two halves")
+        spans = ({unit.bar_span() for unit in upper_left + upper_right},
+                 {unit.bar_span() for unit in lower_left + lower_right})
+        if any(len(span) != 1 for span in spans):
+            raise LayoutError("the gate bars of the input pair do not line up")
+        (top, ), (bottom, ) = spans
+        upper, lower = (top[0] + top[1]) // 2, (bottom[0] + bottom[1]) // 2
+
+        def reach(units, end):
+            edges = [unit.x + edge for unit in units for edge in unit.bar_extent()]
+            return min(edges) if end < 0 else max(edges)
+
+        half = WEB_POLY // 2
+        pad = CONT // 2 + CONT_IN_POLY
+        contact = half + POLY_SPACE + pad
+        # the crossing device: its upper left bar, down the middle, its lower right bar
+        canvas.box("poly", reach(upper_left, -1), top[0], half, top[1])
+        canvas.box("poly", -half, bottom[0], half, top[1])
+        canvas.box("poly", -half, bottom[0], reach(lower_right, 1), bottom[1])
+        # the bridged device: its lower left bar and upper right bar reach out to a contact each, joined in Metal1
+        canvas.box("poly", reach(lower_left, -1), bottom[0], -contact + pad, bottom[1])
+        canvas.box("poly", contact - pad, top[0], reach(upper_right, 1), top[1])
+        half_m1 = M1_WIDTH // 2
+        canvas.box("metal1", -contact, lower - half_m1, half_m1, lower + half_m1)
+        canvas.box("metal1", -half_m1, lower - half_m1, half_m1, upper + half_m1)
+        canvas.box("metal1", -half_m1, upper - half_m1, contact, upper + half_m1)
+        for x, y in ((-contact, lower), (contact, upper), (contact, lower), (-contact, upper)):
+            canvas.square("poly", x, y, 2 * pad)
+            canvas.square("cont", x, y, CONT)
+            canvas.centred("metal1", x, y, *GATE_PAD)
+        self.labels = {crossing.pop(): (-contact, upper), bridged.pop(): (0, (lower + upper) // 2)}
+
+
+@dataclass
 class Plan:
     rows: list
     mirror_nets: dict
     centroid: dict
+    web: Web = None
     links: list = field(default_factory=list)
     well: tuple = None
     ring: tuple = None
@@ -148,22 +207,27 @@ def _dummy(name, kind, finger, length, right=False):
 
 
 def _common_centroid(first, second, size, group):
-    """A B B A, each device split in two, with a dummy at each end."""
-    if size.ng % 2:
-        raise LayoutError(f"{group}.ng = {size.ng}: the A B B A pattern splits each device in two, so ng must be even")
+    """The left half of A B B A B A A B in quarters of each device, outermost first: a dummy, a quarter of the first
+    device, half of the second and another quarter of the first. The right half is its mirror image with the devices
+    exchanged, so the row is a common centroid whose two drains are wired alike."""
+    if size.ng % 4:
+        raise LayoutError(f"{group}.ng = {size.ng}: the A B B A B A A B pattern splits each device in quarters, "
+                          "so ng must be a multiple of 4")
     check_finger(group, nm(size.w), size.ng)
-    half = size.ng // 2
+    quarter = size.ng // 4
     finger, length = nm(size.w) // size.ng, nm(size.l)
-    outer = _sources_first(first, half)
-    middle = [second.source if (column + half) % 2 == 0 else second.drain for column in range(2 * half + 1)]
-    units = [
-        _dummy(f"{group}_dummy_left", first.kind, finger, length),
-        Unit(f"{first.name}_left", first.kind, finger, length, half, outer, first.gate, first),
-        Unit(f"{second.name}_middle", second.kind, finger, length, 2 * half, middle, second.gate, second),
-        Unit(f"{first.name}_right", first.kind, finger, length, half, outer[::-1], first.gate, first),
-        _dummy(f"{group}_dummy_right", first.kind, finger, length, right=True),
-    ]
+    units = [_dummy(f"{group}_dummy_left", first.kind, finger, length)]
+    for index, (device, fingers, flip) in enumerate(zip((first, second, first), (quarter, 2 * quarter, quarter),
+                                                        CENTROID_FLIPS)):
+        columns = _sources_first(device, fingers)
+        units.append(Unit(f"{device.name}_{index}", device.kind, finger, length, fingers,
+                          columns[::-1] if flip else columns, device.gate, device))
     return units
+
+
+# which of the left units of the input pair stand drain first, outermost first; the inner quarter does, which keeps
+# its latch node away from the web in the middle of the row
+CENTROID_FLIPS = (False, False, True)
 
 
 def _interdigitated(first, second, size, group):
@@ -207,6 +271,8 @@ def _image(unit, partner=None):
                      partner.gate, partner)
     image.cell, image.shape = unit.cell, unit.shape
     image.gate_below = unit.gate_below
+    image.bar_gap = unit.bar_gap
+    image.bar_height = unit.bar_height
     width = unit.width
     image.pads = [width - pad for pad in unit.pad_xs()]
     last = len(unit.columns) - 1
@@ -233,15 +299,6 @@ def pad_beside(unit, side):
 
 
 # rows
-
-def _row_at(row, units, x):
-    """Units side by side from x rightward, ACTIV_SPACE apart unless a unit carries its own gap."""
-    for unit in units:
-        x += getattr(unit, "gap", ACTIV_SPACE) if unit is not units[0] else 0
-        unit.x = x - unit.shape.activ[0]
-        x += unit.width
-    row.units.extend(units)
-
 
 def _outward(row, units, inner, partners):
     """Units of the left half from the centre line outward, the first with its inner edge at -inner, and their images."""
@@ -312,22 +369,32 @@ def build(sizes, layout):
     switches.units.insert(len(switches.units) // 2, equaliser)
     rows.append(switches)
 
-    # input pair: gate contacts over the drains, gates and sources up, drains down
+    # input pair: sources up, drains down, gates joined in poly beside the row
     pair = Row("pair", "pmos", strips=DOWN, rail=DOWN)
     first, second = topology.device("M3"), topology.device("M4")
     if first.name not in lefts:
         first, second = second, first
     block = list(_prepare(layout, *_common_centroid(first, second, sizes[first.name], COMMON_CENTROID)))
     for unit in block:
+        unit.gap = ACTIV_SPACE
         if unit.dummy:
             unit.directions = {"tie": DOWN}
             continue
-        drains = [column for column, net in enumerate(unit.columns) if net == unit.device.drain]
-        unit.pads = [unit.shape.columns[column] for column in drains]
+        unit.pads = []
+        unit.gate_below = unit.device is second
+        # a bar of the web passes the fingers of the units whose bars lie on the other side
+        unit.bar_gap = BAR_GAP + POLY_SPACE
+        unit.bar_height = WEB_POLY
         unit.directions = {column: UP for column, net in enumerate(unit.columns) if net == unit.device.source}
-    _row_at(pair, block, -snap((sum(unit.width for unit in block) + ACTIV_SPACE * (len(block) - 1)) / 2))
+    # the middle of the row leaves room for the web and keeps the pSD of the two halves apart; the innermost strips
+    # keep a reach from the equaliser's, on whose lines the jogs of a twist near the centre line run
+    inner = block[-1]
+    strip = max(abs(equaliser.column_x(column)) for column in range(len(equaliser.columns)))
+    centre = max(PSD_APART // 2, strip + REACH - (inner.shape.activ[2] - inner.shape.columns[-1]))
+    _outward(pair, block[::-1], centre, partners)
     rows.append(pair)
-    centroid = {"first": first, "second": second, "units": block}
+    centroid = {"first": first, "second": second, "units": pair.units}
+    web = Web([unit for unit in pair.units if not unit.dummy])
 
     # latch pmos with the latch enable and the output pmos beside it
     latch_p = Row("latch_p", "pmos", strips=DOWN, rail=DOWN)
@@ -370,7 +437,7 @@ def build(sizes, layout):
 
     for row in rows:
         _settle(row)
-    plan = Plan(rows, nets, centroid)
+    plan = Plan(rows, nets, centroid, web)
     placed = {unit.device.name for unit in plan.units if unit.device}
     missing = [item.name for item in topology.DEVICES if item.name not in placed]
     if missing:
@@ -471,6 +538,8 @@ def _bar_clear(before, unit, shift):
 
 
 POLY_SPACE = 180
+# width of the poly of the web: the bars of the input pair and the line through the middle of its row
+WEB_POLY = 200
 # Activ spacing of two pmos under which their pSD overlaps, and from which it keeps pSD.b
 PSD_MERGE = 360
 PSD_APART = 670

@@ -32,6 +32,8 @@ WELL_GAP = RING_INSIDE + RING + NWELL_OVER_RING + WELL_TO_NMOS
 MATCHED = ("M1", "M2")
 # a trunk is cut where its stubs leave a gap this wide, if links join the parts
 SPLIT = 2500
+# the nearest to the centre line that a jog of a twist or the end of a half comes
+TWIST_LEAST = END + WIRE_SPACE // 2 + 5
 
 
 @dataclass
@@ -57,6 +59,49 @@ class Trunk:
     # the stub sides that land on this trunk, where a net's trunk is split in two (a dogleg)
     sides_of: tuple = None
     joint: object = None
+    # the twist that this trunk is a half or the middle of
+    twist: object = None
+
+
+@dataclass
+class Twist:
+    """Two mirrored nets that both cross the centre line of one channel. Each is cut there into a left and a right
+    half, and the left half of one shares a lane with the right half of the other, so that the halves of the two nets
+    are mirror images. On two lanes between these, each net has a middle piece of its own that joins its halves
+    through two jogs."""
+    first: str
+    second: str
+    halves: dict
+    middles: dict
+    # the net whose left half lies on the upper lane
+    upper: str = None
+    # distance from the centre line of the upper net's left jog and the lower net's right jog, and of the other two
+    outer: int = None
+    inner: int = None
+
+    @property
+    def lower(self):
+        return self.second if self.upper == self.first else self.first
+
+    def block(self):
+        """The trunks from the upper lane down, with their depths below the first."""
+        upper, lower = self.upper, self.lower
+        return [(self.halves[upper, -1], 0), (self.halves[lower, 1], 0),
+                (self.middles[upper], PITCH), (self.middles[lower], 2 * PITCH),
+                (self.halves[lower, -1], 3 * PITCH), (self.halves[upper, 1], 3 * PITCH)]
+
+    def jogs(self):
+        """Every jog as net, x, the two trunks that it joins and the depths of its ends. Each jog spans both middle
+        lanes and one outer lane, so that the jogs of the two nets are mirror images; a jog between neighbouring
+        lanes runs on past its via."""
+        upper, lower = self.upper, self.lower
+        top = self.halves[upper, -1].depth
+        outer = (top - END, top + 2 * PITCH + END)
+        inner = (top + PITCH - END, top + 3 * PITCH + END)
+        return [(upper, -self.outer, self.halves[upper, -1], self.middles[upper], outer),
+                (upper, self.inner, self.middles[upper], self.halves[upper, 1], inner),
+                (lower, -self.inner, self.halves[lower, -1], self.middles[lower], inner),
+                (lower, self.outer, self.middles[lower], self.halves[lower, 1], outer)]
 
 
 @dataclass
@@ -65,6 +110,7 @@ class Channel:
     stubs: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
     directs: list = field(default_factory=list)
+    twists: list = field(default_factory=list)
     ring: str = None
     ring_depth: int = None
     depth: int = 0
@@ -84,9 +130,14 @@ class Channels:
             for unit in row.units:
                 unit.y = unit.lift
             pins = [pin for unit in row.units for pin in unit.pin_list()]
+            metal_low = min(pin.y for pin in pins) - END
+            if plan.web is not None and plan.web.units[0] in row.units:
+                # the first lane below runs over the lower gate bars of the input pair, so that the halves on it
+                # screen the bars from the middle pieces of a twist
+                metal_low = min(metal_low, plan.web.lower() + CLEAR)
             self.extent[index] = (min(unit.extent()[0] + unit.lift for unit in row.units),
                                   max(unit.extent()[1] + unit.lift for unit in row.units),
-                                  min(pin.y for pin in pins) - END, max(pin.y for pin in pins) + END)
+                                  metal_low, max(pin.y for pin in pins) + END)
             for pin in pins:
                 if not pin.direction:
                     raise LayoutError(f"{pin.unit.name}: no direction for its pin on {pin.net}")
@@ -101,6 +152,8 @@ class Channels:
         for channel in self.items:
             self._trunks(channel)
         self._split()
+        for channel in self.items:
+            self._twist(channel)
         for channel in self.items:
             self._lanes(channel)
 
@@ -178,6 +231,29 @@ class Channels:
                 channel.trunks[net] = trial
                 if not self._joined(net):
                     channel.trunks[net] = group
+
+    def _twist(self, channel):
+        """Mirrored nets whose trunks both cross the centre line are twisted, so that both are drawn alike."""
+        mirror = self.plan.mirror_nets
+        for net in sorted(channel.trunks):
+            image = mirror.get(net, net)
+            if image == net or net > image or net in SUPPLIES or image not in channel.trunks:
+                continue
+            if any(len(channel.trunks[name]) != 1 or not channel.trunks[name][0].low < 0 < channel.trunks[name][0].high
+                   for name in (net, image)):
+                continue
+            twist = Twist(net, image, {}, {})
+            for name in (net, image):
+                xs = [stub.x for stub in channel.stubs if stub.net == name]
+                if 0 in xs:
+                    raise LayoutError(f"{name} has a wire end on the centre line in the channel below row "
+                                      f"{channel.index - 1}, where it crosses {mirror[name]}")
+                for side in (-1, 1):
+                    part = [x for x in xs if x * side > 0]
+                    twist.halves[name, side] = Trunk(name, min(part), max(part), twist=twist)
+                twist.middles[name] = Trunk(name, min(xs), max(xs), twist=twist)
+                channel.trunks[name] = [twist.halves[name, -1], twist.halves[name, 1], twist.middles[name]]
+            channel.twists.append(twist)
 
     def _joined(self, net):
         """Whether the parts of a net's trunks in every channel are joined by its links."""
@@ -284,6 +360,8 @@ class Channels:
                 if first is not None and second is not None:
                     above[first].add(second)
         channel.above = above
+        for twist in channel.twists:
+            self._orient(twist, above, channel)
         fixed = {}
         if channel.ring == "vdd":
             channel.ring_depth = self._well_depth(channel)
@@ -293,7 +371,9 @@ class Channels:
         placed = []
         for group in order:
             offsets = [0]
-            if len(group) == 2 and not _overlap(*group):
+            if group[0].twist is not None:
+                offsets = [offset for _, offset in group[0].twist.block()]
+            elif len(group) == 2 and not _overlap(*group):
                 # a trunk and its image, apart: one lane
                 offsets.append(0)
             elif len(group) == 2:
@@ -303,6 +383,96 @@ class Channels:
                 trunk.depth = depth + offset
                 placed.append(trunk)
         channel.depth = max([trunk.depth for trunk in trunks] + [0])
+        for twist in channel.twists:
+            self._jog(twist, channel)
+
+    def _orient(self, twist, above, channel):
+        """The net whose left half lies on the upper lane, as the stubs that meet end to end allow."""
+        def below(first, second):
+            return id(second) in above.get(id(first), set())
+
+        for upper in (twist.first, twist.second):
+            lower = twist.second if upper == twist.first else twist.first
+            shared = (twist.halves[upper, -1], twist.halves[lower, 1])
+            other = (twist.halves[lower, -1], twist.halves[upper, 1])
+            if not any(below(one, two) for one in other for two in shared):
+                twist.upper = upper
+                break
+        else:
+            raise LayoutError(f"{twist.first} and {twist.second} must each lie above the other in the channel below "
+                              f"row {channel.index - 1}; move their pins apart")
+        # until the jogs are placed, the middle pieces keep the whole width of the pair to themselves
+        low = min(trunk.low for trunk, _ in twist.block())
+        high = max(trunk.high for trunk, _ in twist.block())
+        for middle in twist.middles.values():
+            middle.low, middle.high = low, high
+
+    def _jog(self, twist, channel):
+        """The jogs nearest the centre line that keep clear of the Metal2 of the channel, and the halves and middle
+        pieces that reach them."""
+        # depths that the Metal2 of the channel spans, a row's side being far off
+        far = 10 ** 9
+        spans = []
+        for stub in channel.stubs:
+            if stub.layer != "metal2":
+                continue
+            trunk = _home(channel, stub)
+            if stub.net == channel.ring or trunk is None:
+                span = (-far, far)
+            elif stub.side == UP:
+                span = (-far, trunk.depth + END)
+            else:
+                span = (trunk.depth - END, far)
+            spans.append((stub.net, stub.x, span))
+        for stubs in channel.directs:
+            spans.append((stubs[0].net, stubs[0].x, (-far, far)))
+        for other in channel.twists:
+            if other is not twist and other.outer is not None:
+                spans.extend((net, x, span) for net, x, _, _, span in other.jogs())
+
+        def clear(net, x, span):
+            # a wire of the net itself either lies on the jog or keeps clear of it too, since a fill between the two
+            # would make a wide line that needs more space (M2.e)
+            low, high = span
+            for owner, where, (top, bottom) in spans:
+                apart = abs(where - x)
+                if (owner != net or apart) and apart < REACH and top < high + WIRE_SPACE and low < bottom + WIRE_SPACE:
+                    return False
+            return True
+
+        def fits(outer, inner):
+            twist.outer, twist.inner = outer, inner
+            return all(clear(net, x, span) for net, x, _, _, span in twist.jogs())
+
+        # a jog clears a wire end on its line or a reach away from it, so only those distances are tried
+        upper, lower = twist.upper, twist.lower
+        places = {TWIST_LEAST}
+        for _, x, _ in spans:
+            places.update(place for place in (abs(x), abs(x) + REACH) if place >= TWIST_LEAST)
+        places |= {place + REACH for place in places}
+        pairs = sorted(((outer, inner) for outer in places for inner in places if abs(outer - inner) >= REACH),
+                       key=lambda pair: (sum(pair), pair))
+        found = next((pair for pair in pairs if fits(*pair)), None)
+        if found is None:
+            raise LayoutError(f"no room for the jogs that twist {upper} and {lower} in the channel below row "
+                              f"{channel.index - 1}")
+        twist.outer, twist.inner = found
+        for net, x, first, second, _ in twist.jogs():
+            for trunk in (first, second):
+                trunk.low, trunk.high = min(trunk.low, x), max(trunk.high, x)
+        # the halves reach in to the centre line, so that their lanes screen the middle pieces from other nets
+        for (_, side), half in twist.halves.items():
+            if side < 0:
+                half.high = max(half.high, -TWIST_LEAST)
+            else:
+                half.low = min(half.low, TWIST_LEAST)
+        twist.middles[upper].low, twist.middles[upper].high = -twist.outer, twist.inner
+        twist.middles[lower].low, twist.middles[lower].high = -twist.inner, twist.outer
+        for net in (upper, lower):
+            left, right = twist.halves[net, -1], twist.halves[lower if net == upper else upper, 1]
+            if right.low - left.high < ALONG:
+                raise LayoutError(f"{net} and {right.net} come too near on the centre line in the channel below row "
+                                  f"{channel.index - 1}")
 
     def _well_depth(self, channel):
         """Depth of the n-well ring below the first lane, where the pmos row is above the channel."""
@@ -317,6 +487,10 @@ class Channels:
         every trunk below the ones that must stay above it."""
         mirror = self.plan.mirror_nets
         groups, seen = [], set()
+        for twist in channel.twists:
+            group = [trunk for trunk, _ in twist.block()]
+            seen.update(id(trunk) for trunk in group)
+            groups.append(group)
         for trunk in sorted(trunks, key=lambda trunk: (trunk.low, trunk.net)):
             if id(trunk) in seen:
                 continue
@@ -357,6 +531,9 @@ class Channels:
         candidates = {0}
         for trunk in placed:
             candidates.update((trunk.depth + PITCH, trunk.depth + STACK, trunk.depth + 2 * PITCH))
+            # a twist may fit with its upper lanes above a trunk that its lower ones clear
+            candidates.update(trunk.depth + step - offset for offset in set(offsets)
+                              for step in (PITCH, STACK, 2 * PITCH) if trunk.depth + step - offset > 0)
         for depth in fixed.values():
             candidates.update((depth + PITCH, depth + STACK))
         for depth in sorted(candidates):
@@ -414,6 +591,8 @@ def _home(channel, stub):
     for trunk in channel.trunks.get(stub.net, []):
         if trunk.sides_of is not None and stub.side not in trunk.sides_of:
             continue
+        if trunk.twist is not None and trunk is trunk.twist.middles[trunk.net]:
+            continue
         if trunk.low <= stub.x <= trunk.high:
             return trunk
     return None
@@ -439,9 +618,12 @@ def plan_channels(plan, well_half):
 # drawing
 
 def route(plan, canvas):
-    """Draw every channel's trunks, stubs, rings landings and links, and finish them to the rules."""
+    """Draw the gate web of the input pair, every channel's trunks, stubs, rings landings, twists and links, and
+    finish them to the rules."""
     channels = plan.channels
     drawing = Drawing()
+    if plan.web is not None:
+        plan.web.draw(canvas)
     pins = [pin for unit in plan.units for pin in unit.pins]
     for pin in pins:
         drawing.block("metal2", (pin.x - WIRE // 2, pin.y - END, pin.x + WIRE // 2, pin.y + END), pin.net)
@@ -477,6 +659,11 @@ def route(plan, canvas):
         for group in channel.trunks.values():
             for trunk in group:
                 _trunk(drawing, plan, channel, trunk, top - trunk.depth)
+        for twist in channel.twists:
+            for net, x, first, second, (low, high) in twist.jogs():
+                drawing.vertical("metal2", net, x, top - low, top - high, 0)
+                for trunk in (first, second):
+                    drawing.via("via2", net, x, top - trunk.depth)
     _links(drawing, plan, channels)
     fixed = [("metal2", (pin.x - WIRE // 2, pin.y - END, pin.x + WIRE // 2, pin.y + END), pin.net) for pin in pins]
     drawing.fill_gaps(fixed)
@@ -543,8 +730,8 @@ def _trunk(drawing, plan, channel, trunk, y):
 
 def _far_end(plan, channel, trunk, stub, y):
     """Where a stub of a latch node ends: past the trunk of its image as well, so that the two nodes are wired
-    alike; other stubs end on their own trunk."""
-    if trunk.net not in plan.channels.matched:
+    alike; other stubs, and those of a twist, whose halves are mirror images already, end on their own trunk."""
+    if trunk.net not in plan.channels.matched or trunk.twist is not None:
         return y
     image = plan.mirror_nets.get(trunk.net)
     partner = next((other for other in channel.trunks.get(image, []) if _overlap(trunk, other)), None)
@@ -607,6 +794,9 @@ def label_ports(plan, drawing, canvas):
             canvas.text("metal1", (left + right) // 2, top, port)
             continue
         wires = [(layer, box) for layer, box, net in drawing.drawn if net == port and layer.startswith("metal")]
+        if not wires and plan.web is not None and port in plan.web.labels:
+            canvas.text("metal1", *plan.web.labels[port], port)
+            continue
         if not wires:
             raise LayoutError(f"the port {port} has no wire to carry its label")
         layer, box = max(wires, key=lambda item: max(item[1][2] - item[1][0], item[1][3] - item[1][1]))

@@ -82,6 +82,7 @@ def test_every_port_has_a_label_on_metal_in_the_top_cell(committed_layout):
 
 @pytest.mark.parametrize("old, new, group", [
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", "input_pair"),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6", "input_pair"),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3", "latch_nmos"),
     ("[reset]\nw = 0.3", "[reset]\nw = 0.255", "reset"),
     ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }", "ready_buffer.nmos"),
