@@ -163,3 +163,84 @@ Every testbench drives clk through an inverter of its own (1/0.5 um, from an ide
      - the same as above, for an evaluation at each end of the final bracket (36 nV wide)
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
+
+Layout
+------
+
+layout/comparator.py draws the cell in KLayout from sizes.toml and the connection table in wrasp/topology.py, with every transistor a SG13_dev PCell. The core rows are mirrored about the vertical centre line, and the matched devices of each pair lie at equal distances on either side. The logic rows are not mirrored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (top to bottom)
+     - Devices
+   * - logic, NMOS
+     - M39, M41, M37, M36, M32, M33, M25, M24, M17, M19, M21
+   * - logic, PMOS
+     - M38, M40, M35, M34, M30, M31, M22, M23, M16, M18, M20
+   * - switches
+     - M14, M9, M13, M10, M15
+   * - input pair
+     - dummy, M3 and M4 in the pattern ABBABAAB (quarters of each device), dummy
+   * - latch PMOS
+     - M26, M11, dummy, M5, M6, dummy, M12, M28
+   * - latch NMOS
+     - M7, M27, dummy, M1, M2, dummy, M29, M8
+
+The input pair pattern is a common centroid that is also its own mirror image with M3 and M4 exchanged, so both devices get the same drain and source diffusion. Its ng must therefore be a multiple of 4. The gates of the pair are joined in poly beside the row, one of them bridged over the other in Metal1, so no input wire crosses the channel above the latch nodes. Metal1 is used inside the rows, Metal2 runs vertically and Metal3 horizontally in the channels between them, and Metal4 carries the clocks and outputs from the logic rows down to the core. Where von and vop (and sp and sn) cross the centre line, each is split into two halves on shared lanes, joined by a short piece of its own, so that their wiring stays a mirror image. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
+
+Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
+
+Datasheet
+---------
+
+The figures below are from `signoff run signoff/comparator.toml` on the extracted layout (Magic, capacitance only, 70.8 fF of wiring) with the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, extracted (ps)
+     - Delay, schematic (ps)
+     - Energy, extracted (fJ)
+     - Energy, schematic (fJ)
+     - Flip point, extracted (mV)
+   * - tt, 1.2 V, 27 C
+     - 531, 521, 524
+     - 317, 306, 306
+     - 285, 287
+     - 154, 154
+     - +0.040
+   * - ss, 1.14 V, 85 C
+     - 772, 755, 760
+     - 450, 433, 433
+     - 253, 254
+     - 133, 133
+     - +0.032
+   * - ss, 1.14 V, -40 C
+     - 713, 686, 691
+     - 415, 388, 388
+     - 238, 240
+     - 124, 124
+     - +0.030
+   * - ff, 1.26 V, -40 C
+     - 367, 360, 362
+     - 225, 218, 218
+     - 325, 326
+     - 181, 181
+     - +0.048
+   * - ff, 1.26 V, 85 C
+     - 437, 433, 436
+     - 265, 261, 261
+     - 353, 354
+     - 197, 197
+     - +0.047
+
+The layout measures 369.6 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 and 1.9 times more after extraction, and both stand in signoff/pending. The first-cut sizes were not chosen for speed or energy. The wiring adds 10 to 11 fF to each latch node and 8 to 10 fF to each of clk, clk2 and clk3, which is why extraction costs this much. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
+
+The higher output stays above 93.9% of vdd in every evaluation of the transient bench and above 93.0% within 36 nV of the flip point, against the project's rows of 50%.
+
+CI time
+-------
+
+`.ci/run` on a fresh clone, restricted to two cores with taskset, with an empty HOME, took 4 minutes 5 seconds for the layout before the present one (same benches and faults, 317 s of user time). The main parts were pytest (100 s), the kit's DRC deck (26 s), the transient and metastable benches at five corners after extraction (109 s) and the two faults (20 s, in a run where one fault build failed; 73 to 86 s when both build). The run of the present layout is given in the closing note of the issue that introduced it.
