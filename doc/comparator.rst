@@ -236,11 +236,25 @@ The figures below are from `signoff run signoff/comparator.toml` on the extracte
      - 197, 197
      - +0.047
 
-The layout measures 369.6 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 and 1.9 times more after extraction, and both stand in signoff/pending. The first-cut sizes were not chosen for speed or energy. The wiring adds 10 to 11 fF to each latch node and 8 to 10 fF to each of clk, clk2 and clk3, which is why extraction costs this much. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
+The layout measures 369.6 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 and 1.9 times more after extraction, and both stand in signoff/pending. The first-cut sizes were not chosen for speed or energy. The wiring adds about 11 fF to each latch node and 8.6 to 9.8 fF to each of clk, clk2 and clk3, which is why extraction costs this much. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
 
 The higher output stays above 93.9% of vdd in every evaluation of the transient bench and above 93.0% within 36 nV of the flip point, against the project's rows of 50%.
 
 CI time
 -------
 
-`.ci/run` on a fresh clone, restricted to two cores with taskset, with an empty HOME, took 4 minutes 5 seconds for the layout before the present one (same benches and faults, 317 s of user time). The main parts were pytest (100 s), the kit's DRC deck (26 s), the transient and metastable benches at five corners after extraction (109 s) and the two faults (20 s, in a run where one fault build failed; 73 to 86 s when both build). The run of the present layout is given in the closing note of the issue that introduced it.
+`.ci/run` on a fresh clone of the commit that added this chapter, restricted to two cores with taskset and with an empty HOME, took 4 minutes 0 seconds (317 s of user time) against the budget of 45 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - pytest (85 tests)
+     - 79 s
+   * - views, kit DRC deck, LVS and extraction
+     - about 25 s
+   * - transient and metastable benches at five corners, extracted
+     - 84 s
+   * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
+     - 67 s

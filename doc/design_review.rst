@@ -67,7 +67,7 @@ Budgets
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The mirrored routing is drawn by layout/comparator.py. The extracted capacitances are printed by wrasp predict (offset model issue, part 5), and the offset_systematic row judges the result (offset issue, part 3).
+     - The layout holds the wiring of von and vop to 11.135 and 11.138 fF with equal diffusion on both, and the metastable bench reads a flip point of +0.03 to +0.05 mV after extraction at every corner (signoff run of the comparator chapter's datasheet). No test holds the 25 aF yet: wrasp predict prints the capacitances (offset model issue, part 5), and the offset_systematic row judges the result (offset issue, part 3).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
