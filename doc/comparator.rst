@@ -243,7 +243,7 @@ The higher output stays above 93.9% of vdd in every evaluation of the transient 
 CI time
 -------
 
-`.ci/run` on a fresh clone of the commit that added this chapter, restricted to two cores with taskset and with an empty HOME, took 4 minutes 0 seconds (317 s of user time) against the budget of 45 minutes.
+`.ci/run` on a fresh clone of commit af4430f, restricted to two cores with taskset and with an empty HOME, took 4 minutes 0 seconds (317 s of user time) against the budget of 45 minutes.
 
 .. list-table::
    :header-rows: 1
