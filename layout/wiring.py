@@ -294,12 +294,7 @@ class Channels:
     # lanes
 
     def _lanes(self, channel):
-        for first in channel.stubs:
-            for second in channel.stubs:
-                if first.side == second.side != 0 and first.net != second.net and first.layer == second.layer == "metal2" \
-                        and first.row == second.row and abs(first.x - second.x) < REACH:
-                    raise LayoutError(f"{first.net} and {second.net} leave row {first.row} side by side at "
-                                      f"{first.x / 1000:g} and {second.x / 1000:g} um")
+        _stubs_apart(channel)
         for stubs in channel.directs:
             for other in channel.stubs:
                 if other.net != stubs[0].net and other.layer == "metal2" and any(abs(other.x - stub.x) < REACH for stub in stubs):
@@ -583,6 +578,15 @@ class Channels:
         return row.y + min(low - GUARD_GAP, lanes)
 
 
+def _stubs_apart(channel):
+    for first in channel.stubs:
+        for second in channel.stubs:
+            if first.side == second.side != 0 and first.net != second.net and first.layer == second.layer == "metal2" \
+                    and first.row == second.row and abs(first.x - second.x) < REACH:
+                raise LayoutError(f"{first.net} and {second.net} leave row {first.row} side by side at "
+                                  f"{first.x / 1000:g} and {second.x / 1000:g} um")
+
+
 def _home(channel, stub):
     """The trunk that a stub lands on; the joint of a dogleg counts as landing on the upper part."""
     for trunk in channel.trunks.get(stub.net, []):
@@ -641,12 +645,7 @@ def route(plan, canvas):
     for channel in channels.items:
         top = channel.top
         ring_y = _ring_y(plan, channel)
-        for first in channel.stubs:
-            for second in channel.stubs:
-                if first.side == second.side != 0 and first.net != second.net and first.layer == second.layer == "metal2" \
-                        and first.row == second.row and abs(first.x - second.x) < REACH:
-                    raise LayoutError(f"{first.net} and {second.net} leave row {first.row} side by side at "
-                                      f"{first.x / 1000:g} and {second.x / 1000:g} um")
+        _stubs_apart(channel)
         for stubs in channel.directs:
             upper = next(stub for stub in stubs if stub.side == UP)
             lower = next(stub for stub in stubs if stub.side == DOWN)
