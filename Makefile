@@ -12,7 +12,7 @@ SIZES := design/comparator/sizes.toml
 # the package is run from this tree, so a patched copy of the project builds its own views
 WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 
-.PHONY: all install schematic netlist layout views rebuilt transient test signoff pending check lock clean
+.PHONY: all install schematic netlist layout views rebuilt transient wiring test signoff pending check lock clean
 
 all: install views transient
 
@@ -49,6 +49,11 @@ rebuilt:
 transient:
 	signoff sim $(CONFIG) transient --corner tt --out build/sim/transient -j $(CORES) || [ $$? -eq 1 ]
 	@cat build/sim/transient/spec/table.md
+
+# per-net wiring of the layout as it stands, extracted as signoff extracts it
+wiring: layout
+	signoff extract $(CONFIG) comparator
+	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
 
 test: install
 	$(BIN)/python -m pytest -q

@@ -92,12 +92,26 @@ DEVICES = tuple(Device(*line.split()) for line in _TABLE.strip().splitlines())
 MATCHED_PAIRS = (("M3", "M4"), ("M1", "M2"), ("M5", "M6"), ("M7", "M8"),
                  ("M9", "M10"), ("M14", "M15"), ("M11", "M12"))
 
+# nets exchanged by the mirror about the centre line; every other net is its own mirror
+MIRRORED_NETS = (("von", "vop"), ("sp", "sn"), ("xp", "xn"), ("inp", "inn"), ("vrefp", "vrefn"),
+                 ("outp", "outn"), ("dna", "dnb"))
+
 
 def nets():
     names = set(PORTS)
     for device in DEVICES:
         names.update((device.drain, device.gate, device.source, device.bulk))
     return sorted(names)
+
+
+def mirror(net):
+    """The net's mirror image, or None for a net that is not in the topology."""
+    for left, right in MIRRORED_NETS:
+        if net == left:
+            return right
+        if net == right:
+            return left
+    return net if net in nets() else None
 
 
 def device(name):

@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands are needed:
     make          # installs the package, builds the views from the committed sizes and runs the transient testbench at tt
     make check    # the test command: pytest, every view from source, signoff run, and the pending list
 
-`make` prints the transient figures at tt as a short table. `make check` is what .ci/run calls.
+`make` prints the transient figures at tt as a short table. `make check` is what .ci/run calls. `make wiring` draws and extracts the layout and prints the wiring of every net, which is what the wiring rows of the sign-off judge.
 
 ## Tools
 
@@ -34,7 +34,7 @@ signoff judges the comparator after extraction at five corners (tt, ss and ff at
 
 | path | contents |
 |---|---|
-| wrasp/ | the Python package (topology, sizes, schematic writer, command line) |
+| wrasp/ | the Python package (topology, sizes, schematic writer, wiring bench, command line) |
 | design/comparator/ | sizes.toml and the generated xschem schematic and symbol |
 | xschem/ | the project's xschemrc |
 | layout/ | the KLayout layout generator |
