@@ -191,6 +191,94 @@ The input pair pattern is a common centroid that is also its own mirror image wi
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
 
+Wiring
+------
+
+Every femtofarad of wiring on a latch node or a clock costs delay and energy at every corner, so the extracted layout is held to a wiring budget net by net. The wiring bench (`python3 -m wrasp.wiring`, the command bench wiring in signoff/comparator.toml) reads the extracted netlist, sums the capacitors of each net and of each pair of nets, and prints the figures below. A capacitor between two signal nets counts on both, and one to vdd or vss counts once. The mirror of each net (von and vop, sp and sn, xp and xn, inp and inn, vrefp and vrefn, outp and outn, dna and dnb, every other net its own) is taken from wrasp/topology.py. The bench exits non-zero on a netlist it cannot read, a value it cannot parse, a budgeted net that no device touches, or a neighbour of a latch node that has no mirror. `make wiring` draws the layout, extracts it as signoff does and prints the same figures with every net's wiring, which is the quick loop while drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Budget (row)
+   * - von_ff, vop_ff
+     - wiring on each latch node
+     - 2 fF each (wiring_von, wiring_vop)
+   * - latch_coupling_ff
+     - wiring between von and vop
+     - 0.3 fF (latch_coupling)
+   * - latch_difference_af
+     - von_ff minus vop_ff, absolute
+     - 25 aF (latch_difference)
+   * - neighbour_difference_af
+     - largest difference between von's wiring to a net and vop's wiring to that net's mirror
+     - 5 aF (neighbour_difference)
+   * - clk_ff, clk2_ff, clk3_ff
+     - wiring on each clock
+     - 2 fF each (wiring_clk, wiring_clk2, wiring_clk3)
+   * - total_ff
+     - every capacitor of the netlist
+     - 15 fF, held by the goal on signoff's comparator.wiring_fF
+
+The totals alone do not bound the systematic offset. 25 aF from von to clk against 25 aF from vop to clkb leaves the two totals equal, yet moved the flip point by -2.97 mV at tt on the schematic (metastable bench, tests/test_wiring.py), while 25 aF from von to vss alone moved it by -0.77 mV in a run of the same bench. A clock and its complement inject charge of opposite sign, so each neighbour is compared with its mirror. The goal wiring_sum_error_fF holds the bench's own sum within 0.1 fF of signoff's comparator.wiring_fF in every run.
+
+The first layout misses every budget but the difference of von and vop. The figures below are from `signoff run signoff/comparator.toml` on commit ebcb70d, whose layout is that of commit 3be9b31, and the same figures come from `make wiring`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First layout
+     - Budget
+   * - every net together
+     - 70.77 fF
+     - 15 fF
+   * - von, vop
+     - 11.135 fF, 11.138 fF
+     - 2 fF each
+   * - between von and vop
+     - 5.73 fF
+     - 0.3 fF
+   * - difference of von and vop
+     - 3.8 aF
+     - 25 aF
+   * - von to a net against vop to its mirror, largest
+     - 8.17 aF (vl)
+     - 5 aF
+   * - clk, clk2, clk3
+     - 9.41 fF, 8.58 fF, 9.77 fF
+     - 2 fF each
+   * - outp, outn
+     - 5.93 fF, 7.48 fF
+     -
+   * - sp, sn
+     - 5.95 fF each
+     -
+   * - clkb
+     - 5.82 fF
+     -
+
+On von's side the largest neighbour differences after vl are inp and inn (5.9 and 4.1 aF) and sp (3.0 aF). The rows that the first layout misses stand in signoff/pending with these figures until the redrawn layout meets them.
+
+The cost of the wiring is nearly a fixed amount for each femtofarad. With the extracted netlist of the first layout and every capacitor scaled by the same factor (shared/probes/extraction/energy_split.py with --wiring 0, 0.212 and 1, run on the extracted netlist of the signoff run above), the first-cut sizes gave the figures below. At 15 fF the wiring costs 5.1 ps a femtofarad at ss_hot and 2.7 fJ a femtofarad at ff_hot, and at 70.8 fF 5.3 ps and 2.7 fJ, so the devices must leave that much of each row to the wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Delay at ss_hot
+     - Energy at ff_hot
+   * - none
+     - 381 ps
+     - 162.1 fJ
+   * - 15.0 fF, shaped as the first layout's
+     - 457 ps
+     - 202.7 fJ
+   * - 70.8 fF, the first layout
+     - 755 ps
+     - 352.6 fJ
+
 Datasheet
 ---------
 
