@@ -331,18 +331,18 @@ The higher output stays above 93.9% of vdd in every evaluation of the transient 
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit af4430f, restricted to two cores with taskset and with an empty HOME, took 4 minutes 0 seconds (317 s of user time) against the budget of 45 minutes.
+`.ci/run` on a fresh clone of commit d94f475, restricted to two cores with taskset and with an empty HOME, took 4 minutes 44 seconds (367 s of user time) against the budget of 45 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (85 tests)
-     - 79 s
+   * - pytest (139 tests)
+     - 115 s
    * - views, kit DRC deck, LVS and extraction
      - about 25 s
-   * - transient and metastable benches at five corners, extracted
-     - 84 s
+   * - transient and metastable benches at five corners and the wiring bench, extracted
+     - 89 s
    * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
-     - 67 s
+     - 69 s
