@@ -154,6 +154,16 @@ def test_neighbour_without_mirror_fails(tmp_path):
     assert done.returncode == 1 and "a_12_34#" in done.stderr and "mirror" in done.stderr
 
 
+def test_parameter_card_is_passed_over(tmp_path):
+    found = wiring.figures(wiring.read(netlist(tmp_path, [".param scale=1", "C1 von vss 1f"])))
+    assert found["von_ff"] == pytest.approx(1)
+
+
+def test_other_control_card_fails(tmp_path):
+    done = bench(netlist(tmp_path, [".model nch nmos level=1", "C1 von vss 1f"]))
+    assert done.returncode == 1 and ".model" in done.stderr
+
+
 def test_missing_file_fails(tmp_path):
     done = bench(tmp_path / "absent.spice")
     assert done.returncode == 1 and "cannot read" in done.stderr

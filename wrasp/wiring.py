@@ -107,7 +107,9 @@ def read(path, cell=CELL):
             continue
         if not inside:
             continue
-        if head.startswith(".") and head not in (".param", ".include", ".lib"):
+        if head in (".param", ".include", ".lib"):
+            continue
+        if head.startswith("."):
             raise WiringError(f"{path}:{number}: {words[0]} inside subcircuit {cell} is not read by the wiring bench")
         nodes = _nodes(words)
         if nodes is None:
