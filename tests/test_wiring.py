@@ -164,6 +164,13 @@ def test_other_control_card_fails(tmp_path):
     assert done.returncode == 1 and ".model" in done.stderr
 
 
+def test_continuation_without_card_fails(tmp_path):
+    path = tmp_path / "orphan.spice"
+    path.write_text("+ von vss 1f\n" + BARE.format(capacitors=""))
+    done = bench(path)
+    assert done.returncode == 1 and f"{path}:1: a continuation line" in done.stderr
+
+
 def test_missing_file_fails(tmp_path):
     done = bench(tmp_path / "absent.spice")
     assert done.returncode == 1 and "cannot read" in done.stderr

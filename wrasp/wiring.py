@@ -54,7 +54,7 @@ def farads(text):
     return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
-def _lines(text):
+def _lines(path, text):
     """Cards with their continuation lines joined, each with the line number it starts on."""
     cards = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -63,7 +63,7 @@ def _lines(text):
             continue
         if stripped.startswith("+"):
             if not cards:
-                raise WiringError(f"line {number}: a continuation line with no card before it")
+                raise WiringError(f"{path}:{number}: a continuation line with no card before it")
             cards[-1][1] += " " + stripped[1:]
         else:
             cards.append([number, stripped])
@@ -93,7 +93,7 @@ def read(path, cell=CELL):
         raise WiringError(f"{path}: cannot read ({reason})") from None
 
     wiring, inside, found = Wiring(), False, False
-    for number, card in _lines(text):
+    for number, card in _lines(path, text):
         words = card.split()
         head = words[0].lower()
         if head == ".subckt":
