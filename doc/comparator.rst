@@ -279,6 +279,57 @@ The cost of the wiring is nearly a fixed amount for each femtofarad. With the ex
      - 755 ps
      - 352.6 fJ
 
+Layouts tried
+-------------
+
+The layout is being redrawn for the wiring budget, and the first layout's generator (layout/comparator.py) stays the product until a redrawn one beats it. The first mirror-floorplan attempt is layout/mirror/comparator.py, built with ``make wiring GENERATOR=layout/mirror/comparator.py``. Its core is drawn for the left half and mirrored about the centre line, with the rows stacked from the bottom as latch nmos, latch pmos, the input pair in two rows and the switch row, and the logic above them. The input pair is a cross quad (M3 in the upper left and lower right quarters) whose gates meet in poly between its two rows, and each latch pair is one diffusion a side with the outer device's fingers beside the inner one's. Each latch node has its left part on a Metal2 spine beside the centre line and its right part on a spine outside the latch devices. The two parts cross only at the centre line, once below the latch nmos and once above the input pair, with the other net on top at each crossing. sp and sn cross above the input pair in the same way. clk runs down the centre line on Metal4, clk2, clk3, outp and outn climb to the logic on Metal4, and the nets of the logic run on Metal3 tracks over the top of the n-well ring.
+
+The figures below are from ``make wiring GENERATOR=layout/mirror/comparator.py`` on commit e73c6f9, and ``signoff run signoff/comparator.toml --only drc,lvs`` passed on the same GDS. The first layout's column is the run of the Wiring section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First layout
+     - First mirror attempt
+     - Budget
+   * - every net together
+     - 70.77 fF
+     - 73.56 fF
+     - 15 fF
+   * - von, vop
+     - 11.135 fF, 11.138 fF
+     - 12.367 fF, 12.365 fF
+     - 2 fF each
+   * - between von and vop
+     - 5.73 fF
+     - 3.40 fF
+     - 0.3 fF
+   * - difference of von and vop
+     - 3.8 aF
+     - 2.0 aF
+     - 25 aF
+   * - von to a net against vop to its mirror, largest
+     - 8.17 aF (vl)
+     - 46.5 aF (vss)
+     - 5 aF
+   * - clk, clk2, clk3
+     - 9.41 fF, 8.58 fF, 9.77 fF
+     - 7.02 fF, 8.06 fF, 11.31 fF
+     - 2 fF each
+   * - outp, outn
+     - 5.93 fF, 7.48 fF
+     - 10.49 fF, 8.76 fF
+     -
+   * - area
+     - 369.6 um2
+     - 663.6 um2
+     - 600 um2 (area row)
+
+The attempt is not adopted, because it carries more wiring in all and on each latch node, and its area misses the 600 um2 row. What holds it there is the floorplan, not a rule. The outer spine must stand outside every device that touches a latch node, so each crossing runs its lanes over the half-width of the widest latch row (about 9 um) on both nets, and every pin reaches its spine on its own Metal3 stub. The logic needs seven tracks at 520 nm pitch over the ring, and the enable switches and the output devices widen the latch rows, which makes the cell 27.1 um wide. The crossings are the part that worked: the coupling between von and vop fell from 5.73 to 3.40 fF and their difference stayed within 2 aF. A vss line on the middle track of each crossing, along the full lanes, gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command before it was taken out, and that variant's code is not kept. The largest neighbour difference (46.5 aF, von to vss against vop to vss) comes from the two crossings, which lie in different surroundings. The next attempt must bring the outer spines inside the latch rows and put the logic beside the core rather than over it.
+
+The attempt draws the sizes that the front will sweep (input pair and latch nmos 0.5 to 8 um wide, switches 0.5 to 6 um, lengths 0.13 to 1 um, 1 to 8 fingers) and refuses others with a message that names the group, and so does a finger off the 5 nm grid (tests/test_layout_mirror.py). An odd finger count of the input pair is refused as well, because the mirror exchanges M3 and M4, and no split of 1 or 5 fingers a device puts both centroids on the centre line. The runs of the smallest, the largest and a mixed size point through ``signoff run``, and the datasheet at five corners on a redrawn layout, have not been made, because the attempt is not adopted.
+
 Datasheet
 ---------
 

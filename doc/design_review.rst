@@ -67,7 +67,7 @@ Budgets
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout, wiring bench), and the metastable bench reads a flip point of +0.03 to +0.05 mV after extraction at every corner (signoff run of the comparator chapter's datasheet). wrasp predict will print the node capacitances (offset model issue), and the offset_systematic row judges the result (offset issue).
+     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 2.0 aF on the first mirror-floorplan attempt, wiring bench), and the metastable bench reads a flip point of +0.03 to +0.05 mV after extraction at every corner (signoff run of the comparator chapter's datasheet). wrasp predict will print the node capacitances (offset model issue), and the offset_systematic row judges the result (offset issue).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
@@ -178,7 +178,7 @@ The findings below concern the wiring budget, the wiring bench and the redrawn l
      - Each latch node drives a gate on the other side, and the centroid puts a drain of each input device on both sides, so von and vop must cross, and a mirror that swaps them would short them at the centre line.
      - serious
      - von and vop cross only at the centre line, in short pieces, with the net on top alternating and a vss line between lanes that run side by side.
-     - The row latch_coupling (0.3 fF), pending on the first layout at 5.73 fF. The crossing itself comes with the redrawn layout (layout issue).
+     - The row latch_coupling (0.3 fF), pending on the first layout at 5.73 fF. The first mirror-floorplan attempt (layout/mirror/comparator.py) draws the crossings at the centre line with the net on top alternating, and its run gave 3.40 fF between von and vop and 2.0 aF between their totals, with DRC and LVS clean (comparator chapter, section Layouts tried). The attempt is not adopted, so the row stays pending until a redrawn layout is.
    * - W3
      - 25 aF from von to clk and 25 aF from vop to clkb leave the totals equal, yet moved the flip point by about 3 mV at tt.
      - serious
