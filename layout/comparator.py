@@ -44,11 +44,11 @@ def draw(size_path):
         return layout, plan
 
 
-def main(size_path, out_path):
+def main(size_path, out_path, generator=draw, name="layout/comparator.py"):
     try:
-        layout, _ = draw(size_path)
+        layout, _ = generator(size_path)
     except (LayoutError, sizes_file.SizesError) as error:
-        sys.stderr.write(f"layout/comparator.py: {error}\n")
+        sys.stderr.write(f"{name}: {error}\n")
         sys.exit(1)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))

@@ -1,16 +1,11 @@
-import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
+from layouts import SIZES, generate, sizes_with
 
 from wrasp import topology
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "design" / "comparator" / "sizes.toml"
-GENERATOR = ROOT / "layout" / "comparator.py"
 METALS = {8, 10, 30, 50}
 LABEL_PURPOSE = 25
 
@@ -29,30 +24,6 @@ for index in layout.layer_indexes():
         inside = metal.interacting(pya.Region(pya.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() > 0
         print("label", info.layer, info.datatype, text.string, int(inside))
 """
-
-
-def klayout_path():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's PCells cannot be found"
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    assert path.is_dir(), f"{path} is missing"
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    return path
-
-
-def generate(sizes, out):
-    # the kit's PCell library loads through the temporary folder, which other klayout runs must not share
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()), TMPDIR=str(Path(out).parent))
-    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
-
-
-def sizes_with(tmp_path, old, new):
-    text = SIZES.read_text()
-    assert old in text, f"the committed sizes have no {old!r}"
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -1,36 +1,12 @@
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
+from layouts import ROOT, SIZES, generate, sizes_with
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "design" / "comparator" / "sizes.toml"
 GENERATOR = ROOT / "layout" / "mirror" / "comparator.py"
-
-
-def generate(sizes, out):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's PCells cannot be found"
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"),
-               TMPDIR=str(Path(out).parent))
-    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
-
-
-def sizes_with(tmp_path, old, new):
-    text = SIZES.read_text()
-    assert old in text, f"the committed sizes have no {old!r}"
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def test_committed_sizes_are_drawn(tmp_path):
     out = tmp_path / "comparator.gds"
-    run = generate(SIZES, out)
+    run = generate(SIZES, out, GENERATOR)
     assert run.returncode == 0, run.stderr
     assert out.stat().st_size > 0
 
@@ -50,7 +26,7 @@ def test_committed_sizes_are_drawn(tmp_path):
 ])
 def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new, words):
     out = tmp_path / "comparator.gds"
-    run = generate(sizes_with(tmp_path, old, new), out)
+    run = generate(sizes_with(tmp_path, old, new), out, GENERATOR)
     assert run.returncode != 0
     for word in words:
         assert word in run.stderr, run.stderr
@@ -59,7 +35,7 @@ def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new
 
 def test_missing_sizes_fail_without_a_layout(tmp_path):
     out = tmp_path / "comparator.gds"
-    run = generate(tmp_path / "sizes.toml", out)
+    run = generate(tmp_path / "sizes.toml", out, GENERATOR)
     assert run.returncode != 0
     assert "sizes.toml" in run.stderr, run.stderr
     assert not out.exists()

@@ -6,11 +6,12 @@ import pya
 REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY))
 
-from layout.mirror.devices import (DOWN, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP,
-                                   VIA, VIA_PAD, Canvas, LayoutError, Run, check_finger, contact,
-                                   dummy, guard_ring, image, nm, snap, tie, well_ring)  # noqa: E402
+from layout.comparator import main as write  # noqa: E402
+from layout.devices import NWELL_OVER_RING, RING, Canvas, LayoutError, check_finger, nm, snap  # noqa: E402
+from layout.mirror.devices import (DOWN, PSD_APART, PSD_MERGE, UP, Run, contact, dummy, guard_ring, image, tie,  # noqa: E402
+                                   well_ring)
 from layout.mirror.logic import Logic  # noqa: E402
-from layout.mirror.routing import CUTS, END, Drawing  # noqa: E402
+from layout.mirror.routing import END, Drawing  # noqa: E402
 from wrasp import sizes as sizes_file  # noqa: E402
 from wrasp import topology  # noqa: E402
 
@@ -127,7 +128,6 @@ class Core:
 
     def rows(self):
         pair = self.size["M3"]
-        check_finger("input_pair", nm(pair.w), pair.ng)
         self.latch_n = self.latch("M1", "M2", DOWN)
         self.latch_p = self.latch("M5", "M6", UP)
         self.reset = self.device("M7", "vss", DOWN, 1)
@@ -175,8 +175,7 @@ class Core:
 
     def stack(self):
         self.ring_bottom = 0
-        self.twist_low = (500, 910, 1320)
-        rows = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
+        self.twist_low = tuple(500 + PITCH * step for step in range(3))
         self.row_n.place(snap(self.twist_low[2] + 560 - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
@@ -192,7 +191,7 @@ class Core:
         self.twist_sources = tuple(self.twist_high[2] + PITCH * step for step in range(2, 5))
         self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + COMB + 80 - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
-        self.rows_core = rows
+        self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
 
     def draw_devices(self):
         for row in self.rows_core:
@@ -226,37 +225,7 @@ class Wiring:
     def __init__(self, core):
         self.core = core
         self.d = core.drawing
-        self.vias = []
-
-    def lift(self, net, x, y, top=3, bottom=1, mirrored=True, pad=True):
-        for level in range(bottom, top):
-            self.via(f"via{level}", net, x, y, mirrored, pad)
-
-    def via(self, cut, net, x, y, mirrored=True, pad=True):
-        """A via with its pads; a gate contact's own Metal1 pad takes the place of the strip pad (pad=False). A via
-        within reach of one of its own net on the same level is left out, since their pads join."""
-        if (cut, net, x, y) in self.vias:
-            return
-        if any(other[0] == cut and other[1] == net and abs(other[2] - x) < 410 and abs(other[3] - y) < 410
-               for other in self.vias):
-            if cut != "via1" or not pad:
-                return
-        self.vias.append((cut, net, x, y))
-        from layout.mirror.routing import CUTS
-        from layout.mirror.devices import STRIP_PAD, VIA, VIA_PAD
-        lower, upper = CUTS[cut]
-        self.d.draw(cut, (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net, mirrored)
-        for layer in (lower, upper):
-            if layer == "metal1" and not pad:
-                continue
-            width, height = STRIP_PAD if layer == "metal1" else VIA_PAD[::-1] if layer == "metal3" else VIA_PAD
-            self.d.draw(layer, (x - width // 2, y - height // 2, x + width // 2, y + height // 2), net, mirrored)
-
-    def h(self, layer, net, y, x1, x2, mirrored=True):
-        self.d.draw(layer, (min(x1, x2) - END, y - 100, max(x1, x2) + END, y + 100), net, mirrored)
-
-    def v(self, layer, net, x, y1, y2, mirrored=True):
-        self.d.draw(layer, (x - 100, min(y1, y2) - END, x + 100, max(y1, y2) + END), net, mirrored)
+        self.via, self.lift, self.h, self.v = self.d.via, self.d.lift, self.d.horizontal, self.d.vertical
 
     def m1(self, net, box, mirrored=True):
         self.d.draw("metal1", box, net, mirrored)
@@ -463,7 +432,7 @@ class Wiring:
         self.via("via2", "sp", x_sp, high)
         self.twist(core.twist_sources, "sp", "sn", x_sp, x, spines=False)
 
-    def clocks(self, band):  # noqa: C901
+    def clocks(self, band):
         """clk down the centre line on Metal4 from the logic to the reset devices and the crossings below them;
         clk3, clk2 and outp climb on Metal4 from their devices to the logic."""
         core = self.core
@@ -622,16 +591,6 @@ def draw(size_path):
     return layout, core
 
 
-def main(size_path, out_path):
-    try:
-        layout, _ = draw(size_path)
-    except (LayoutError, sizes_file.SizesError) as error:
-        sys.stderr.write(f"layout/comparator.py: {error}\n")
-        sys.exit(1)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out_path))
-    print(f"wrote {out_path}")
-
-
 if __name__ == "__main__":
-    main(Path(globals().get("sizes", "design/comparator/sizes.toml")), Path(globals().get("out", "build/gds/comparator.gds")))
+    write(Path(globals().get("sizes", "design/comparator/sizes.toml")), Path(globals().get("out", "build/gds/comparator.gds")),
+          draw, "layout/mirror/comparator.py")

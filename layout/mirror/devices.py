@@ -4,24 +4,10 @@ from dataclasses import dataclass
 
 import pya
 
-# GDS layers of SG13G2 (number, datatype)
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-}
-LABEL_PURPOSE = 25
-LIBRARY = "SG13_dev"
+from layout.devices import (CONT, CONT_IN_POLY, CONT_SPACE, GATE_PAD, LAYERS, LIBRARY, NWELL_OVER_RING, PSD_OVER_RING,
+                            RING, LayoutError, _ring_sides, snap)
 
-# design rules (nm)
-CONT = 160
-CONT_SPACE = 180
-CONT_IN_POLY = 70
 POLY_SPACE = 180
-VIA = 190
-VIA_END = 50
-WIRE = 200
-ACTIV_SPACE = 210
 # pSD of two pmos runs merges below this Activ spacing and keeps pSD.b from the second
 PSD_MERGE = 360
 PSD_APART = 670
@@ -32,61 +18,9 @@ BAR_FAR = FINGER_END + POLY_SPACE
 BAR = 200
 # gate contact beside the run: its Metal1 pad clears the end strip by M1.b, its poly pad the Activ by Gat.e
 PAD_BESIDE = 300
-GATE_PAD = (320, 290)
 POLY_PAD = CONT + 2 * CONT_IN_POLY
-# Metal1 under the Via1 of a strip, and Metal2 or Metal3 under a via
-STRIP_PAD = (210, 440)
-VIA_PAD = (WIRE, VIA + 2 * VIA_END)
-
-# the PCell draws a source or drain strip without contacts for these finger widths
-SAFE_FINGER = 300
-FINGER_STEP = 10
-
-# rings: Activ and Metal1 width, and the enclosures that the deck asks for
-RING = 300
-PSD_OVER_RING = 100
-NWELL_OVER_RING = 240
 
 UP, DOWN = 1, -1
-
-
-def nm(microns):
-    return int(round(microns * 1000))
-
-
-def snap(value, step=5):
-    return int(round(value / step)) * step
-
-
-class LayoutError(Exception):
-    pass
-
-
-class Canvas:
-    """The top cell and its layers, drawn in nm."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.scale = round(0.001 / layout.dbu)
-        self._indexes = {}
-
-    def index(self, name, purpose=None):
-        number, datatype = LAYERS[name]
-        key = (number, datatype if purpose is None else purpose)
-        if key not in self._indexes:
-            self._indexes[key] = self.layout.layer(*key)
-        return self._indexes[key]
-
-    def box(self, name, x1, y1, x2, y2):
-        box = pya.Box(min(x1, x2) * self.scale, min(y1, y2) * self.scale, max(x1, x2) * self.scale, max(y1, y2) * self.scale)
-        self.cell.shapes(self.index(name)).insert(box)
-
-    def centred(self, name, x, y, width, height):
-        self.box(name, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-
-    def text(self, name, x, y, string):
-        self.cell.shapes(self.index(name, LABEL_PURPOSE)).insert(pya.Text(string, pya.Trans(x * self.scale, y * self.scale)))
 
 
 @dataclass
@@ -126,16 +60,6 @@ def pcell(layout, kind, finger_nm, length_nm, fingers):
                                     max(box[2] for box in activ), max(box[3] for box in activ),
                                     (min(box[1] for box in polys), max(box[3] for box in polys))))
     return _shapes[key]
-
-
-def check_finger(group, width_nm, fingers):
-    finger = width_nm / fingers
-    if finger != int(finger) or finger % 5:
-        raise LayoutError(f"{group}: w = {width_nm / 1000:g} um over ng = {fingers} gives a finger off the 5 nm grid")
-    if finger < SAFE_FINGER and finger % FINGER_STEP:
-        raise LayoutError(f"{group}: a finger of {finger / 1000:g} um (w = {width_nm / 1000:g} um, ng = {fingers}) is under "
-                          f"{SAFE_FINGER / 1000:g} um and no multiple of {FINGER_STEP} nm, where the kit's PCell draws "
-                          "its strips without contacts")
 
 
 class Run:
@@ -275,13 +199,6 @@ def tie(run, drawing):
 
 
 # rings
-
-def _ring_sides(box, width):
-    left, bottom, right, top = box
-    half = width // 2
-    return [(left - half, bottom - half, right + half, bottom + half), (left - half, top - half, right + half, top + half),
-            (left - half, bottom + half, left + half, top - half), (right - half, bottom + half, right + half, top - half)]
-
 
 def _ring(canvas, drawing, box, net):
     """Activ, Metal1 and a row of contacts along a ring whose centre line is box."""

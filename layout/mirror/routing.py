@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import pya
 
-from layout.mirror.devices import STRIP_PAD, VIA, VIA_END, VIA_PAD, WIRE, LayoutError
+from layout.devices import STRIP_PAD, VIA, VIA_END, VIA_PAD, WIRE, LayoutError
 
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "via1": 220, "via2": 220, "via3": 220}
 AREA = {"metal1": 90_000, "metal2": 144_000, "metal3": 144_000, "metal4": 144_000}
@@ -28,6 +28,7 @@ class Drawing:
     def __init__(self, mirror_net=None):
         self.bins = {layer: defaultdict(list) for layer in SPACE}
         self.drawn = []
+        self.vias = []
         self.mirror_net = mirror_net
 
     def _keys(self, box, margin):
@@ -61,24 +62,33 @@ class Drawing:
 
     # pieces
 
-    def vertical(self, layer, net, x, y1, y2, reach=END):
-        self.draw(layer, (x - HALF, min(y1, y2) - reach, x + HALF, max(y1, y2) + reach), net)
+    def vertical(self, layer, net, x, y1, y2, mirrored=True):
+        self.draw(layer, (x - HALF, min(y1, y2) - END, x + HALF, max(y1, y2) + END), net, mirrored)
 
-    def horizontal(self, layer, net, y, x1, x2, reach=END):
-        self.draw(layer, (min(x1, x2) - reach, y - HALF, max(x1, x2) + reach, y + HALF), net)
+    def horizontal(self, layer, net, y, x1, x2, mirrored=True):
+        self.draw(layer, (min(x1, x2) - END, y - HALF, max(x1, x2) + END, y + HALF), net, mirrored)
 
-    def via(self, cut, net, x, y):
-        """A via with its pads below and above; Metal1 under Via1 is a strip pad."""
+    def via(self, cut, net, x, y, mirrored=True, pad=True):
+        """A via with its pads, the Metal3 pad along the track; a gate contact's or a comb's own Metal1 takes the
+        place of the strip pad (pad=False). A via within reach of one of its own net on the same level is left out,
+        since their pads join."""
+        near = [other for other in self.vias if other[:2] == (cut, net) and abs(other[2] - x) < 410
+                and abs(other[3] - y) < 410]
+        if near and (cut != "via1" or not pad or (cut, net, x, y) in near):
+            return
+        self.vias.append((cut, net, x, y))
         lower, upper = CUTS[cut]
-        self.draw(cut, (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net)
+        self.draw(cut, (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net, mirrored)
         for layer in (lower, upper):
-            width, height = STRIP_PAD if layer == "metal1" else VIA_PAD
-            self.draw(layer, (x - width // 2, y - height // 2, x + width // 2, y + height // 2), net)
+            if layer == "metal1" and not pad:
+                continue
+            width, height = STRIP_PAD if layer == "metal1" else VIA_PAD[::-1] if layer == "metal3" else VIA_PAD
+            self.draw(layer, (x - width // 2, y - height // 2, x + width // 2, y + height // 2), net, mirrored)
 
-    def stack(self, net, x, y, low, high):
-        """Vias from metal number low up to metal number high at one point."""
-        for level in range(low, high):
-            self.via(f"via{level}", net, x, y)
+    def lift(self, net, x, y, top=3, bottom=1, mirrored=True, pad=True):
+        """Vias from metal number bottom up to metal number top at one point."""
+        for level in range(bottom, top):
+            self.via(f"via{level}", net, x, y, mirrored, pad)
 
     # finishing
 
