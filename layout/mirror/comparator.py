@@ -144,15 +144,20 @@ class Core:
         self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
             ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
             ("upper", "pmos", self.upper))}
-        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"], self.out_n]))
-        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.out_p]))
+        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"]]))
+        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"]]))
         self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]]))
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
         self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
-        # the outer spines stand outside every device that holds a latch node
+        # the outer spines stand outside the latch pairs and the input pair; the output devices, which touch both
+        # latch nodes, stand outside them, then outp on its way up, then the enable switch
         self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower) for run in row.runs)
         self.outer -= SPINE_CLEAR
-        self.enable.x = self.outer - 3 * SPINE_CLEAR - self.enable.reach()[2]
+        for row, run in ((self.row_n, self.out_n), (self.row_p, self.out_p)):
+            run.x = self.outer - SPINE_CLEAR - run.reach()[2]
+            row.runs.append(run)
+        self.outp = min(run.x + run.reach()[0] for run in (self.out_n, self.out_p)) - SPINE_CLEAR
+        self.enable.x = self.outp - SPINE_CLEAR - self.enable.reach()[2]
         self.row_p.runs.append(self.enable)
 
     def outward(self, runs):
@@ -187,8 +192,7 @@ class Core:
         self.web_high = self.web_low + WEB_GAP
         self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
         comb = self.row_upper.y + self.upper.height + COMB
-        self.twist_high = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
-        self.twist_sources = tuple(self.twist_high[2] + PITCH * step for step in range(2, 5))
+        self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
         self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + COMB + 80 - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
         self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
@@ -307,7 +311,7 @@ class Wiring:
         self.gate_up("von", core.out_n, run.y + run.height + BAR_LEVEL + PITCH, inner)
         out = core.out_n
         self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
-        self.outp = outer - SPINE_CLEAR - 100
+        self.outp = core.outp
         self.tab("outp", out, level, self.outp)
         self.outp_low = level
         x, y = core.reset.pad("clk")
@@ -362,11 +366,13 @@ class Wiring:
         core = self.core
         inner, outer = -INNER, core.outer
         run = core.lower
+        self.vop_top = self.mid(run)
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), self.mid(run), outer)
         y, _, right = self.comb(run, "sn", DOWN, via="right")
         self.riser = (right, y)
         run = core.upper
+        self.von_top = self.mid(run)
         for column in run.columns("von"):
             self.stub("von", run.strip_x(column), self.mid(run), inner)
         y, left, _ = self.comb(run, "sp", UP, via="left")
@@ -461,11 +467,9 @@ class Wiring:
 
     def spines(self):
         core = self.core
-        low, high = core.twist_low[0], core.twist_high[2]
-        self.v("metal2", "von", -INNER, core.twist_low[2], core.twist_high[0])
-        self.v("metal2", "vop", core.outer, low, high)
+        self.v("metal2", "von", -INNER, core.twist_low[2], self.von_top)
+        self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
         self.twist(core.twist_low, "von", "vop", -INNER, core.outer)
-        self.twist(core.twist_high, "vop", "von", core.outer, -INNER)
 
 
 def logic_rows(core, risers):
@@ -569,7 +573,7 @@ def draw(size_path):
     core.stack()
     wiring = Wiring(core)
     risers = {"clk": (0,), "clkb": (0,), "clk3": (core.hold.pad("clk3")[0],), "clk2": (core.enable.pad("clk2")[0],),
-              "outp": (core.outer - SPINE_CLEAR - 100,)}
+              "outp": (core.outp,)}
     logic, rail, ring, y_track, spans = logic_rows(core, risers)
     core.draw_devices()
     for run in logic.runs():
