@@ -38,8 +38,6 @@ WELL_INSIDE = 400
 INNER = 1300
 # a crossing's jogs beside the centre line
 JOG = 750
-# the straight net's jog, left of the centre line
-STRAIGHT = 250
 
 
 def check_range(sizes):
@@ -192,7 +190,8 @@ class Core:
         self.web_high = self.web_low + WEB_GAP
         self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
         comb = self.row_upper.y + self.upper.height + COMB
-        self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
+        self.twist_high = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
+        self.twist_sources = tuple(self.twist_high[2] + PITCH * step for step in range(2, 5))
         self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + COMB + 80 - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
         self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
@@ -266,19 +265,20 @@ class Wiring:
 
     def twist(self, ys, upper, lower, upper_reach, lower_reach, spines=True):
         """Two mirrored nets exchange their tracks at the centre line. On the left, upper runs on the top track from
-        upper_reach and lower on the bottom one from lower_reach, where spines meet them. upper goes straight down
-        across the centre line on Metal2; lower climbs on Metal2 beside it to the middle track, crosses on Metal3
-        above upper, and climbs again on the right."""
+        upper_reach and lower on the bottom one from lower_reach, where spines meet them. upper drops across the
+        centre line on Metal2; lower climbs on Metal2 beside it to the middle track, crosses above upper on Metal3 and
+        climbs again on the right, so that each net has the same lengths of Metal2 and Metal3."""
         low, middle, high = ys
-        self.h("metal3", upper, high, upper_reach, -STRAIGHT)
+        self.h("metal3", upper, high, upper_reach, -JOG)
         self.h("metal3", lower, low, lower_reach, -JOG)
         if spines:
             self.via("via2", upper, upper_reach, high)
             self.via("via2", lower, lower_reach, low)
-        self.via("via2", upper, -STRAIGHT, high, False)
-        self.v("metal2", upper, -STRAIGHT, high, low, False)
-        self.via("via2", upper, -STRAIGHT, low, False)
-        self.h("metal3", upper, low, -STRAIGHT, JOG, False)
+        self.h("metal3", upper, high, -JOG, 0, False)
+        self.via("via2", upper, 0, high, False)
+        self.v("metal2", upper, 0, high, low, False)
+        self.via("via2", upper, 0, low, False)
+        self.h("metal3", upper, low, 0, JOG, False)
         for x, y1, y2 in ((-JOG, low, middle), (JOG, middle, high)):
             self.via("via2", lower, x, y1, False)
             self.v("metal2", lower, x, y1, y2, False)
@@ -366,13 +366,11 @@ class Wiring:
         core = self.core
         inner, outer = -INNER, core.outer
         run = core.lower
-        self.vop_top = self.mid(run)
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), self.mid(run), outer)
         y, _, right = self.comb(run, "sn", DOWN, via="right")
         self.riser = (right, y)
         run = core.upper
-        self.von_top = self.mid(run)
         for column in run.columns("von"):
             self.stub("von", run.strip_x(column), self.mid(run), inner)
         y, left, _ = self.comb(run, "sp", UP, via="left")
@@ -467,9 +465,10 @@ class Wiring:
 
     def spines(self):
         core = self.core
-        self.v("metal2", "von", -INNER, core.twist_low[2], self.von_top)
-        self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
+        self.v("metal2", "von", -INNER, core.twist_low[2], core.twist_high[0])
+        self.v("metal2", "vop", core.outer, core.twist_low[0], core.twist_high[2])
         self.twist(core.twist_low, "von", "vop", -INNER, core.outer)
+        self.twist(core.twist_high, "vop", "von", core.outer, -INNER)
 
 
 def logic_rows(core, risers):
