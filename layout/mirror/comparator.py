@@ -190,8 +190,7 @@ class Core:
         self.web_high = self.web_low + WEB_GAP
         self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
         comb = self.row_upper.y + self.upper.height + COMB
-        self.twist_high = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
-        self.twist_sources = tuple(self.twist_high[2] + PITCH * step for step in range(2, 5))
+        self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
         self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + COMB + 80 - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
         self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
@@ -366,11 +365,13 @@ class Wiring:
         core = self.core
         inner, outer = -INNER, core.outer
         run = core.lower
+        self.vop_top = self.mid(run)
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), self.mid(run), outer)
         y, _, right = self.comb(run, "sn", DOWN, via="right")
         self.riser = (right, y)
         run = core.upper
+        self.von_top = self.mid(run)
         for column in run.columns("von"):
             self.stub("von", run.strip_x(column), self.mid(run), inner)
         y, left, _ = self.comb(run, "sp", UP, via="left")
@@ -437,11 +438,10 @@ class Wiring:
         self.twist(core.twist_sources, "sp", "sn", x_sp, x, spines=False)
 
     def clocks(self, band):
-        """clk down the centre line on Metal4 from the logic to the reset devices and the crossings below them;
+        """clk down the centre line on Metal4 from the logic past the reset devices and over the crossing below them;
         clk3, clk2 and outp climb on Metal4 from their devices to the logic."""
         core = self.core
-        bottom = core.twist_low[0] - 400
-        self.v("metal4", "clk", 0, bottom, band["clk"], mirrored=False)
+        self.v("metal4", "clk", 0, core.twist_low[0] - 400, band["clk"], mirrored=False)
         for y in (self.clk_low, self.clk_high, band["clk"]):
             self.via("via3", "clk", 0, y, False)
         x, y = core.hold.pad("clk3")
@@ -465,10 +465,9 @@ class Wiring:
 
     def spines(self):
         core = self.core
-        self.v("metal2", "von", -INNER, core.twist_low[2], core.twist_high[0])
-        self.v("metal2", "vop", core.outer, core.twist_low[0], core.twist_high[2])
+        self.v("metal2", "von", -INNER, core.twist_low[2], self.von_top)
+        self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
         self.twist(core.twist_low, "von", "vop", -INNER, core.outer)
-        self.twist(core.twist_high, "vop", "von", core.outer, -INNER)
 
 
 def logic_rows(core, risers):

@@ -7,12 +7,14 @@ from wrasp import topology
 
 # gates left to right; each entry holds the nmos and the pmos of one column, a tuple where two devices share a run
 COLUMNS = (
-    ("M39", "M38"), ("M41", "M40"),
+    ("M41", "M40"), ("M39", "M38"),
     (("M32", "M33"), ("M30", "M31")),
-    (("M25", "M24"), ("M22", "M23")),
-    ("M17", "M16"), ("M19", "M18"), ("M21", "M20"),
     (("M37", "M36"), ("M35", "M34")),
+    ("M17", "M16"), ("M19", "M18"), ("M21", "M20"),
+    (("M25", "M24"), ("M22", "M23")),
 )
+# the first column right of the free middle: the decision gate's two halves stand either side of it
+RIGHT = "M37_M36"
 # the centre line is left free for the clocks that come up from the core
 CENTRE = 700
 TRACK = 410
@@ -37,7 +39,10 @@ def double(sizes, layout, names, side):
         raise LayoutError(f"{first.name} and {second.name} share a diffusion, so they must have one size")
     check_finger(first.size_key, nm(size.w), size.ng)
     count = size.ng
-    if first.source == second.drain or first.source == second.source:
+    # two devices in parallel share their drain, which keeps the output strip away from both gate contacts
+    if first.drain == second.drain:
+        shared = first.drain
+    elif first.source in (second.drain, second.source):
         shared = first.source
     else:
         shared = first.drain
@@ -76,8 +81,8 @@ class Logic:
             pmos.y, nmos.y = y_pmos, y_nmos
             x = max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2])
             placed.append((nmos, pmos))
-        # split at the centre: the columns after the clock inverter move right of the free middle
-        middle = next(index for index, (nmos, _) in enumerate(self.columns) if nmos.name == "M17")
+        # split at the centre: the columns from RIGHT on move right of the free middle
+        middle = next(index for index, (nmos, _) in enumerate(self.columns) if nmos.name == RIGHT)
         left_width = max(max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2]) for nmos, pmos in self.columns[:middle])
         shift_left = -CENTRE - left_width
         right_start = min(min(pmos.x + pmos.reach()[0], nmos.x + nmos.reach()[0]) for nmos, pmos in self.columns[middle:])
