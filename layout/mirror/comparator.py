@@ -7,11 +7,11 @@ REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY))
 
 from layout.comparator import main as write  # noqa: E402
-from layout.devices import NWELL_OVER_RING, RING, Canvas, LayoutError, check_finger, nm, snap  # noqa: E402
+from layout.devices import NWELL_OVER_RING, RING, STRIP_PAD, Canvas, LayoutError, check_finger, nm, snap  # noqa: E402
 from layout.mirror.devices import (DOWN, PSD_APART, PSD_MERGE, UP, Run, contact, dummy, guard_ring, image, tie,  # noqa: E402
                                    well_ring)
 from layout.mirror.logic import Logic  # noqa: E402
-from layout.mirror.routing import END, Drawing  # noqa: E402
+from layout.mirror.routing import END, WIDE_SPACE, Drawing  # noqa: E402
 from wrasp import sizes as sizes_file  # noqa: E402
 from wrasp import topology  # noqa: E402
 
@@ -57,6 +57,11 @@ def check_range(sizes):
     if sizes["input_pair"].ng % 2:
         raise LayoutError(f"input_pair: ng = {sizes['input_pair'].ng} cannot be split into the four quarters of the "
                           "common centroid; the layout draws an even finger count")
+
+
+def comb_offset(*runs):
+    """Distance of a comb from the Activ of its run, clear of the strip pads, which reach past a short strip."""
+    return max(COMB, max((STRIP_PAD[1] - run.height) // 2 for run in runs) + WIDE_SPACE + COMB_HALF)
 
 
 def alternate(first, second, count):
@@ -182,16 +187,17 @@ class Core:
         self.row_n.place(snap(self.twist_low[2] + 560 - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
-                                    self.row_n.y + self.row_n.high() + 180 + RING // 2))
-        self.row_p.place(snap(self.well_bottom + RING // 2 + max(WELL_INSIDE - self.row_p.low(), 180 + COMB + COMB_HALF)))
-        self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP - min(self.row_lower.low(), -COMB - 80)))
+                                    self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
+        self.row_p.place(snap(self.well_bottom + RING // 2 + max(WELL_INSIDE - self.row_p.low(), WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)))
+        self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP - min(self.row_lower.low(), -comb_offset(self.lower) - COMB_HALF)))
         # the input pair's bars face each other across the web
         self.web_low = self.lower.bar_y("inn")
         self.web_high = self.web_low + WEB_GAP
         self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
-        comb = self.row_upper.y + self.upper.height + COMB
+        comb = self.row_upper.y + self.upper.height + comb_offset(self.upper)
         self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
-        self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + COMB + 80 - min(self.row_switch.low(), 0)))
+        self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + comb_offset(*self.row_switch.runs) + COMB_HALF
+                                    - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
         self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
 
@@ -205,9 +211,10 @@ class Core:
             tie(run, self.drawing)
             tie(image(run, topology.mirror), self.drawing)
 
-    def rings(self, top_pmos, top):
+    def rings(self, top_pmos, top, logic):
         """The n-well ring around the pmos rows and the guard ring around everything, each as wide as the widest row."""
-        half = max(abs(run.x + run.reach()[0]) for row in self.rows_core for run in row.runs) + SPINE_CLEAR + RING
+        runs = [run for row in self.rows_core for run in row.runs] + logic.runs()
+        half = max(max(abs(run.x + run.reach()[0]), abs(run.x + run.reach()[2])) for run in runs) + SPINE_CLEAR + RING
         self.well = (-half, self.well_bottom, half, top_pmos)
         well_ring(self.canvas, self.drawing, self.well)
         outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2 + 200
@@ -241,7 +248,8 @@ class Wiring:
     def comb(self, run, net, side, reach=None, via=None):
         """The strips of one net joined by Metal1 beside the run; returns the comb's height and its x span."""
         columns = run.columns(net)
-        y = run.y + run.height + COMB if side == UP else run.y - COMB
+        offset = comb_offset(run)
+        y = run.y + run.height + offset if side == UP else run.y - offset
         xs = [run.strip_x(column) for column in columns] + ([reach] if reach is not None else [])
         left, right = min(xs), max(xs)
         if right - left < 600:
@@ -343,8 +351,13 @@ class Wiring:
         self.m1("vl", (enable.strip_x(column) - END, y - COMB_HALF, enable.strip_x(column) + END, y + COMB_HALF))
         self.lift("vl", enable.strip_x(column), y, pad=False)
         self.h("metal3", "vl", y, enable.strip_x(column), left)
-        self.m1("vdd", (core.well[0], enable.y + 100, enable.strip_x(0), enable.y + enable.height - 100))
+        self.rail_tab(enable)
         self.v("metal2", "outp", self.outp, self.outp_low, self.outp_high)
+
+    def rail_tab(self, run):
+        """The outer strip of a run on the side of the n-well ring, joined to it in Metal1 at mid-height."""
+        y = run.y + run.height // 2
+        self.m1("vdd", (self.core.well[0], y - 100, run.strip_x(0), y + 100))
 
     def gate_up(self, net, run, y, spine):
         """A gate contact carried up on Metal2 to height y, and on to its spine."""
@@ -378,7 +391,7 @@ class Wiring:
         self.sources_at = (left, y)
         for name in ("lower", "upper"):
             dummy = core.dummies[name]
-            self.m1("vdd", (core.well[0], dummy.y + 100, dummy.strip_x(0), dummy.y + dummy.height - 100))
+            self.rail_tab(dummy)
 
     def switch_row(self):
         core = self.core
@@ -483,18 +496,18 @@ def logic_rows(core, risers):
             spans.setdefault(net, []).append(x)
             spans.setdefault(topology.mirror(net), []).append(-x)
     tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
-    switch_top = core.row_switch.y + max(core.row_switch.high(), core.evaluation.height + COMB + COMB_HALF)
-    rail = switch_top + 180 + COMB_HALF
+    switch_top = core.row_switch.y + max(core.row_switch.high(), core.evaluation.height + comb_offset(core.evaluation) + COMB_HALF)
+    rail = switch_top + WIDE_SPACE + COMB_HALF
     low = min(run.reach()[1] for _, run in logic.columns)
-    y_pmos = snap(rail + COMB_HALF + 180 - min(low, -COMB - COMB_HALF))
+    y_pmos = snap(rail + COMB_HALF + WIDE_SPACE - min(low, -COMB - COMB_HALF))
     pmos_top = max(y_pmos + run.reach()[3] for _, run in logic.columns)
     band = pmos_top + 300
     y_track = {net: band + TRACK_PITCH * index for net, index in tracks.items()}
     band_top = band + TRACK_PITCH * max(tracks.values())
-    ring = snap(max(pmos_top + 180 + RING // 2, (band + band_top) // 2))
+    ring = snap(max(pmos_top + WIDE_SPACE + RING // 2, (band + band_top) // 2))
     below = min(run.reach()[1] for run, _ in logic.columns)
     y_nmos = snap(max(ring + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS, band_top + 300 - below,
-                      ring + RING // 2 + 180 - below))
+                      ring + RING // 2 + WIDE_SPACE - below))
     logic.place(y_pmos, y_nmos)
     return logic, rail, ring, y_track, {net: (min(xs), max(xs)) for net, xs in spans.items()}
 
@@ -577,7 +590,7 @@ def draw(size_path):
     for run in logic.runs():
         run.draw(canvas, core.drawing)
     top = max(run.y + run.reach()[3] for run in logic.runs()) + 600
-    core.rings(ring, top)
+    core.rings(ring, top, logic)
     wiring.latch_rows()
     wiring.pair_rows()
     wiring.switch_row()

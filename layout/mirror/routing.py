@@ -16,6 +16,19 @@ END = VIA // 2 + VIA_END
 BIN = 1000
 
 
+# Metal1 lines that run side by side for more than 1 um keep M1.e apart
+WIDE_SPACE = 220
+PARALLEL = 1000
+
+
+def space(layer, first, second):
+    if layer == "metal1":
+        run = max(min(first[2], second[2]) - max(first[0], second[0]), min(first[3], second[3]) - max(first[1], second[1]))
+        if run > PARALLEL:
+            return WIDE_SPACE
+    return SPACE[layer]
+
+
 def euclidean(first, second):
     dx = max(second[0] - first[2], first[0] - second[2], 0)
     dy = max(second[1] - first[3], first[1] - second[3], 0)
@@ -38,9 +51,9 @@ class Drawing:
 
     def conflict(self, layer, box, net):
         seen = set()
-        for key in self._keys(box, SPACE[layer]):
+        for key in self._keys(box, WIDE_SPACE):
             for other, owner in self.bins[layer].get(key, ()):
-                if owner != net and (other, owner) not in seen and euclidean(box, other) < SPACE[layer]:
+                if owner != net and (other, owner) not in seen and euclidean(box, other) < space(layer, box, other):
                     return other, owner
                 seen.add((other, owner))
         return None
