@@ -9,8 +9,6 @@ export OMP_NUM_THREADS := 1
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZES := design/comparator/sizes.toml
-# the layout generator; layout/mirror/comparator.py is the first mirror-floorplan attempt (doc/comparator.rst)
-GENERATOR ?= layout/comparator.py
 # the package is run from this tree, so a patched copy of the project builds its own views
 WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 
@@ -37,7 +35,7 @@ netlist:
 # loading, so klayout runs that start together need folders of their own
 layout:
 	@mkdir -p build/gds
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -rd sizes=$(SIZES) -rd out=build/gds/comparator.gds -r $(GENERATOR); \
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -rd sizes=$(SIZES) -rd out=build/gds/comparator.gds -r layout/comparator.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
 views: schematic

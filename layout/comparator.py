@@ -6,49 +6,611 @@ import pya
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from layout import devices, floorplan, wiring  # noqa: E402
-from layout.devices import Canvas, LayoutError  # noqa: E402
+from layout.devices import (DOWN, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP, Canvas,  # noqa: E402
+                            LayoutError, Run, check_finger, contact, dummy, guard_ring, image, nm, snap, tie, well_ring)
+from layout.logic import Logic  # noqa: E402
+from layout.routing import END, WIDE_SPACE, Drawing  # noqa: E402
 from wrasp import sizes as sizes_file  # noqa: E402
+from wrasp import topology  # noqa: E402
 
 TOP = "comparator"
 TECHNOLOGY = "sg13g2"
-# a layout whose wires do not fit is drawn again with this much more room (nm) in every channel, a few times
-SPARE = 420
-RETRIES = 2
+
+# the sizes that the generator draws (um)
+WIDTHS = {"input_pair": (0.5, 8), "latch_nmos": (0.5, 8), "hold_switch": (0.5, 6), "eval_switch": (0.5, 6)}
+WIDEST = 8
+LENGTHS = (0.13, 1)
+FINGERS = (1, 8)
+
+# clearances (nm)
+PITCH = 410
+UNIT_GAP = 300
+SPINE_CLEAR = 400
+COMB = 300
+# a comb is tall enough to hold a Via1 without a pad of its own
+COMB_HALF = 120
+ROW_GAP = 500
+WELL_TO_NMOS = 350
+WELL_INSIDE = 400
+# the inner spines stand this far from the centre line; the crossings use the middle
+INNER = 1300
+# a crossing's jogs beside the centre line
+JOG = 750
+
+
+def check_range(sizes):
+    for group, size in sizes.items():
+        if group == "operating":
+            continue
+        key = group.split(".")[0]
+        low, high = WIDTHS.get(key, (0, WIDEST))
+        if not low - 1e-9 <= size.w <= high + 1e-9:
+            raise LayoutError(f"{group}: w = {size.w:g} um is outside the {low:g} to {high:g} um that the layout draws")
+        if not LENGTHS[0] - 1e-9 <= size.l <= LENGTHS[1] + 1e-9:
+            raise LayoutError(f"{group}: l = {size.l:g} um is outside the {LENGTHS[0]:g} to {LENGTHS[1]:g} um that the "
+                              "layout draws")
+        if not FINGERS[0] <= size.ng <= FINGERS[1]:
+            raise LayoutError(f"{group}: ng = {size.ng} is outside the {FINGERS[0]} to {FINGERS[1]} fingers that the "
+                              "layout draws")
+    if sizes["input_pair"].ng % 2:
+        raise LayoutError(f"input_pair: ng = {sizes['input_pair'].ng} cannot be split into the four quarters of the "
+                          "common centroid; the layout draws an even finger count")
+
+
+def comb_offset(*runs):
+    """Distance of a comb from the Activ of its run, clear of the strip pads, which reach past a short strip."""
+    return max(COMB, max((STRIP_PAD[1] - run.height) // 2 for run in runs) + WIDE_SPACE + COMB_HALF)
+
+
+def alternate(first, second, count):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+class Row:
+    def __init__(self, name, runs):
+        self.name = name
+        self.runs = runs
+        self.y = 0
+
+    def low(self):
+        return min(run.reach()[1] for run in self.runs)
+
+    def high(self):
+        return max(run.reach()[3] for run in self.runs)
+
+    def place(self, y):
+        self.y = y
+        for run in self.runs:
+            run.y = y
+
+
+class Core:
+    """The left half of the core, drawn and then mirrored about x = 0, with the logic above it."""
+
+    def __init__(self, sizes, layout, canvas):
+        self.size = sizes
+        self.layout = layout
+        self.canvas = canvas
+        self.drawing = Drawing(topology.mirror)
+
+    # runs
+
+    def device(self, name, first, sides, ends, fingers=None):
+        device = topology.device(name)
+        size = self.size[name]
+        check_finger(device.size_key, nm(size.w), size.ng)
+        count = fingers or size.ng
+        other = device.source if first == device.drain else device.drain
+        run = Run(name, device.kind, nm(size.w) // size.ng, nm(size.l), [device.gate] * count,
+                  alternate(first, other, count), {device.gate: sides}, {device.gate: ends})
+        return run.prepare(self.layout)
+
+    def latch(self, inner, outer, inner_side):
+        """The left half of a latch pair: the outer device's fingers, then the inner's, on one diffusion with their
+        sources shared where they meet; each gate has its bar on its own side and its contact at the end nearer the
+        spine of its net."""
+        first, second = topology.device(inner), topology.device(outer)
+        size = self.size[inner]
+        check_finger(first.size_key, nm(size.w), size.ng)
+        count_inner, count_outer = (size.ng + 1) // 2, size.ng // 2
+        outward = alternate(second.source, second.drain, count_outer)[::-1] if count_outer else []
+        inward = alternate(first.source, first.drain, count_inner)
+        strips = outward[:-1] + inward if count_outer else inward
+        gates = [second.gate] * count_outer + [first.gate] * count_inner
+        sides, ends = {first.gate: inner_side}, {first.gate: -1}
+        if count_outer:
+            sides[second.gate], ends[second.gate] = -inner_side, 1
+        run = Run(f"{inner}_{outer}", first.kind, nm(size.w) // size.ng, nm(size.l), gates, strips, sides, ends)
+        return run.prepare(self.layout)
+
+    def filler(self, name, kind, like):
+        run = dummy(name, kind, like.finger, like.length, "vss" if kind == "nmos" else "vdd")
+        return run.prepare(self.layout)
+
+    def rows(self):
+        pair = self.size["M3"]
+        self.latch_n = self.latch("M1", "M2", DOWN)
+        self.latch_p = self.latch("M5", "M6", UP)
+        self.reset = self.device("M7", "vss", DOWN, 1)
+        self.out_n = self.device("M27", "outp", UP, 1)
+        self.out_p = self.device("M26", "outp", UP, 1)
+        self.enable = self.device("M11", "vdd", UP, -1)
+        quarter = pair.ng // 2
+        self.upper = self.device("M3", "sp", DOWN, None, quarter)
+        self.lower = self.device("M4", "sn", UP, None, quarter)
+        self.hold = self.device("M9", "xp", UP, 1)
+        self.evaluation = self.device("M14", "vrefp" if self.size["M14"].ng % 2 else "xp", UP, -1)
+        self.equaliser = self.device("M13", "sp", UP, 0)
+        self.equaliser.x = -self.equaliser.width // 2
+        self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
+            ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
+            ("upper", "pmos", self.upper))}
+        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"]]))
+        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"]]))
+        self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]]))
+        self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
+        self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
+        # the outer spines stand outside the latch pairs and the input pair; the output devices, which touch both
+        # latch nodes, stand outside them, then outp on its way up, then the enable switch
+        self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower) for run in row.runs)
+        self.outer -= SPINE_CLEAR
+        for row, run in ((self.row_n, self.out_n), (self.row_p, self.out_p)):
+            run.x = self.outer - SPINE_CLEAR - run.reach()[2]
+            row.runs.append(run)
+        self.outp = min(run.x + run.reach()[0] for run in (self.out_n, self.out_p)) - SPINE_CLEAR
+        self.enable.x = self.outp - SPINE_CLEAR - self.enable.reach()[2]
+        self.row_p.runs.append(self.enable)
+
+    def outward(self, runs):
+        """Runs of the left half from the centre line outward, the first with its reach at the inner spines."""
+        edge = -INNER - SPINE_CLEAR
+        for index, run in enumerate(runs):
+            left, _, right, _ = run.reach()
+            if index:
+                edge -= UNIT_GAP
+            run.x = edge - right
+            if index and run.kind == "pmos":
+                inner = runs[index - 1]
+                space = inner.x - (run.x + run.width)
+                if PSD_MERGE <= space < PSD_APART:
+                    run.x -= PSD_APART - space
+            edge = run.x + left
+        return runs
+
+    # heights
+
+    def stack(self):
+        self.ring_bottom = 0
+        self.twist_low = tuple(500 + PITCH * step for step in range(3))
+        self.row_n.place(snap(self.twist_low[2] + 560 - self.row_n.low()))
+        nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
+        self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
+                                    self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
+        below = max(WELL_INSIDE - self.row_p.low(), WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)
+        self.row_p.place(snap(self.well_bottom + RING // 2 + below))
+        below = max(-self.row_lower.low(), comb_offset(self.lower) + COMB_HALF)
+        self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + below))
+        # the input pair's bars face each other across the web
+        self.web_low = self.lower.bar_y("inn")
+        self.web_high = self.web_low + WEB_GAP
+        self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
+        comb = self.row_upper.y + self.upper.height + comb_offset(self.upper)
+        self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
+        self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + comb_offset(*self.row_switch.runs) + COMB_HALF
+                                    - min(self.row_switch.low(), 0)))
+        self.equaliser.y = self.row_switch.y
+        self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
+
+    def draw_devices(self):
+        for row in self.rows_core:
+            for run in row.runs:
+                run.draw(self.canvas, self.drawing)
+                image(run, topology.mirror).draw(self.canvas, self.drawing)
+        self.equaliser.draw(self.canvas, self.drawing)
+        for run in self.dummies.values():
+            tie(run, self.drawing)
+            tie(image(run, topology.mirror), self.drawing)
+
+    def rings(self, top_pmos, top, logic):
+        """The n-well ring around the pmos rows and the guard ring around everything, each as wide as the widest row."""
+        runs = [run for row in self.rows_core for run in row.runs] + logic.runs()
+        half = max(max(abs(run.x + run.reach()[0]), abs(run.x + run.reach()[2])) for run in runs) + SPINE_CLEAR + RING
+        self.well = (-half, self.well_bottom, half, top_pmos)
+        well_ring(self.canvas, self.drawing, self.well)
+        outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2 + 200
+        self.ring = (-outer, self.ring_bottom, outer, top)
+        guard_ring(self.canvas, self.drawing, self.ring)
+
+
+WEB_GAP = 500
+# height of a bar that passes the fingers of another gate, above its run
+BAR_LEVEL = 460
+
+
+class Wiring:
+    """The nets of the core's left half, drawn on a Drawing that mirrors them afterwards; pieces on the centre line
+    that are not their own mirror are drawn once, unmirrored."""
+
+    def __init__(self, core):
+        self.core = core
+        self.d = core.drawing
+        self.via, self.lift, self.h, self.v = self.d.via, self.d.lift, self.d.horizontal, self.d.vertical
+
+    def m1(self, net, box, mirrored=True):
+        self.d.draw("metal1", box, net, mirrored)
+
+    def extend(self, run, column, y, net=None):
+        """Carry a strip's Metal1 on to height y."""
+        x = run.strip_x(column)
+        top = run.y + run.height
+        self.m1(net or run.strips[column], (x - 80, min(y, run.y), x + 80, max(y, top)))
+
+    def comb(self, run, net, side, reach=None, via=None):
+        """The strips of one net joined by Metal1 beside the run; returns the comb's height and its x span."""
+        columns = run.columns(net)
+        offset = comb_offset(run)
+        y = run.y + run.height + offset if side == UP else run.y - offset
+        xs = [run.strip_x(column) for column in columns] + ([reach] if reach is not None else [])
+        left, right = min(xs), max(xs)
+        if right - left < 600:
+            right = left + 600 if reach is None or reach <= left else right
+        for column in columns:
+            self.extend(run, column, y + (COMB_HALF if side == UP else -COMB_HALF))
+        self.m1(net, (left - (END if via == "left" else 80), y - COMB_HALF, right + (END if via == "right" else 80),
+                      y + COMB_HALF))
+        return y, left, right
+
+    def stub(self, net, x, y, spine, pad=True):
+        """A pin lifted to Metal3 and carried to the spine of its net."""
+        self.lift(net, x, y, pad=pad)
+        self.h("metal3", net, y, x, spine)
+        self.via("via2", net, spine, y)
+
+    def mid(self, *runs):
+        """Height at which the strips of runs that stand on one line are lifted: the middle of the shortest."""
+        return runs[0].y + min(run.height for run in runs) // 2
+
+    def twist(self, ys, upper, lower, upper_reach, lower_reach, spines=True):
+        """Two mirrored nets exchange their tracks at the centre line. On the left, upper runs on the top track from
+        upper_reach and lower on the bottom one from lower_reach, where spines meet them. upper drops across the
+        centre line on Metal2; lower climbs on Metal2 beside it to the middle track, crosses above upper on Metal3 and
+        climbs again on the right, so that each net has the same lengths of Metal2 and Metal3."""
+        low, middle, high = ys
+        self.h("metal3", upper, high, upper_reach, -JOG)
+        self.h("metal3", lower, low, lower_reach, -JOG)
+        if spines:
+            self.via("via2", upper, upper_reach, high)
+            self.via("via2", lower, lower_reach, low)
+        self.h("metal3", upper, high, -JOG, 0, False)
+        self.via("via2", upper, 0, high, False)
+        self.v("metal2", upper, 0, high, low, False)
+        self.via("via2", upper, 0, low, False)
+        self.h("metal3", upper, low, 0, JOG, False)
+        for x, y1, y2 in ((-JOG, low, middle), (JOG, middle, high)):
+            self.via("via2", lower, x, y1, False)
+            self.v("metal2", lower, x, y1, y2, False)
+            self.via("via2", lower, x, y2, False)
+        self.h("metal3", lower, middle, -JOG, JOG, False)
+        return low, high
+
+    def latch_rows(self):
+        core = self.core
+        inner, outer = -INNER, core.outer
+        ring_top = core.ring_bottom + RING // 2
+        well_top = core.well_bottom + RING // 2
+
+        # latch nmos row: the sources and the dummy drop to the guard ring
+        run = core.latch_n
+        for column in run.columns("vss"):
+            self.extend(run, column, ring_top)
+        self.extend(core.reset, core.reset.columns("vss")[0], ring_top)
+        dummy = core.dummies["n"]
+        self.m1("vss", (dummy.strip_x(0) - 80, ring_top, dummy.strip_x(1) + 80, dummy.y))
+        level = self.mid(run, core.reset, core.out_n)
+        for column in run.columns("von"):
+            self.stub("von", run.strip_x(column), level, inner)
+        self.stub("von", core.reset.strip_x(core.reset.columns("von")[0]), level, inner)
+        for column in run.columns("vop"):
+            self.stub("vop", run.strip_x(column), level, outer)
+        self.stub("vop", *run.pad("vop"), outer, pad=False)
+        if "von" in run.sides:
+            self.stub("von", *run.pad("von"), inner, pad=False)
+        self.gate_up("von", core.out_n, run.y + run.height + BAR_LEVEL + PITCH, inner)
+        out = core.out_n
+        self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
+        self.outp = core.outp
+        self.tab("outp", out, level, self.outp)
+        self.outp_low = level
+        x, y = core.reset.pad("clk")
+        self.lift("clk", x, y, pad=False)
+        self.h("metal3", "clk", y, x, 0)
+        self.clk_low = y
+
+        # latch pmos row: vl joined below the row and carried out to the enable switch
+        run = core.latch_p
+        for column in run.columns("von"):
+            self.stub("von", run.strip_x(column), self.mid(run), inner)
+        for column in run.columns("vop"):
+            self.stub("vop", run.strip_x(column), self.mid(run), outer)
+        self.stub("vop", *run.pad("vop"), outer, pad=False)
+        if "von" in run.sides:
+            self.stub("von", *run.pad("von"), inner, pad=False)
+        self.gate_up("von", core.out_p, run.y + run.height + BAR_LEVEL + PITCH, inner)
+        out = core.out_p
+        self.outp_high = self.mid(out)
+        self.tab("outp", out, self.outp_high, self.outp)
+        self.extend(out, out.columns("vdd")[0], well_top)
+        dummy = core.dummies["p"]
+        self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
+        self.comb(run, "vl", UP, reach=0)
+        y, left, _ = self.comb(run, "vl", DOWN, via="left")
+        enable = core.enable
+        column = enable.columns("vl")[0]
+        self.extend(enable, column, y - COMB_HALF)
+        self.lift("vl", left, y, pad=False)
+        self.m1("vl", (enable.strip_x(column) - END, y - COMB_HALF, enable.strip_x(column) + END, y + COMB_HALF))
+        self.lift("vl", enable.strip_x(column), y, pad=False)
+        self.h("metal3", "vl", y, enable.strip_x(column), left)
+        self.rail_tab(enable)
+        self.v("metal2", "outp", self.outp, self.outp_low, self.outp_high)
+
+    def rail_tab(self, run):
+        """The outer strip of a run on the side of the n-well ring, joined to it in Metal1 at mid-height."""
+        y = run.y + run.height // 2
+        self.m1("vdd", (self.core.well[0], y - 100, run.strip_x(0), y + 100))
+
+    def gate_up(self, net, run, y, spine):
+        """A gate contact carried up on Metal2 to height y, and on to its spine."""
+        x, low = run.pad(net)
+        self.via("via1", net, x, low, pad=False)
+        self.v("metal2", net, x, low, y)
+        self.via("via2", net, x, y)
+        self.h("metal3", net, y, x, spine)
+        self.via("via2", net, spine, y)
+
+    def tab(self, net, run, y, x):
+        """A strip carried sideways on Metal1 to x and lifted to Metal2 there."""
+        column = run.columns(net)[0]
+        self.m1(net, (x - END, y - COMB_HALF, run.strip_x(column), y + COMB_HALF))
+        self.via("via1", net, x, y, pad=False)
+
+    def pair_rows(self):
+        core = self.core
+        inner, outer = -INNER, core.outer
+        run = core.lower
+        self.vop_top = self.mid(run)
+        for column in run.columns("vop"):
+            self.stub("vop", run.strip_x(column), self.mid(run), outer)
+        y, _, right = self.comb(run, "sn", DOWN, via="right")
+        self.riser = (right, y)
+        run = core.upper
+        self.von_top = self.mid(run)
+        for column in run.columns("von"):
+            self.stub("von", run.strip_x(column), self.mid(run), inner)
+        y, left, _ = self.comb(run, "sp", UP, via="left")
+        self.sources_at = (left, y)
+        for name in ("lower", "upper"):
+            dummy = core.dummies[name]
+            self.rail_tab(dummy)
+
+    def switch_row(self):
+        core = self.core
+        hold, evaluation, equaliser = core.hold, core.evaluation, core.equaliser
+        x_sp, y_sp = self.sources_at
+        y, _, _ = self.comb(hold, "sp", DOWN, reach=x_sp, via="left")
+        self.extend(equaliser, 0, y - 80)
+        self.m1("sp", (hold.strip_x(hold.columns("sp")[-1]), y - 80, equaliser.strip_x(0), y + 80))
+        self.via("via1", "sp", x_sp, y, pad=False)
+        self.v("metal2", "sp", x_sp, y_sp, y)
+        self.via("via1", "sp", x_sp, y_sp, pad=False)
+        level = min(hold.y + hold.height // 2, evaluation.y + evaluation.height // 2)
+        xs = [run.strip_x(column) for run in (hold, evaluation) for column in run.columns("xp")]
+        for x in xs:
+            self.lift("xp", x, level)
+        self.h("metal3", "xp", level, min(xs), max(xs))
+        y, _, _ = self.comb(evaluation, "vrefp", UP)
+        self.vrefp = y
+        x, y = evaluation.pad("clk")
+        self.lift("clk", x, y, pad=False)
+        self.h("metal3", "clk", y, x, 0)
+        self.clk_high = y
+
+    def web(self):
+        """The gates of the input pair, joined where their bars face each other. M3's bar crosses the centre line
+        in poly, from its upper left quarter down to its lower right one; M4's lower left and upper right bars end at
+        contacts joined in Metal1 over it. Contacts on M3's bars at the images of those carry its label."""
+        core = self.core
+        low, high = core.web_low, core.web_high
+        half, reach = 100, 100 + 180 + 150
+        canvas = core.canvas
+        upper, lower = core.upper, core.lower
+        upper_edge = upper.x + upper.shape.fingers[-1][1]
+        lower_edge = lower.x + lower.shape.fingers[-1][1]
+        canvas.box("poly", upper_edge, high - 100, half, high + 100)
+        canvas.box("poly", -half, low - 100, half, high + 100)
+        canvas.box("poly", -half, low - 100, -lower_edge, low + 100)
+        canvas.box("poly", lower_edge, low - 100, -reach + 150, low + 100)
+        canvas.box("poly", reach - 150, high - 100, -upper_edge, high + 100)
+        for x, y, net in ((-reach, low, "inn"), (reach, high, "inn"), (reach, low, "inp"), (-reach, high, "inp")):
+            contact(canvas, self.d, net, x, y)
+        self.d.draw("metal1", (-reach, low - 80, 80, low + 80), "inn", False)
+        self.d.draw("metal1", (-80, low - 80, 80, high + 80), "inn", False)
+        self.d.draw("metal1", (-80, high - 80, reach, high + 80), "inn", False)
+        self.labels = {"inp": ("metal1", -reach, high), "inn": ("metal1", 0, (low + high) // 2)}
+
+    def sources(self):
+        """sn from the lower left quarter climbs on Metal4 to the crossing of the sources above the input pair."""
+        core = self.core
+        x, y = self.riser
+        self.lift("sn", x, y, top=4, pad=False)
+        low, middle, high = core.twist_sources
+        self.v("metal4", "sn", x, y, low)
+        self.via("via3", "sn", x, low)
+        x_sp, _ = self.sources_at
+        self.via("via2", "sp", x_sp, high)
+        self.twist(core.twist_sources, "sp", "sn", x_sp, x, spines=False)
+
+    def clocks(self, band):
+        """clk down the centre line on Metal4 from the logic past the reset devices and over the crossing below them;
+        clk3, clk2 and outp climb on Metal4 from their devices to the logic."""
+        core = self.core
+        self.v("metal4", "clk", 0, core.twist_low[0] - 400, band["clk"], mirrored=False)
+        for y in (self.clk_low, self.clk_high, band["clk"]):
+            self.via("via3", "clk", 0, y, False)
+        x, y = core.hold.pad("clk3")
+        self.via("via1", "clk3", x, y, pad=False)
+        self.v("metal2", "clk3", x, y, y + PITCH)
+        self.lift("clk3", x, y + PITCH, top=4, bottom=2)
+        self.v("metal4", "clk3", x, y + PITCH, band["clk3"])
+        self.via("via3", "clk3", x, band["clk3"])
+        x, y = core.enable.pad("clk2")
+        self.lift("clk2", x, y, top=4, pad=False)
+        self.v("metal4", "clk2", x, y, band["clk2"])
+        self.via("via3", "clk2", x, band["clk2"])
+        for net, sign in (("outp", 1), ("outn", -1)):
+            self.lift(net, sign * self.outp, self.outp_high, top=4, bottom=2, mirrored=False)
+            self.v("metal4", net, sign * self.outp, self.outp_high, band[net], mirrored=False)
+            self.via("via3", net, sign * self.outp, band[net], False)
+        x, y = core.equaliser.pad("clkb")
+        self.via("via1", "clkb", 0, y, False, pad=False)
+        self.v("metal2", "clkb", 0, y, band["clkb"], mirrored=False)
+        self.via("via2", "clkb", 0, band["clkb"], False)
+
+    def spines(self):
+        core = self.core
+        self.v("metal2", "von", -INNER, core.twist_low[2], self.von_top)
+        self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
+        self.twist(core.twist_low, "von", "vop", -INNER, core.outer)
+
+
+def logic_rows(core, risers):
+    """The logic above the switch row: its pmos inside the top of the n-well on a vdd rail of their own, its nmos above
+    the well's top ring, and every net between gates on a Metal3 track over the ring."""
+    logic = Logic(core.size, core.layout).place(0, 0)
+    pins = logic.pins()
+    spans = {}
+    for net, x, *_ in pins:
+        spans.setdefault(net, []).append(x)
+    for net, xs in risers.items():
+        for x in xs:
+            spans.setdefault(net, []).append(x)
+            spans.setdefault(topology.mirror(net), []).append(-x)
+    tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
+    switch_top = core.row_switch.y + max(core.row_switch.high(), core.evaluation.height + comb_offset(core.evaluation) + COMB_HALF)
+    rail = switch_top + WIDE_SPACE + COMB_HALF
+    low = min(run.reach()[1] for _, run in logic.columns)
+    y_pmos = snap(rail + COMB_HALF + WIDE_SPACE - min(low, -COMB - COMB_HALF))
+    pmos_top = max(y_pmos + run.reach()[3] for _, run in logic.columns)
+    band = pmos_top + 300
+    y_track = {net: band + TRACK_PITCH * index for net, index in tracks.items()}
+    band_top = band + TRACK_PITCH * max(tracks.values())
+    ring = snap(max(pmos_top + WIDE_SPACE + RING // 2, (band + band_top) // 2))
+    below = min(run.reach()[1] for run, _ in logic.columns)
+    y_nmos = snap(max(ring + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS, band_top + 300 - below,
+                      ring + RING // 2 + WIDE_SPACE - below))
+    logic.place(y_pmos, y_nmos)
+    return logic, rail, ring, y_track, {net: (min(xs), max(xs)) for net, xs in spans.items()}
+
+
+TRACK_PITCH = 520
+
+
+def assign_tracks(spans):
+    """Nets on tracks by the left edge of their span; two spans on one track keep a via pad and a space apart."""
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if low - end >= 2 * END + 210:
+                ends[index] = high
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(high)
+    return tracks
+
+
+def logic_wiring(core, wiring, logic, rail, y_track, spans):
+    d = wiring
+    for net, x, y, gate in logic.pins():
+        d.via("via1", net, x, y, pad=not gate)
+        d.v("metal2", net, x, y, y_track[net])
+        d.via("via2", net, x, y_track[net])
+    for net, (low, high) in spans.items():
+        d.h("metal3", net, y_track[net], low, high)
+    for run in logic.runs():
+        for column, net in enumerate(run.strips):
+            if net in ("en1", "dna", "dnb"):
+                x, y = run.strip_x(column), run.y + run.height // 2
+                d.m1(net, (x - 105, y - 220, x + 105, y + 220))
+    guard_top = core.ring[3] - RING // 2
+    for nmos, pmos in logic.columns:
+        for column in nmos.columns("vss"):
+            d.extend(nmos, column, guard_top)
+        for column in pmos.columns("vdd"):
+            d.extend(pmos, column, rail - COMB_HALF)
+    d.m1("vdd", (core.well[0], rail - COMB_HALF, core.well[2], rail + COMB_HALF))
+
+
+def label_ports(core, wiring):
+    """A label for every port on metal of its net: the supplies on their rings, inp and inn on the web, the rest on
+    their longest wire."""
+    canvas = core.canvas
+    canvas.text("metal1", 0, core.ring[1], "vss")
+    canvas.text("metal1", 0, core.well[1], "vdd")
+    for port in topology.PORTS:
+        if port in ("vdd", "vss"):
+            continue
+        if port in wiring.labels:
+            canvas.text(*wiring.labels[port], port)
+            continue
+        wires = core.drawing.wires(port)
+        if not wires:
+            raise LayoutError(f"the port {port} has no wire to carry its label")
+        layer, box = max(wires, key=lambda item: max(item[1][2] - item[1][0], item[1][3] - item[1][1]))
+        canvas.text(layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, port)
 
 
 def draw(size_path):
     sizes, _ = sizes_file.load(size_path)
-    by_device = sizes_file.device_sizes(sizes)
+    check_range(sizes)
     layout = pya.Layout()
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-    for attempt in range(RETRIES + 1):
-        top.clear()
-        plan = floorplan.build(by_device, layout)
-        channels = wiring.plan_channels(plan, floorplan.well_half(plan))
-        floorplan.place(plan, channels, attempt * SPARE)
-        for unit in plan.units:
-            unit.draw(canvas)
-        devices.well_ring(canvas, plan.well)
-        devices.guard_ring(canvas, plan.ring)
-        try:
-            router = wiring.route(plan, canvas)
-        except LayoutError as error:
-            if attempt == RETRIES:
-                raise LayoutError(f"{error}, even with {attempt * SPARE} nm more in every channel") from None
-            continue
-        wiring.label_ports(plan, router, canvas)
-        return layout, plan
+    core = Core(sizes_file.device_sizes(sizes), layout, canvas)
+    core.rows()
+    core.stack()
+    wiring = Wiring(core)
+    risers = {"clk": (0,), "clkb": (0,), "clk3": (core.hold.pad("clk3")[0],), "clk2": (core.enable.pad("clk2")[0],),
+              "outp": (core.outp,)}
+    logic, rail, ring, y_track, spans = logic_rows(core, risers)
+    core.draw_devices()
+    for run in logic.runs():
+        run.draw(canvas, core.drawing)
+    top = max(run.y + run.reach()[3] for run in logic.runs()) + 600
+    core.rings(ring, top, logic)
+    wiring.latch_rows()
+    wiring.pair_rows()
+    wiring.switch_row()
+    wiring.spines()
+    wiring.web()
+    wiring.sources()
+    wiring.clocks(y_track)
+    core.drawing.mirror()
+    logic_wiring(core, wiring, logic, rail, y_track, spans)
+    core.drawing.fill_areas(mirrored=False)
+    label_ports(core, wiring)
+    core.drawing.paint(canvas)
+    return layout, core
 
 
-def main(size_path, out_path, generator=draw, name="layout/comparator.py"):
+def main(size_path, out_path):
     try:
-        layout, _ = generator(size_path)
+        layout, _ = draw(size_path)
     except (LayoutError, sizes_file.SizesError) as error:
-        sys.stderr.write(f"{name}: {error}\n")
+        sys.stderr.write(f"layout/comparator.py: {error}\n")
         sys.exit(1)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))

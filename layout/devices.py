@@ -1,4 +1,4 @@
-"""Transistors drawn from the kit's SG13_dev PCells, with their gate contacts, pins and dummies, and the rings."""
+"""Transistor runs drawn from the kit's SG13_dev PCells, with their gate bars and contacts, and the rings."""
 
 from dataclasses import dataclass
 
@@ -20,16 +20,8 @@ CONT_IN_POLY = 70
 VIA = 190
 VIA_END = 50
 WIRE = 200
-WIRE_SPACE = 210
-WIRE_AREA = 144_000
-ACTIV_SPACE = 210
-M1_WIDTH = 160
-
-# gate contact bar beside the channel: its Metal1 pad clears the strips by M1.b and holds 0.09 um2 (M1.d)
-BAR_GAP = 180
-BAR_HEIGHT = 300
 GATE_PAD = (320, 290)
-# Metal1 under the Via1 of a strip: wide enough for V1.c, long enough for M1.d on its own
+# Metal1 under the Via1 of a strip, and Metal2 or Metal3 under a via
 STRIP_PAD = (210, 440)
 VIA_PAD = (WIRE, VIA + 2 * VIA_END)
 
@@ -42,6 +34,21 @@ RING = 300
 PSD_OVER_RING = 100
 NWELL_OVER_RING = 240
 
+POLY_SPACE = 180
+# pSD of two pmos runs merges below this Activ spacing and keeps pSD.b from the second
+PSD_MERGE = 360
+PSD_APART = 670
+
+# the PCell's fingers reach this far past the Activ; a bar that passes the fingers of another gate stands further out
+FINGER_END = 180
+BAR_FAR = FINGER_END + POLY_SPACE
+BAR = 200
+# gate contact beside the run: its Metal1 pad clears the end strip by M1.b, its poly pad the Activ by Gat.e
+PAD_BESIDE = 300
+POLY_PAD = CONT + 2 * CONT_IN_POLY
+
+UP, DOWN = 1, -1
+
 
 def nm(microns):
     return int(round(microns * 1000))
@@ -51,24 +58,8 @@ def snap(value, step=5):
     return int(round(value / step)) * step
 
 
-def microns_text(value_nm):
-    return f"{value_nm / 1000:.4g}u"
-
-
 class LayoutError(Exception):
     pass
-
-
-@dataclass
-class Pin:
-    """A Via1 landing of a unit; column is None on the gate, and direction says which way (+1 up) its wire leaves."""
-    net: str
-    x: int
-    y: int
-    terminal: str
-    unit: object = None
-    column: int = None
-    direction: int = 0
 
 
 class Canvas:
@@ -91,66 +82,11 @@ class Canvas:
         box = pya.Box(min(x1, x2) * self.scale, min(y1, y2) * self.scale, max(x1, x2) * self.scale, max(y1, y2) * self.scale)
         self.cell.shapes(self.index(name)).insert(box)
 
-    def square(self, name, x, y, size):
-        half = size // 2
-        self.box(name, x - half, y - half, x + half, y + half)
-
     def centred(self, name, x, y, width, height):
         self.box(name, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
     def text(self, name, x, y, string, purpose=LABEL_PURPOSE):
         self.cell.shapes(self.index(name, purpose)).insert(pya.Text(string, pya.Trans(x * self.scale, y * self.scale)))
-
-
-@dataclass
-class Shape:
-    """What the PCell drew, in its own nm: strip x centres and y span, finger x spans and y span, Activ box."""
-    columns: list
-    strip: tuple
-    fingers: list
-    finger_span: tuple
-    activ: tuple
-
-
-_shapes = {}
-
-
-def pcell(layout, kind, width_nm, length_nm, fingers):
-    """The PCell variant of one unit and what it drew."""
-    key = (id(layout), kind, width_nm, length_nm, fingers)
-    if key not in _shapes:
-        cell = layout.create_cell(kind, LIBRARY, {"w": microns_text(width_nm * fingers), "l": microns_text(length_nm),
-                                                  "ng": str(fingers)})
-        if cell is None:
-            raise LayoutError(f"the library {LIBRARY} has no PCell {kind}; is KLAYOUT_PATH set to the kit's klayout folder?")
-
-        def boxes(name):
-            found = []
-            for shape in cell.shapes(layout.layer(*LAYERS[name])).each():
-                box = shape.bbox()
-                found.append((box.left * layout.dbu * 1000, box.bottom * layout.dbu * 1000,
-                              box.right * layout.dbu * 1000, box.top * layout.dbu * 1000))
-            return sorted({tuple(int(round(value)) for value in box) for box in found})
-
-        strips = boxes("metal1")
-        polys = boxes("poly")
-        contacts = boxes("cont")
-        columns = [(left + right) // 2 for left, _, right, _ in strips]
-        if len(columns) != fingers + 1 or len(polys) != fingers:
-            raise LayoutError(f"the {kind} PCell drew {len(columns)} strips and {len(polys)} gates for {fingers} fingers")
-        for left, _, right, _ in strips:
-            if not any(left <= (cl + cr) // 2 <= right for cl, _, cr, _ in contacts):
-                raise LayoutError(f"the {kind} PCell drew a strip without contacts for a finger of {width_nm / 1000:g} um")
-        activ = boxes("activ")
-        _shapes[key] = (cell, Shape(
-            columns=columns,
-            strip=(min(box[1] for box in strips), max(box[3] for box in strips)),
-            fingers=[(left, right) for left, _, right, _ in polys],
-            finger_span=(min(box[1] for box in polys), max(box[3] for box in polys)),
-            activ=(min(box[0] for box in activ), min(box[1] for box in activ),
-                   max(box[2] for box in activ), max(box[3] for box in activ)),
-        ))
-    return _shapes[key]
 
 
 def check_finger(group, width_nm, fingers):
@@ -164,183 +100,179 @@ def check_finger(group, width_nm, fingers):
                           "its strips without contacts")
 
 
-class Unit:
-    """One PCell instance: a device, a part of a split device, or a dummy tied to its rail.
+@dataclass
+class Shape:
+    """What the PCell drew, in its own nm: strip x centres, finger x spans and the Activ's width and height."""
+    columns: list
+    fingers: list
+    width: int
+    height: int
+    poly: tuple
 
-    columns holds the net of each source or drain strip from left to right, and gate the net of every finger.
-    """
 
-    def __init__(self, name, kind, finger, length, fingers, columns, gate, device=None):
-        if len(columns) != fingers + 1:
-            raise LayoutError(f"{name}: {fingers} fingers need {fingers + 1} strips, not {len(columns)}")
-        self.name = name
-        self.kind = kind
-        self.finger = finger
-        self.length = length
-        self.fingers = fingers
-        self.columns = list(columns)
-        self.gate = gate
-        self.device = device
-        self.dummy = device is None
-        self.pad_column = 0
-        # gate contacts at these x (nm from the origin), when set; otherwise over pad_column. An empty list leaves
-        # the bar without contacts, where the gates are joined to others in poly
-        self.pads = None
-        self.gate_below = False
-        # gate bar: its distance from the strips and its height
-        self.bar_gap = BAR_GAP
-        self.bar_height = BAR_HEIGHT
-        # wire direction of each strip (+1 up, -1 down), where the floorplan fixes it
-        self.directions = {}
-        self.x = 0
-        self.y = 0
-        # height of the origin above the row's, where a row lines up the tops of some units
-        self.lift = 0
-        self.shape = None
-        self.cell = None
-        self.pins = []
+_shapes = {}
+
+
+def pcell(layout, kind, finger_nm, length_nm, fingers):
+    key = (id(layout), kind, finger_nm, length_nm, fingers)
+    if key not in _shapes:
+        cell = layout.create_cell(kind, LIBRARY, {"w": f"{finger_nm * fingers / 1000:.4g}u", "l": f"{length_nm / 1000:.4g}u",
+                                                  "ng": str(fingers)})
+        if cell is None:
+            raise LayoutError(f"the library {LIBRARY} has no PCell {kind}; is KLAYOUT_PATH set to the kit's klayout folder?")
+
+        def boxes(name):
+            found = {tuple(int(round(value * layout.dbu * 1000)) for value in (box.left, box.bottom, box.right, box.top))
+                     for box in (shape.bbox() for shape in cell.shapes(layout.layer(*LAYERS[name])).each())}
+            return sorted(found)
+
+        strips, polys, contacts, activ = boxes("metal1"), boxes("poly"), boxes("cont"), boxes("activ")
+        if len(strips) != fingers + 1 or len(polys) != fingers:
+            raise LayoutError(f"the {kind} PCell drew {len(strips)} strips and {len(polys)} gates for {fingers} fingers")
+        for left, _, right, _ in strips:
+            if not any(left <= (cl + cr) // 2 <= right for cl, _, cr, _ in contacts):
+                raise LayoutError(f"the {kind} PCell drew a strip without contacts for a finger of {finger_nm / 1000:g} um")
+        _shapes[key] = (cell, Shape([(left + right) // 2 for left, _, right, _ in strips],
+                                    [(left, right) for left, _, right, _ in polys],
+                                    max(box[2] for box in activ), max(box[3] for box in activ),
+                                    (min(box[1] for box in polys), max(box[3] for box in polys))))
+    return _shapes[key]
+
+
+class Run:
+    """One continuous diffusion of fingers: gates holds the gate net of each finger and strips the net of each source or
+    drain strip. Each gate net has a poly bar on its own side (UP or DOWN) and a contact beside the run at one end (-1
+    left, +1 right), or over the middle of a lone finger (0)."""
+
+    def __init__(self, name, kind, finger, length, gates, strips, sides, ends):
+        if len(strips) != len(gates) + 1:
+            raise LayoutError(f"{name}: {len(gates)} fingers need {len(gates) + 1} strips, not {len(strips)}")
+        self.name, self.kind, self.finger, self.length = name, kind, finger, length
+        self.gates, self.strips = list(gates), list(strips)
+        self.sides, self.ends = dict(sides), dict(ends)
+        self.x = self.y = 0
+        self.cell = self.shape = None
 
     def prepare(self, layout):
-        try:
-            self.cell, self.shape = pcell(layout, self.kind, self.finger, self.length, self.fingers)
-        except LayoutError as error:
-            raise LayoutError(f"{self.device.size_key if self.device else self.name}: {error}") from None
+        self.cell, self.shape = pcell(layout, self.kind, self.finger, self.length, len(self.gates))
         return self
 
     @property
     def width(self):
-        return self.shape.activ[2] - self.shape.activ[0]
+        return self.shape.width
 
-    def extent(self):
-        """Lowest and highest y that the unit draws, relative to its origin, pads and gate bar included."""
-        low, high = self.shape.strip[0], self.shape.strip[1]
-        low = min(low, self.shape.activ[1], self.shape.finger_span[0])
-        high = max(high, self.shape.activ[3], self.shape.finger_span[1])
-        bar = self._bar_span()
-        low, high = min(low, bar[0]), max(high, bar[1])
-        for column in range(len(self.columns)):
-            pad = self._strip_pad(column)
-            low, high = min(low, pad[0]), max(high, pad[1])
-        return low, high
+    @property
+    def height(self):
+        return self.shape.height
 
-    def column_x(self, column):
+    def strip_x(self, column):
         return self.x + self.shape.columns[column]
 
-    def _bar_span(self):
-        if self.gate_below:
-            top = min(self.shape.strip[0], self.shape.activ[1]) - self.bar_gap
-            return top - self.bar_height, top
-        bottom = max(self.shape.strip[1], self.shape.activ[3]) + self.bar_gap
-        return bottom, bottom + self.bar_height
+    def columns(self, net):
+        return [column for column, name in enumerate(self.strips) if name == net]
 
-    def _strip_pad(self, column):
-        """y span of the Metal1 landing on a strip, relative to the origin."""
-        low, high = self.shape.strip
-        length = STRIP_PAD[1]
-        if high - low < length:
-            # a short strip: the landing reaches out on the side away from the gate bar
-            return (high - length, high) if not self.gate_below else (low, low + length)
-        bottom = (low + high) // 2 - length // 2
-        return bottom, bottom + length
+    def _offset(self, net):
+        """Bars of two gates on one side run from their own fingers to opposite ends; on opposite sides each passes the
+        ends of the other's fingers."""
+        others = [other for other in self.sides if other != net]
+        for other in others:
+            if self.sides[other] == self.sides[net] and (self.ends[other] == self.ends[net] or not self._apart(net, other)):
+                raise LayoutError(f"{self.name}: the bars of {net} and {other} would meet")
+        if self.ends[net] == 0 or any(self.sides[other] != self.sides[net] for other in others):
+            return BAR_FAR
+        return FINGER_END
 
-    def pin_y(self, column):
-        low, high = self._strip_pad(column)
-        return self.y + snap((low + high) // 2)
+    def _apart(self, net, other):
+        """The fingers of net all lie on the side of its contact, those of other on the other side."""
+        mine = [index for index, gate in enumerate(self.gates) if gate == net]
+        theirs = [index for index, gate in enumerate(self.gates) if gate == other]
+        return max(mine) < min(theirs) if self.ends[net] < 0 else min(mine) > max(theirs)
 
-    def pad_xs(self):
-        """x of every gate contact, relative to the origin."""
-        return list(self.pads) if self.pads is not None else [self._pad_x()]
+    def bar_y(self, net):
+        """Centre of the bar of one gate net, where the run stands now."""
+        offset = self._offset(net) - FINGER_END + BAR // 2
+        low, high = self.shape.poly
+        return self.y + high + offset if self.sides[net] == UP else self.y + low - offset
 
-    def _pad_x(self):
-        """x of the gate contact: over a strip, or over the middle of the unit when pad_column is None."""
-        if self.pad_column is not None:
-            return self.shape.columns[self.pad_column]
-        if self.fingers % 2:
-            left, right = self.shape.fingers[self.fingers // 2]
-            return (left + right) // 2
-        return self.shape.columns[self.fingers // 2]
+    def pad(self, net):
+        """Centre of the gate contact of one gate net; None where the bar is carried on in poly."""
+        end = self.ends[net]
+        if end is None:
+            return None
+        if end == 0:
+            left, right = self.shape.fingers[self.gates.index(net)]
+            x = (left + right) // 2
+        else:
+            x = -PAD_BESIDE if end < 0 else self.width + PAD_BESIDE
+        return self.x + x, self.bar_y(net)
 
-    def gate_pin(self):
-        return self.gate_pins()[0]
+    def reach(self):
+        """Lowest and highest x and y that the run draws, relative to the Activ's lower left corner."""
+        low, high = self.shape.poly
+        left, right = 0, self.width
+        for net in self.sides:
+            y = self.bar_y(net) - self.y
+            low, high = min(low, y - GATE_PAD[1] // 2), max(high, y + GATE_PAD[1] // 2)
+            if self.pad(net):
+                x = self.pad(net)[0] - self.x
+                left, right = min(left, x - GATE_PAD[0] // 2), max(right, x + GATE_PAD[0] // 2)
+        return left, low, right, high
 
-    def gate_pins(self):
-        bar = self._bar_span()
-        return [(self.x + pad, self.y + (bar[0] + bar[1]) // 2) for pad in self.pad_xs()]
-
-    def bar_direction(self):
-        return -1 if self.gate_below else 1
-
-    def draw(self, canvas):
+    def draw(self, canvas, drawing):
         canvas.cell.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(self.x * canvas.scale, self.y * canvas.scale)))
-        self._draw_gate(canvas)
-        self.pins = []
-        if self.dummy:
-            self._draw_tie(canvas)
-        else:
-            for column in range(len(self.columns)):
-                x = self.column_x(column)
-                low, high = self._strip_pad(column)
-                canvas.box("metal1", x - STRIP_PAD[0] // 2, self.y + low, x + STRIP_PAD[0] // 2, self.y + high)
-        self.pins = self.pin_list()
-        for pin in self.pins:
-            self._landing(canvas, pin.x, pin.y)
-        return self.pins
+        for column, net in enumerate(self.strips):
+            x = self.strip_x(column)
+            drawing.block("metal1", (x - 80, self.y, x + 80, self.y + self.height), net)
+        for net in self.sides:
+            self._bar(canvas, drawing, net)
 
-    def pin_list(self):
-        """The unit's pins where it stands now: strips, then gate contacts; a dummy has one tie on its gate contact."""
-        pins = []
-        if self.dummy:
-            x, y = self.gate_pin()
-            return [Pin(self.gate, x, y, "tie", self, None, self.directions.get("tie", 0))]
-        for column, net in enumerate(self.columns):
-            terminal = {self.device.drain: "drain", self.device.source: "source"}.get(net, net)
-            pins.append(Pin(net, self.column_x(column), self.pin_y(column), terminal, self, column,
-                            self.directions.get(column, 0)))
-        for x, y in self.gate_pins():
-            pins.append(Pin(self.gate, x, y, "gate", self, None, self.bar_direction()))
-        return pins
+    def _bar(self, canvas, drawing, net):
+        offset = self._offset(net)
+        centre = self.bar_y(net)
+        fingers = [finger for finger, gate in zip(self.shape.fingers, self.gates) if gate == net]
+        pad = self.pad(net)
+        edges = [self.x + edge for finger in fingers for edge in finger]
+        if pad:
+            edges += [pad[0] - POLY_PAD // 2, pad[0] + POLY_PAD // 2]
+        canvas.box("poly", min(edges), centre - BAR // 2, max(edges), centre + BAR // 2)
+        if offset > FINGER_END:
+            # the fingers of this gate are carried past the ends of the others to their bar
+            low, high = self.shape.poly
+            for finger in fingers:
+                if self.sides[net] == UP:
+                    canvas.box("poly", self.x + finger[0], self.y + high, self.x + finger[1], centre)
+                else:
+                    canvas.box("poly", self.x + finger[0], centre, self.x + finger[1], self.y + low)
+        if pad:
+            contact(canvas, drawing, net, *pad)
 
-    def _landing(self, canvas, x, y):
-        canvas.square("via1", x, y, VIA)
-        canvas.centred("metal2", x, y, *VIA_PAD)
 
-    def _draw_gate(self, canvas):
-        bar_low, bar_high = self._bar_span()
-        left, right = self.bar_extent()
-        canvas.box("poly", self.x + left, self.y + bar_low, self.x + right, self.y + bar_high)
-        span = self.shape.finger_span
-        for finger in self.shape.fingers:
-            # narrow fingers stop short of the bar, so they are carried on to it
-            if self.gate_below and span[0] > bar_high:
-                canvas.box("poly", self.x + finger[0], self.y + bar_high, self.x + finger[1], self.y + span[0])
-            if not self.gate_below and span[1] < bar_low:
-                canvas.box("poly", self.x + finger[0], self.y + span[1], self.x + finger[1], self.y + bar_low)
-        for x, y in self.gate_pins():
-            canvas.square("cont", x, y, CONT)
-            canvas.centred("metal1", x, y, *GATE_PAD)
+def contact(canvas, drawing, net, x, y):
+    """A gate contact with its poly and Metal1 pads."""
+    canvas.centred("poly", x, y, POLY_PAD, POLY_PAD)
+    canvas.centred("cont", x, y, CONT, CONT)
+    drawing.draw("metal1", (x - GATE_PAD[0] // 2, y - GATE_PAD[1] // 2, x + GATE_PAD[0] // 2, y + GATE_PAD[1] // 2), net, False)
 
-    def bar_extent(self):
-        """x span of the poly bar, relative to the origin."""
-        edges = [edge for finger in self.shape.fingers for edge in finger]
-        for pad in self.pad_xs():
-            edges += [pad - CONT // 2 - CONT_IN_POLY, pad + CONT // 2 + CONT_IN_POLY]
-        return min(edges), max(edges)
 
-    def bar_span(self):
-        """y span of the poly bar, where the unit stands now."""
-        low, high = self._bar_span()
-        return self.y + low, self.y + high
+def image(run, mirror):
+    """The run across the centre line, on the mirrors of its nets."""
+    other = Run(run.name + "_image", run.kind, run.finger, run.length, [mirror(net) for net in run.gates[::-1]],
+                [mirror(net) for net in run.strips[::-1]], {mirror(net): side for net, side in run.sides.items()},
+                {mirror(net): (None if end is None else -end) for net, end in run.ends.items()})
+    other.cell, other.shape = run.cell, run.shape
+    other.x, other.y = -run.x - run.width, run.y
+    return other
 
-    def _draw_tie(self, canvas):
-        """Metal1 over both strips and the gate contact, so that every terminal sits on the rail."""
-        x, y = self.gate_pin()
-        left = self.column_x(0) - STRIP_PAD[0] // 2
-        right = self.column_x(len(self.columns) - 1) + STRIP_PAD[0] // 2
-        low, high = self.shape.strip
-        if self.gate_below:
-            canvas.box("metal1", left, y - GATE_PAD[1] // 2, right, self.y + high)
-        else:
-            canvas.box("metal1", left, self.y + low, right, y + GATE_PAD[1] // 2)
+
+def dummy(name, kind, finger, length, rail):
+    """A lone finger with every terminal on its rail; its bar is above it, with the contact over the finger."""
+    return Run(name, kind, finger, length, [rail], [rail, rail], {rail: UP}, {rail: 0})
+
+
+def tie(run, drawing):
+    """Metal1 over both strips of a dummy and its gate contact."""
+    x, y = run.pad(run.gates[0])
+    drawing.draw("metal1", (run.strip_x(0) - 80, run.y, run.strip_x(1) + 80, y + GATE_PAD[1] // 2), run.gates[0], False)
 
 
 # rings
@@ -352,11 +284,11 @@ def _ring_sides(box, width):
             (left - half, bottom + half, left + half, top - half), (right - half, bottom + half, right + half, top - half)]
 
 
-def _ring(canvas, box):
+def _ring(canvas, drawing, box, net):
     """Activ, Metal1 and a row of contacts along a ring whose centre line is box."""
     for side in _ring_sides(box, RING):
         canvas.box("activ", *side)
-        canvas.box("metal1", *side)
+        drawing.draw("metal1", side, net, False)
     left, bottom, right, top = box
     pitch = CONT + CONT_SPACE
     for start, stop, fixed, horizontal in ((left, right, bottom, True), (left, right, top, True),
@@ -365,19 +297,19 @@ def _ring(canvas, box):
         offset = snap((stop - start - (count - 1) * pitch) / 2)
         for step in range(count):
             along = start + offset + step * pitch
-            canvas.square("cont", along if horizontal else fixed, fixed if horizontal else along, CONT)
+            canvas.centred("cont", along if horizontal else fixed, fixed if horizontal else along, CONT, CONT)
 
 
-def guard_ring(canvas, box):
+def guard_ring(canvas, drawing, box):
     """The substrate ring of p+ Activ around the whole cell, on vss."""
-    _ring(canvas, box)
+    _ring(canvas, drawing, box, "vss")
     for side in _ring_sides(box, RING + 2 * PSD_OVER_RING):
         canvas.box("psd", *side)
 
 
-def well_ring(canvas, box):
+def well_ring(canvas, drawing, box):
     """An n-well with a ring of n+ Activ inside its edge, on vdd."""
     left, bottom, right, top = box
     edge = RING // 2 + NWELL_OVER_RING
     canvas.box("nwell", left - edge, bottom - edge, right + edge, top + edge)
-    _ring(canvas, box)
+    _ring(canvas, drawing, box, "vdd")

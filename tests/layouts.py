@@ -17,10 +17,10 @@ def klayout_path():
     return path
 
 
-def generate(sizes, out, generator=GENERATOR):
+def generate(sizes, out):
     # the kit's PCell library loads through the temporary folder, which other klayout runs must not share
     env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()), TMPDIR=str(Path(out).parent))
-    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(generator)],
+    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
 
 

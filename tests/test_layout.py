@@ -2,7 +2,7 @@ import re
 import subprocess
 
 import pytest
-from layouts import SIZES, generate, sizes_with
+from layouts import ROOT, SIZES, generate, sizes_with
 
 from wrasp import topology
 
@@ -53,8 +53,6 @@ def test_every_port_has_a_label_on_metal_in_the_top_cell(committed_layout):
 
 @pytest.mark.parametrize("old, new, group", [
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", "input_pair"),
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6", "input_pair"),
-    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3", "latch_nmos"),
     ("[reset]\nw = 0.3", "[reset]\nw = 0.255", "reset"),
     ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }", "ready_buffer.nmos"),
 ])
@@ -64,6 +62,23 @@ def test_unsupported_fingers_are_refused_without_a_layout(tmp_path, old, new, gr
     assert run.returncode != 0
     assert group in run.stderr, run.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6"),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3"),
+])
+def test_finger_counts_outside_the_first_floorplan_are_drawn(tmp_path, old, new):
+    out = tmp_path / "comparator.gds"
+    run = generate(sizes_with(tmp_path, old, new), out)
+    assert run.returncode == 0, run.stderr
+
+
+@pytest.mark.parametrize("point", ["smallest", "largest", "mixed"])
+def test_the_corners_of_the_size_range_are_drawn(tmp_path, point):
+    out = tmp_path / "comparator.gds"
+    run = generate(ROOT / "tests" / "cases" / f"sizes_{point}.toml", out)
+    assert run.returncode == 0, run.stderr
 
 
 def test_a_finger_just_wide_enough_is_drawn(tmp_path):
@@ -83,4 +98,26 @@ def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
     run = generate(sizes, out)
     assert run.returncode != 0
     assert "sizes.toml" in run.stderr, run.stderr
+    assert not out.exists()
+
+
+# each case lies just past a limit of the range that the generator draws
+@pytest.mark.parametrize("old, new, words", [
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 8.2\nl = 0.25\nng = 2", ("input_pair", "w = 8.2")),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 0.45\nl = 0.25\nng = 2", ("input_pair", "w = 0.45")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 8.2\nl = 0.25\nng = 2", ("latch_nmos", "w = 8.2")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 0.45\nl = 0.25\nng = 1", ("latch_nmos", "w = 0.45")),
+    ("[hold_switch]\nw = 3.0", "[hold_switch]\nw = 6.2", ("hold_switch", "w = 6.2")),
+    ("[eval_switch]\nw = 3.0", "[eval_switch]\nw = 0.48", ("eval_switch", "w = 0.48")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25", "[latch_nmos]\nw = 2.0\nl = 1.005", ("latch_nmos", "l = 1.005")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 4.5\nl = 0.25\nng = 9", ("latch_nmos", "ng = 9")),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", ("input_pair", "even")),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 4.0\nl = 0.25\nng = 6", ("input_pair", "5 nm grid")),
+])
+def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new, words):
+    out = tmp_path / "comparator.gds"
+    run = generate(sizes_with(tmp_path, old, new), out)
+    assert run.returncode != 0
+    for word in words:
+        assert word in run.stderr, run.stderr
     assert not out.exists()

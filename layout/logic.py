@@ -2,7 +2,7 @@
 nets between gates on Metal3 tracks over the well ring that separates the rows."""
 
 from layout.devices import LayoutError, check_finger, nm
-from layout.mirror.devices import DOWN, PSD_APART, PSD_MERGE, UP, Run
+from layout.devices import DOWN, PSD_APART, PSD_MERGE, UP, Run
 from wrasp import topology
 
 # gates left to right; each entry holds the nmos and the pmos of one column, a tuple where two devices share a run
