@@ -138,8 +138,10 @@ class Core:
         quarter = pair.ng // 2
         self.upper = self.device("M3", "sp", DOWN, None, quarter)
         self.lower = self.device("M4", "sn", UP, None, quarter)
-        self.hold = self.device("M9", "xp", UP, 1)
-        self.evaluation = self.device("M14", "vrefp" if self.size["M14"].ng % 2 else "xp", UP, -1)
+        hold, evaluation = topology.device("M9"), topology.device("M14")
+        self.hold = self.device("M9", hold.source, UP, 1)
+        # the evaluation switch ends in its drain on the side of the hold switch
+        self.evaluation = self.device("M14", evaluation.source if self.size["M14"].ng % 2 else evaluation.drain, UP, -1)
         self.equaliser = self.device("M13", "sp", UP, 0)
         self.equaliser.x = -self.equaliser.width // 2
         self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
@@ -396,19 +398,22 @@ class Wiring:
     def switch_row(self):
         core = self.core
         hold, evaluation, equaliser = core.hold, core.evaluation, core.equaliser
+        # the nets come from the connection table, so that a fault planted there is drawn as it is
+        sp, xp, vrefp = topology.device("M9").drain, topology.device("M9").source, topology.device("M14").source
         x_sp, y_sp = self.sources_at
-        y, _, _ = self.comb(hold, "sp", DOWN, reach=x_sp, via="left")
+        y, _, _ = self.comb(hold, sp, DOWN, reach=x_sp, via="left")
         self.extend(equaliser, 0, y - 80)
-        self.m1("sp", (hold.strip_x(hold.columns("sp")[-1]), y - 80, equaliser.strip_x(0), y + 80))
-        self.via("via1", "sp", x_sp, y, pad=False)
-        self.v("metal2", "sp", x_sp, y_sp, y)
-        self.via("via1", "sp", x_sp, y_sp, pad=False)
+        self.m1(sp, (hold.strip_x(hold.columns(sp)[-1]), y - 80, equaliser.strip_x(0), y + 80))
+        self.via("via1", sp, x_sp, y, pad=False)
+        self.v("metal2", sp, x_sp, y_sp, y)
+        self.via("via1", sp, x_sp, y_sp, pad=False)
         level = min(hold.y + hold.height // 2, evaluation.y + evaluation.height // 2)
-        xs = [run.strip_x(column) for run in (hold, evaluation) for column in run.columns("xp")]
+        xs = [hold.strip_x(column) for column in hold.columns(xp)]
+        xs += [evaluation.strip_x(column) for column in evaluation.columns(topology.device("M14").drain)]
         for x in xs:
-            self.lift("xp", x, level)
-        self.h("metal3", "xp", level, min(xs), max(xs))
-        y, _, _ = self.comb(evaluation, "vrefp", UP)
+            self.lift(xp, x, level)
+        self.h("metal3", xp, level, min(xs), max(xs))
+        y, _, _ = self.comb(evaluation, vrefp, UP)
         self.vrefp = y
         x, y = evaluation.pad("clk")
         self.lift("clk", x, y, pad=False)
