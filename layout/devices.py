@@ -151,6 +151,7 @@ class Run:
         self.gates, self.strips = list(gates), list(strips)
         self.sides, self.ends = dict(sides), dict(ends)
         self.x = self.y = 0
+        self.flipped = False
         self.cell = self.shape = None
 
     def prepare(self, layout):
@@ -219,7 +220,12 @@ class Run:
         return left, low, right, high
 
     def draw(self, canvas, drawing):
-        canvas.cell.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(self.x * canvas.scale, self.y * canvas.scale)))
+        if self.flipped:
+            # the PCell draws its substrate mark on one strip, so an image is flipped rather than moved
+            place = pya.Trans(pya.Trans.M90, (self.x + self.width) * canvas.scale, self.y * canvas.scale)
+        else:
+            place = pya.Trans(self.x * canvas.scale, self.y * canvas.scale)
+        canvas.cell.insert(pya.CellInstArray(self.cell.cell_index(), place))
         for column, net in enumerate(self.strips):
             x = self.strip_x(column)
             drawing.block("metal1", (x - 80, self.y, x + 80, self.y + self.height), net)
@@ -261,6 +267,7 @@ def image(run, mirror):
                 {mirror(net): (None if end is None else -end) for net, end in run.ends.items()})
     other.cell, other.shape = run.cell, run.shape
     other.x, other.y = -run.x - run.width, run.y
+    other.flipped = not run.flipped
     return other
 
 
