@@ -167,29 +167,59 @@ The delay measures are the bench's may_fail, so a comparator that never decides 
 Layout
 ------
 
-layout/comparator.py draws the cell in KLayout from sizes.toml and the connection table in wrasp/topology.py, with every transistor a SG13_dev PCell. The core rows are mirrored about the vertical centre line, and the matched devices of each pair lie at equal distances on either side. The logic rows are not mirrored.
+layout/comparator.py draws the cell in KLayout from sizes.toml and the connection table in wrasp/topology.py, with every transistor a SG13_dev PCell. The core is drawn for its left half and mirrored about the vertical centre line, with each net of the left half drawn again on its mirror (von and vop, sp and sn, xp and xn, outp and outn exchanged, every other net its own). Only the crossings at the centre line and the clock on it are drawn once. The rows are stacked without routing channels, and Metal3 runs over the devices where a net must leave its row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (top to bottom)
-     - Devices
-   * - logic, NMOS
-     - M39, M41, M37, M36, M32, M33, M25, M24, M17, M19, M21
-   * - logic, PMOS
-     - M38, M40, M35, M34, M30, M31, M22, M23, M16, M18, M20
-   * - switches
-     - M14, M9, M13, M10, M15
-   * - input pair
-     - dummy, M3 and M4 in the pattern ABBABAAB (quarters of each device), dummy
-   * - latch PMOS
-     - M26, M11, dummy, M5, M6, dummy, M12, M28
+   * - Row (bottom to top)
+     - Left half, from the centre line outward
    * - latch NMOS
-     - M7, M27, dummy, M1, M2, dummy, M29, M8
+     - M7, M1 and M2 on one diffusion, dummy, M27 outside the latch pair
+   * - latch PMOS
+     - M5 and M6 on one diffusion, dummy, M26 outside the latch pair, then M11
+   * - input pair, lower
+     - M4, dummy
+   * - input pair, upper
+     - M3, dummy
+   * - switches
+     - M13 on the centre line, M9, M14
+   * - logic, PMOS and NMOS
+     - a column for each gate (NMOS over PMOS), the decision NAND's two halves either side of the centre line
 
-The input pair pattern is a common centroid that is also its own mirror image with M3 and M4 exchanged, so both devices get the same drain and source diffusion. Its ng must therefore be a multiple of 4. The gates of the pair are joined in poly beside the row, one of them bridged over the other in Metal1, so no input wire crosses the channel above the latch nodes. Metal1 is used inside the rows, Metal2 runs vertically and Metal3 horizontally in the channels between them, and Metal4 carries the clocks and outputs from the logic rows down to the core. Where von and vop (and sp and sn) cross the centre line, each is split into two halves on shared lanes, joined by a short piece of its own, so that their wiring stays a mirror image. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
+The input pair is a cross quad. M3 takes the upper left and the lower right quarters and M4 the other two, each quarter half of the device's fingers, with a dummy at each end of both rows. An even finger count is therefore drawn, and an odd one is refused, because the mirror exchanges M3 and M4 and no split of 1 or 5 fingers a device puts both centroids on the centre line. The gates of the pair face each other between its two rows. M3's bar crosses the centre line in poly, and M4's is bridged over it in Metal1. Each latch pair is one diffusion a side, the outer device's fingers beside the inner one's with their sources shared, and each gate has its bar on its own side with its contact at the end nearer its net, with a dummy beyond the outer end.
+
+Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS. von drops across the centre line on Metal2, and vop climbs beside it to a middle track and crosses above it on Metal3, so that each net has the same lengths of Metal2 and Metal3 in the crossing. sp and sn cross in the same way above the input pair. clk runs down the centre line on Metal4 from the logic to the reset devices and over the crossing, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
+
+The generator draws the sizes that the delay-energy front sweeps, and refuses others with a message that names the group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Width
+     - Length
+     - Fingers
+   * - input_pair
+     - 0.5 to 8 um
+     - 0.13 to 1 um
+     - 2 to 8, even
+   * - latch_nmos
+     - 0.5 to 8 um
+     - 0.13 to 1 um
+     - 1 to 8
+   * - hold_switch, eval_switch
+     - 0.5 to 6 um
+     - 0.13 to 1 um
+     - 1 to 8
+   * - every other group
+     - up to 8 um
+     - 0.13 to 1 um
+     - 1 to 8
+
+A finger that the width cannot be split into on the 5 nm grid is refused, and so is a finger under 0.3 um that is not a multiple of 10 nm, for which the kit's PCell draws its strips without contacts (tests/test_layout.py).
 
 Wiring
 ------
@@ -223,43 +253,53 @@ Every femtofarad of wiring on a latch node or a clock costs delay and energy at 
 
 The totals alone do not bound the systematic offset. 25 aF from von to clk against 25 aF from vop to clkb leaves the two totals equal, yet moved the flip point by -2.97 mV at tt on the schematic (metastable bench, tests/test_wiring.py), while 25 aF from von to vss alone moved it by -0.77 mV in a run of the same bench. A clock and its complement inject charge of opposite sign, so each neighbour is compared with its mirror. The goal wiring_sum_error_fF holds the bench's own sum within 0.1 fF of signoff's comparator.wiring_fF in every run.
 
-The first layout misses every budget but the difference of von and vop. The figures below are from `signoff run signoff/comparator.toml` on commit ebcb70d, whose layout is that of commit 3be9b31, and the same figures come from `make wiring`.
+The present layout (commit 675a296) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) did, with less wiring on every budgeted net. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, and the present layout's from the same command on commit 675a296. `make wiring` gives the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - First layout
+     - Present layout
      - Budget
    * - every net together
      - 70.77 fF
+     - 63.59 fF
      - 15 fF
    * - von, vop
      - 11.135 fF, 11.138 fF
+     - 10.834 fF, 10.855 fF
      - 2 fF each
    * - between von and vop
      - 5.73 fF
+     - 3.78 fF
      - 0.3 fF
    * - difference of von and vop
      - 3.8 aF
+     - 21.6 aF
      - 25 aF
    * - von to a net against vop to its mirror, largest
      - 8.17 aF (vl)
+     - 56.1 aF (vss)
      - 5 aF
    * - clk, clk2, clk3
      - 9.41 fF, 8.58 fF, 9.77 fF
+     - 7.52 fF, 7.40 fF, 6.91 fF
      - 2 fF each
    * - outp, outn
      - 5.93 fF, 7.48 fF
+     - 6.84 fF, 6.32 fF
      -
    * - sp, sn
      - 5.95 fF each
+     - 3.78 fF, 3.80 fF
      -
    * - clkb
      - 5.82 fF
+     - 4.75 fF
      -
 
-On von's side the largest neighbour differences after vl are inp and inn (5.9 and 4.1 aF) and sp (3.0 aF). The rows that the first layout misses stand in signoff/pending with these figures until the redrawn layout meets them.
+The rows that the present layout misses stand in signoff/pending with its figures. The difference of von and vop and the largest neighbour difference are worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of -0.58 to -0.90 mV, against +0.03 to +0.05 mV on the first layout.
 
 The cost of the wiring is nearly a fixed amount for each femtofarad. With the extracted netlist of the first layout and every capacitor scaled by the same factor (shared/probes/extraction/energy_split.py with --wiring 0, 0.212 and 1, run on the extracted netlist of the signoff run above), the first-cut sizes gave the figures below. At 15 fF the wiring costs 5.1 ps a femtofarad at ss_hot and 2.7 fJ a femtofarad at ff_hot, and at 70.8 fF 5.3 ps and 2.7 fJ, so the devices must leave that much of each row to the wiring.
 
@@ -282,58 +322,119 @@ The cost of the wiring is nearly a fixed amount for each femtofarad. With the ex
 Layouts tried
 -------------
 
-The layout is being redrawn for the wiring budget, and the first layout's generator (layout/comparator.py) stays the product until a redrawn one beats it. The first mirror-floorplan attempt is layout/mirror/comparator.py, built with ``make wiring GENERATOR=layout/mirror/comparator.py``. Its core is drawn for the left half and mirrored about the centre line, with the rows stacked from the bottom as latch nmos, latch pmos, the input pair in two rows and the switch row, and the logic above them. The input pair is a cross quad (M3 in the upper left and lower right quarters) whose gates meet in poly between its two rows, and each latch pair is one diffusion a side with the outer device's fingers beside the inner one's. Each latch node has its left part on a Metal2 spine beside the centre line and its right part on a spine outside the latch devices. The two parts cross only at the centre line, once below the latch nmos and once above the input pair, with the other net on top at each crossing. sp and sn cross above the input pair in the same way. clk runs down the centre line on Metal4, clk2, clk3, outp and outn climb to the logic on Metal4, and the nets of the logic run on Metal3 tracks over the top of the n-well ring.
-
-The figures below are from ``make wiring GENERATOR=layout/mirror/comparator.py`` on commit e73c6f9, and ``signoff run signoff/comparator.toml --only drc,lvs`` passed on the same GDS. The first layout's column is the run of the Wiring section.
+The present generator is the fourth of four mirror-floorplan attempts, each measured with `make wiring` on its own commit (with the generator then at layout/mirror/comparator.py, built by ``make wiring GENERATOR=layout/mirror/comparator.py``), DRC and LVS clean by ``signoff run signoff/comparator.toml --only drc,lvs`` on the same GDS. The first layout is the channel router of commit 3be9b31.
 
 .. list-table::
    :header-rows: 1
 
-   * - Net
-     - First layout
-     - First mirror attempt
-     - Budget
-   * - every net together
+   * - Layout
+     - Commit
+     - All nets
+     - von, vop
+     - von to vop
+     - von minus vop
+     - Neighbour
+     - clk, clk2, clk3
+     - Area
+   * - first layout (channel router)
+     - 3be9b31
      - 70.77 fF
-     - 73.56 fF
-     - 15 fF
-   * - von, vop
-     - 11.135 fF, 11.138 fF
-     - 12.367 fF, 12.365 fF
-     - 2 fF each
-   * - between von and vop
+     - 11.14 fF
      - 5.73 fF
-     - 3.40 fF
-     - 0.3 fF
-   * - difference of von and vop
      - 3.8 aF
-     - 2.0 aF
-     - 25 aF
-   * - von to a net against vop to its mirror, largest
-     - 8.17 aF (vl)
-     - 46.5 aF (vss)
-     - 5 aF
-   * - clk, clk2, clk3
-     - 9.41 fF, 8.58 fF, 9.77 fF
-     - 7.02 fF, 8.06 fF, 11.31 fF
-     - 2 fF each
-   * - outp, outn
-     - 5.93 fF, 7.48 fF
-     - 10.49 fF, 8.76 fF
-     -
-   * - area
+     - 8.2 aF
+     - 9.41, 8.58, 9.77 fF
      - 369.6 um2
+   * - 1: outer spines outside every latch device, two crossings
+     - e73c6f9
+     - 73.56 fF
+     - 12.37 fF
+     - 3.40 fF
+     - 2.0 aF
+     - 46.5 aF
+     - 7.02, 8.06, 11.31 fF
      - 663.6 um2
-     - 600 um2 (area row)
+   * - 2: outer spines beside the latch pairs, one crossing
+     - ab93205
+     - 69.48 fF
+     - 11.15, 11.22 fF
+     - 3.87 fF
+     - 63.0 aF
+     - 45.1 aF
+     - 6.84, 7.96, 11.31 fF
+     - 605.6 um2
+   * - 3: as 2, with two crossings of equal metal on both nets
+     - 96e6237
+     - 72.70 fF
+     - 12.85, 12.84 fF
+     - 4.59 fF
+     - 13.2 aF
+     - 45.5 aF
+     - 7.00, 8.19, 11.31 fF
+     - 648.8 um2
+   * - 4: as 2, with one crossing of equal metal, the decision gate beside the centre line
+     - 10bb06d
+     - 64.52 fF
+     - 11.08, 11.10 fF
+     - 3.78 fF
+     - 21.6 aF
+     - 56.1 aF
+     - 7.55, 7.49, 6.95 fF
+     - 591.9 um2
+   * - present (4, drawing the whole size range)
+     - 675a296
+     - 63.59 fF
+     - 10.83, 10.86 fF
+     - 3.78 fF
+     - 21.6 aF
+     - 56.1 aF
+     - 7.52, 7.40, 6.91 fF
+     - 598.5 um2
 
-The attempt is not adopted, because it carries more wiring in all and on each latch node, and its area misses the 600 um2 row. What holds it there is the floorplan, not a rule. The outer spine must stand outside every device that touches a latch node, so each crossing runs its lanes over the half-width of the widest latch row (about 9 um) on both nets, and every pin reaches its spine on its own Metal3 stub. The logic needs seven tracks at 520 nm pitch over the ring, and the enable switches and the output devices widen the latch rows, which makes the cell 27.1 um wide. The crossings are the part that worked: the coupling between von and vop fell from 5.73 to 3.40 fF and their difference stayed within 2 aF. A vss line on the middle track of each crossing, along the full lanes, gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command before it was taken out, and that variant's code is not kept. The largest neighbour difference (46.5 aF, von to vss against vop to vss) comes from the two crossings, which lie in different surroundings. The next attempt must bring the outer spines inside the latch rows and put the logic beside the core rather than over it.
+Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF.
 
-The attempt draws the sizes that the front will sweep (input pair and latch nmos 0.5 to 8 um wide, switches 0.5 to 6 um, lengths 0.13 to 1 um, 1 to 8 fingers) and refuses others with a message that names the group, and so does a finger off the 5 nm grid (tests/test_layout_mirror.py). An odd finger count of the input pair is refused as well, because the mirror exchanges M3 and M4, and no split of 1 or 5 fingers a device puts both centroids on the centre line. The runs of the smallest, the largest and a mixed size point through ``signoff run``, and the datasheet at five corners on a redrawn layout, have not been made, because the attempt is not adopted.
+No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.6 and 8.8 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), and one with equal metal on both nets 21.6 aF, which is within the row. The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in every attempt, with one crossing or two. Its cause has not been found: a symmetry check of the GDS below the logic (every layer against its mirror image) finds only the crossings, the web of the input pair's gates and the kit's pin marks asymmetric. The offset bench will judge the flip point that these differences move.
+
+The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases (each in a clone of commit dfef311 with the point's sizes as design/comparator/sizes.toml, after `make views rebuilt`). DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size point
+     - All nets
+     - von, vop
+     - von to vop
+     - von minus vop
+     - clk, clk2, clk3
+     - Area
+   * - smallest (input pair 0.5/0.13 um in 2 fingers, latch NMOS and switches 0.5/0.13 um in 1)
+     - 54.80 fF
+     - 8.87, 8.88 fF
+     - 3.27 fF
+     - 7.8 aF
+     - 7.03, 6.69, 6.59 fF
+     - 513.2 um2
+   * - largest (input pair and latch NMOS 8/1 um, switches 6/1 um, 8 fingers each)
+     - 115.67 fF
+     - 23.05, 23.09 fF
+     - 9.11 fF
+     - 30.9 aF
+     - 18.72, 9.90, 12.95 fF
+     - 1215.6 um2
+   * - mixed (input pair 8/0.13 um in 8, latch NMOS 0.5/1 um in 1, hold switch 6/0.13 um in 2, evaluation switch 0.5/1 um in 1)
+     - 66.32 fF
+     - 11.03, 11.04 fF
+     - 3.71 fF
+     - 8.9 aF
+     - 7.70, 7.72, 6.71 fF
+     - 639.7 um2
+
+All three runs end SIGNOFF OPEN or FAIL on the same unbuilt and unmet rows as the design point, and in addition the largest point misses latch_difference (30.9 aF) and area (1215.6 um2), and the mixed point misses area (639.7 um2). Their delay and energy are far from the rows (worst delay 1634 ps at ss_cold, 4136 ps and 3911 ps at ss_hot, worst energy 204, 1200 and 396 fJ at ff_hot), as sizes chosen only to span the range would be.
 
 Datasheet
 ---------
 
-The figures below are from `signoff run signoff/comparator.toml` on the extracted layout (Magic, capacitance only, 70.8 fF of wiring) with the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
+The figures below are from `signoff run signoff/comparator.toml` on commit 675a296, with the extracted layout (Magic, capacitance only, 63.6 fF of wiring) and the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
 
 .. list-table::
    :header-rows: 1
@@ -345,39 +446,39 @@ The figures below are from `signoff run signoff/comparator.toml` on the extracte
      - Energy, schematic (fJ)
      - Flip point, extracted (mV)
    * - tt, 1.2 V, 27 C
-     - 531, 521, 524
+     - 512, 501, 497
      - 317, 306, 306
-     - 285, 287
+     - 262, 259
      - 154, 154
-     - +0.040
+     - -0.790
    * - ss, 1.14 V, 85 C
-     - 772, 755, 760
+     - 744, 726, 718
      - 450, 433, 433
-     - 253, 254
+     - 232, 229
      - 133, 133
-     - +0.032
+     - -0.689
    * - ss, 1.14 V, -40 C
-     - 713, 686, 691
+     - 688, 661, 652
      - 415, 388, 388
-     - 238, 240
+     - 218, 215
      - 124, 124
-     - +0.030
+     - -0.578
    * - ff, 1.26 V, -40 C
-     - 367, 360, 362
+     - 354, 347, 344
      - 225, 218, 218
-     - 325, 326
+     - 299, 296
      - 181, 181
-     - +0.048
+     - -0.874
    * - ff, 1.26 V, 85 C
-     - 437, 433, 436
+     - 421, 417, 416
      - 265, 261, 261
-     - 353, 354
+     - 324, 322
      - 197, 197
-     - +0.047
+     - -0.902
 
-The layout measures 369.6 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 and 1.9 times more after extraction, and both stand in signoff/pending. The first-cut sizes were not chosen for speed or energy. The wiring adds about 11 fF to each latch node and 8.6 to 9.8 fF to each of clk, clk2 and clk3, which is why extraction costs this much. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
+The layout measures 598.5 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 744 ps at ss_hot and the worst energy from 354 to 324 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset, mostly from the 21.6 aF between von and vop. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
 
-The higher output stays above 93.9% of vdd in every evaluation of the transient bench and above 93.0% within 36 nV of the flip point, against the project's rows of 50%.
+The higher output stays above 93.5% of vdd in every evaluation of the transient bench and above 93.2% within 40 nV of the flip point, against the project's rows of 50%.
 
 CI time
 -------

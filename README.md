@@ -37,7 +37,7 @@ signoff judges the comparator after extraction at five corners (tt, ss and ff at
 | wrasp/ | the Python package (topology, sizes, schematic writer, wiring bench, command line) |
 | design/comparator/ | sizes.toml and the generated xschem schematic and symbol |
 | xschem/ | the project's xschemrc |
-| layout/ | the KLayout layout generator; layout/mirror/ holds the first mirror-floorplan attempt, which is not adopted (`make wiring GENERATOR=layout/mirror/comparator.py`) |
+| layout/ | the KLayout layout generator: the floorplan and nets (comparator.py), the transistor runs and rings (devices.py), the logic rows (logic.py) and the checked drawing of metal (routing.py) |
 | benches/comparator/ | ngspice testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | reference manual |
