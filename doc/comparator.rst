@@ -483,18 +483,18 @@ The higher output stays above 93.5% of vdd in every evaluation of the transient 
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit d94f475, restricted to two cores with taskset and with an empty HOME, took 4 minutes 44 seconds (367 s of user time) against the budget of 45 minutes.
+`.ci/run` on a fresh clone of commit 6c40e57, restricted to two cores with taskset and with an empty HOME, took 5 minutes 37 seconds (431 s of user time) against the budget of 45 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (139 tests)
-     - 115 s
-   * - views, kit DRC deck, LVS and extraction
+   * - pytest (155 tests)
+     - 138 s
+   * - kit DRC deck, LVS and extraction
      - about 25 s
    * - transient and metastable benches at five corners and the wiring bench, extracted
-     - 89 s
+     - 102 s
    * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
-     - 69 s
+     - 86 s
