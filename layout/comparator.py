@@ -52,9 +52,6 @@ def check_range(sizes):
         if not FINGERS[0] <= size.ng <= FINGERS[1]:
             raise LayoutError(f"{group}: ng = {size.ng} is outside the {FINGERS[0]} to {FINGERS[1]} fingers that the "
                               "layout draws")
-    if sizes["input_pair"].ng % 2:
-        raise LayoutError(f"input_pair: ng = {sizes['input_pair'].ng} cannot be split into the four quarters of the "
-                          "common centroid; the layout draws an even finger count")
 
 
 def comb_offset(*runs):
@@ -135,9 +132,11 @@ class Core:
         self.out_n = self.device("M27", "outp", UP, 1)
         self.out_p = self.device("M26", "outp", UP, 1)
         self.enable = self.device("M11", "vdd", UP, -1)
-        quarter = pair.ng // 2
-        self.upper = self.device("M3", "sp", DOWN, None, quarter)
-        self.lower = self.device("M4", "sn", UP, None, quarter)
+        # an odd finger count puts the extra finger of each device in the upper row; a single finger has no lower
+        # row, and its gate contact stands at the inner end of the row instead of on the web
+        upper, lower = pair.ng - pair.ng // 2, pair.ng // 2
+        self.upper = self.device("M3", "sp", DOWN, None if lower else 1, upper)
+        self.lower = self.device("M4", "sn", UP, None, lower) if lower else None
         hold, evaluation = topology.device("M9"), topology.device("M14")
         self.hold = self.device("M9", hold.source, UP, 1)
         # the evaluation switch ends in its drain on the side of the hold switch
@@ -146,15 +145,16 @@ class Core:
         self.equaliser.x = -self.equaliser.width // 2
         self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
             ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
-            ("upper", "pmos", self.upper))}
+            ("upper", "pmos", self.upper)) if like}
         self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"]]))
         self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"]]))
-        self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]]))
+        self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]])) if self.lower else None
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
         self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
         # the outer spines stand outside the latch pairs and the input pair; the output devices, which touch both
         # latch nodes, stand outside them, then outp on its way up, then the enable switch
-        self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower) for run in row.runs)
+        self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower) if row
+                         for run in row.runs)
         self.outer -= SPINE_CLEAR
         for row, run in ((self.row_n, self.out_n), (self.row_p, self.out_p)):
             run.x = self.outer - SPINE_CLEAR - run.reach()[2]
@@ -190,18 +190,22 @@ class Core:
                                     self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
         below = max(WELL_INSIDE - self.row_p.low(), WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)
         self.row_p.place(snap(self.well_bottom + RING // 2 + below))
-        below = max(-self.row_lower.low(), comb_offset(self.lower) + COMB_HALF)
-        self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + below))
-        # the input pair's bars face each other across the web
-        self.web_low = self.lower.bar_y("inn")
-        self.web_high = self.web_low + WEB_GAP
-        self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
-        comb = self.row_upper.y + self.upper.height + comb_offset(self.upper)
-        self.twist_sources = tuple(comb + ROW_GAP + PITCH * step for step in range(3))
-        self.row_switch.place(snap(self.twist_sources[2] + ROW_GAP + comb_offset(*self.row_switch.runs) + COMB_HALF
-                                    - min(self.row_switch.low(), 0)))
+        if self.lower:
+            below = max(-self.row_lower.low(), comb_offset(self.lower) + COMB_HALF)
+            self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + below))
+            # the input pair's bars face each other across the web
+            self.web_low = self.lower.bar_y("inn")
+            self.web_high = self.web_low + WEB_GAP
+            self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
+        else:
+            self.row_upper.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP - self.row_upper.low()))
+        above = self.row_upper.y + self.upper.height + comb_offset(self.upper) + ROW_GAP
+        if self.lower:
+            self.twist_sources = tuple(above + PITCH * step for step in range(3))
+            above = self.twist_sources[2] + ROW_GAP
+        self.row_switch.place(snap(above + comb_offset(*self.row_switch.runs) + COMB_HALF - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
-        self.rows_core = [self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch]
+        self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch) if row]
 
     def draw_devices(self):
         for row in self.rows_core:
@@ -335,6 +339,7 @@ class Wiring:
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), self.mid(run), outer)
         self.stub("vop", *run.pad("vop"), outer, pad=False)
+        self.vop_top = run.pad("vop")[1]
         if "von" in run.sides:
             self.stub("von", *run.pad("von"), inner, pad=False)
         self.gate_up("von", core.out_p, run.y + run.height + BAR_LEVEL + PITCH, inner)
@@ -380,11 +385,12 @@ class Wiring:
         core = self.core
         inner, outer = -INNER, core.outer
         run = core.lower
-        self.vop_top = self.mid(run)
-        for column in run.columns("vop"):
-            self.stub("vop", run.strip_x(column), self.mid(run), outer)
-        y, _, right = self.comb(run, "sn", DOWN, via="right")
-        self.riser = (right, y)
+        if run:
+            self.vop_top = self.mid(run)
+            for column in run.columns("vop"):
+                self.stub("vop", run.strip_x(column), self.mid(run), outer)
+            y, _, right = self.comb(run, "sn", DOWN, via="right")
+            self.riser = (right, y)
         run = core.upper
         self.von_top = self.mid(run)
         for column in run.columns("von"):
@@ -392,8 +398,8 @@ class Wiring:
         y, left, _ = self.comb(run, "sp", UP, via="left")
         self.sources_at = (left, y)
         for name in ("lower", "upper"):
-            dummy = core.dummies[name]
-            self.rail_tab(dummy)
+            if name in core.dummies:
+                self.rail_tab(core.dummies[name])
 
     def switch_row(self):
         core = self.core
@@ -425,6 +431,10 @@ class Wiring:
         in poly, from its upper left quarter down to its lower right one; M4's lower left and upper right bars end at
         contacts joined in Metal1 over it. Contacts on M3's bars at the images of those carry its label."""
         core = self.core
+        if not core.lower:
+            x, y = core.upper.pad("inp")
+            self.labels = {"inp": ("metal1", x, y), "inn": ("metal1", -x, y)}
+            return
         low, high = core.web_low, core.web_high
         half, reach = 100, 100 + 180 + 150
         canvas = core.canvas
@@ -444,8 +454,11 @@ class Wiring:
         self.labels = {"inp": ("metal1", -reach, high), "inn": ("metal1", 0, (low + high) // 2)}
 
     def sources(self):
-        """sn from the lower left quarter climbs on Metal4 to the crossing of the sources above the input pair."""
+        """sn from the lower left quarter climbs on Metal4 to the crossing of the sources above the input pair; with no
+        lower row each source stays on its own side."""
         core = self.core
+        if not core.lower:
+            return
         x, y = self.riser
         self.lift("sn", x, y, top=4, pad=False)
         low, middle, high = core.twist_sources

@@ -52,7 +52,6 @@ def test_every_port_has_a_label_on_metal_in_the_top_cell(committed_layout):
 
 
 @pytest.mark.parametrize("old, new, group", [
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", "input_pair"),
     ("[reset]\nw = 0.3", "[reset]\nw = 0.255", "reset"),
     ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }", "ready_buffer.nmos"),
 ])
@@ -67,6 +66,8 @@ def test_unsupported_fingers_are_refused_without_a_layout(tmp_path, old, new, gr
 @pytest.mark.parametrize("old, new", [
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6"),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3"),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3"),
+    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 0.5\nl = 0.25\nng = 1"),
 ])
 def test_finger_counts_outside_the_first_floorplan_are_drawn(tmp_path, old, new):
     out = tmp_path / "comparator.gds"
@@ -111,7 +112,6 @@ def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
     ("[eval_switch]\nw = 3.0", "[eval_switch]\nw = 0.48", ("eval_switch", "w = 0.48")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25", "[latch_nmos]\nw = 2.0\nl = 1.005", ("latch_nmos", "l = 1.005")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 4.5\nl = 0.25\nng = 9", ("latch_nmos", "ng = 9")),
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3", ("input_pair", "even")),
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 4.0\nl = 0.25\nng = 6", ("input_pair", "5 nm grid")),
 ])
 def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new, words):

@@ -9,7 +9,7 @@ vcm = 0.3
 [input_pair]
 w = 0.5
 l = 0.13
-ng = 2
+ng = 1
 
 [latch_nmos]
 w = 0.5
