@@ -483,7 +483,7 @@ The higher output stays above 93.5% of vdd in every evaluation of the transient 
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit 6c40e57, restricted to two cores with taskset and with an empty HOME, took 5 minutes 37 seconds (431 s of user time) against the budget of 45 minutes.
+`.ci/run` on a fresh clone of commit 894b434, restricted to two cores with taskset and with an empty HOME, took 5 minutes 55 seconds (454 s of user time) against the budget of 45 minutes. The same command on commit 6c40e57 took 5 minutes 37 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -491,10 +491,10 @@ CI time
    * - Part
      - Time
    * - pytest (155 tests)
-     - 138 s
+     - 151 s
    * - kit DRC deck, LVS and extraction
      - about 25 s
    * - transient and metastable benches at five corners and the wiring bench, extracted
-     - 102 s
+     - 106 s
    * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
-     - 86 s
+     - 88 s
