@@ -36,6 +36,12 @@ WELL_INSIDE = 400
 INNER = 1300
 # a crossing's jogs beside the centre line
 JOG = 750
+# the input pair's bars face each other this far apart
+WEB_GAP = 500
+# height of a bar that passes the fingers of another gate, above its run
+BAR_LEVEL = 460
+# Metal3 tracks of the logic over the well ring
+TRACK_PITCH = 520
 
 
 def check_range(sizes):
@@ -52,6 +58,7 @@ def check_range(sizes):
         if not FINGERS[0] <= size.ng <= FINGERS[1]:
             raise LayoutError(f"{group}: ng = {size.ng} is outside the {FINGERS[0]} to {FINGERS[1]} fingers that the "
                               "layout draws")
+        check_finger(group, nm(size.w), size.ng)
 
 
 def comb_offset(*runs):
@@ -95,7 +102,6 @@ class Core:
     def device(self, name, first, sides, ends, fingers=None):
         device = topology.device(name)
         size = self.size[name]
-        check_finger(device.size_key, nm(size.w), size.ng)
         count = fingers or size.ng
         other = device.source if first == device.drain else device.drain
         run = Run(name, device.kind, nm(size.w) // size.ng, nm(size.l), [device.gate] * count,
@@ -108,7 +114,6 @@ class Core:
         spine of its net."""
         first, second = topology.device(inner), topology.device(outer)
         size = self.size[inner]
-        check_finger(first.size_key, nm(size.w), size.ng)
         count_inner, count_outer = (size.ng + 1) // 2, size.ng // 2
         outward = alternate(second.source, second.drain, count_outer)[::-1] if count_outer else []
         inward = alternate(first.source, first.drain, count_inner)
@@ -226,11 +231,6 @@ class Core:
         outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2 + 200
         self.ring = (-outer, self.ring_bottom, outer, top)
         guard_ring(self.canvas, self.drawing, self.ring)
-
-
-WEB_GAP = 500
-# height of a bar that passes the fingers of another gate, above its run
-BAR_LEVEL = 460
 
 
 class Wiring:
@@ -504,7 +504,7 @@ class Wiring:
 def logic_rows(core, risers):
     """The logic above the switch row: its pmos inside the top of the n-well on a vdd rail of their own, its nmos above
     the well's top ring, and every net between gates on a Metal3 track over the ring."""
-    logic = Logic(core.size, core.layout).place(0, 0)
+    logic = Logic(core.size, core.layout)
     pins = logic.pins()
     spans = {}
     for net, x, *_ in pins:
@@ -526,11 +526,8 @@ def logic_rows(core, risers):
     below = min(run.reach()[1] for run, _ in logic.columns)
     y_nmos = snap(max(ring + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS, band_top + 300 - below,
                       ring + RING // 2 + WIDE_SPACE - below))
-    logic.place(y_pmos, y_nmos)
+    logic.stand(y_pmos, y_nmos)
     return logic, rail, ring, y_track, {net: (min(xs), max(xs)) for net, xs in spans.items()}
-
-
-TRACK_PITCH = 520
 
 
 def assign_tracks(spans):

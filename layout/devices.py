@@ -90,10 +90,8 @@ class Canvas:
 
 
 def check_finger(group, width_nm, fingers):
-    """Refuse the finger widths for which the PCell draws a broken device."""
-    finger = width_nm / fingers
-    if finger != int(finger) or finger % 5:
-        raise LayoutError(f"{group}: w = {width_nm / 1000:g} um over ng = {fingers} gives a finger off the 5 nm grid")
+    """Refuse the finger widths for which the PCell draws a broken device; wrasp.sizes has put them on the 5 nm grid."""
+    finger = width_nm // fingers
     if finger < SAFE_FINGER and finger % FINGER_STEP:
         raise LayoutError(f"{group}: a finger of {finger / 1000:g} um (w = {width_nm / 1000:g} um, ng = {fingers}) is under "
                           f"{SAFE_FINGER / 1000:g} um and no multiple of {FINGER_STEP} nm, where the kit's PCell draws "

@@ -1,7 +1,7 @@
 """The clock, enable, decision and ready logic above the core: an nmos row over a pmos row, gate by gate, with the
 nets between gates on Metal3 tracks over the well ring that separates the rows."""
 
-from layout.devices import LayoutError, check_finger, nm
+from layout.devices import LayoutError, nm
 from layout.devices import DOWN, PSD_APART, PSD_MERGE, UP, Run
 from wrasp import topology
 
@@ -24,7 +24,6 @@ GAP = 400
 def single(sizes, layout, name, side):
     device = topology.device(name)
     size = sizes[name]
-    check_finger(device.size_key, nm(size.w), size.ng)
     strips = [device.source if index % 2 == 0 else device.drain for index in range(size.ng + 1)]
     run = Run(name, device.kind, nm(size.w) // size.ng, nm(size.l), [device.gate] * size.ng, strips,
               {device.gate: side}, {device.gate: -1})
@@ -37,7 +36,6 @@ def double(sizes, layout, names, side):
     size = sizes[first.name]
     if sizes[second.name] != size:
         raise LayoutError(f"{first.name} and {second.name} share a diffusion, so they must have one size")
-    check_finger(first.size_key, nm(size.w), size.ng)
     count = size.ng
     # two devices in parallel share their drain, which keeps the output strip away from both gate contacts
     if first.drain == second.drain:
@@ -61,8 +59,9 @@ class Logic:
         for nmos, pmos in COLUMNS:
             make = double if isinstance(nmos, tuple) else single
             self.columns.append((make(sizes, layout, nmos, DOWN), make(sizes, layout, pmos, UP)))
+        self._place()
 
-    def place(self, y_pmos, y_nmos):
+    def _place(self):
         """Columns from the left, each nmos above its pmos with their left gate contacts on one line, leaving the
         centre line free."""
         x = None
@@ -78,7 +77,6 @@ class Logic:
                 if PSD_MERGE <= space < PSD_APART:
                     pmos.x += PSD_APART - space
                     nmos.x += PSD_APART - space
-            pmos.y, nmos.y = y_pmos, y_nmos
             x = max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2])
             placed.append((nmos, pmos))
         # split at the centre: the columns from RIGHT on move right of the free middle
@@ -91,13 +89,13 @@ class Logic:
             offset = shift_left if index < middle else shift_right
             nmos.x += offset
             pmos.x += offset
-        return self
+
+    def stand(self, y_pmos, y_nmos):
+        for nmos, pmos in self.columns:
+            pmos.y, nmos.y = y_pmos, y_nmos
 
     def runs(self):
         return [run for column in self.columns for run in column]
-
-    def top(self):
-        return max(run.y + run.reach()[3] for run, _ in self.columns)
 
     def pins(self):
         """Every pin of a logic net as (net, x, y, gate): the gate contacts and the strips that leave their run."""

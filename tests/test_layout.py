@@ -109,9 +109,14 @@ def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 8.2\nl = 0.25\nng = 2", ("latch_nmos", "w = 8.2")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 0.45\nl = 0.25\nng = 1", ("latch_nmos", "w = 0.45")),
     ("[hold_switch]\nw = 3.0", "[hold_switch]\nw = 6.2", ("hold_switch", "w = 6.2")),
+    ("[hold_switch]\nw = 3.0\nl = 0.13\nng = 2", "[hold_switch]\nw = 0.45\nl = 0.13\nng = 1", ("hold_switch", "w = 0.45")),
     ("[eval_switch]\nw = 3.0", "[eval_switch]\nw = 0.48", ("eval_switch", "w = 0.48")),
+    ("[eval_switch]\nw = 3.0", "[eval_switch]\nw = 6.2", ("eval_switch", "w = 6.2")),
+    ("[latch_enable]\nw = 1.0", "[latch_enable]\nw = 8.2", ("latch_enable", "w = 8.2")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25", "[latch_nmos]\nw = 2.0\nl = 1.005", ("latch_nmos", "l = 1.005")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25", "[latch_nmos]\nw = 2.0\nl = 0.125", ("latch_nmos", "l = 0.125")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 4.5\nl = 0.25\nng = 9", ("latch_nmos", "ng = 9")),
+    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 2.0\nl = 0.25\nng = 0", ("latch_nmos", "ng")),
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 4.0\nl = 0.25\nng = 6", ("input_pair", "5 nm grid")),
 ])
 def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new, words):
