@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before the first block was built, in three parts (ordinary operation, budgets, and limits and errors), and its revised clocking and its wiring budget once more. A second review of the plan added the cases of the last table. The tables give, for every finding, the case that failed, its severity, the fix that the design carries, and the test or run that covers it. A finding that no test covers yet names the issue part that will cover it.
+The findings are those of the Design review of the architecture. Its sections Ordinary operation, Budgets and Limits, errors and mode changes examined the plan before the first block was built, its section Revised clocking the clocking that came of them, and its section Wiring budget and the layout redraw the plan as it stood after the first layout was extracted. A second review of the plan added the cases of the last table. The tables give, for every finding, the case that failed, its severity, the fix that the design carries, and the test or run that covers it. A finding that no test covers yet names the issue part that will cover it.
 
 Ordinary operation
 ------------------
