@@ -189,7 +189,7 @@ layout/comparator.py draws the cell in KLayout from sizes.toml and the connectio
 
 The input pair is a cross quad. M3 takes the upper left and the lower right quarters and M4 the other two, each quarter half of the device's fingers, with a dummy at each end of both rows, so an even finger count is a common centroid. An odd count puts the extra finger of each device in the upper row, which leaves the two devices mirror images of each other but their centroids apart by a fraction of a finger pitch, and a single finger has no lower row at all. The mirror exchanges M3 and M4, so no split of 1 or 5 fingers a device can put both centroids on the centre line, and the sizer is expected to choose even counts. The gates of the pair face each other between its two rows. M3's bar crosses the centre line in poly, and M4's is bridged over it in Metal1. Each latch pair is one diffusion a side, the outer device's fingers beside the inner one's with their sources shared, and each gate has its bar on its own side with its contact at the end nearer its net, with a dummy beyond the outer end.
 
-Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS, and their lanes run side by side only over the 0.55 um between the inner spine and the crossing, two tracks apart. The middle track there is too short for a vss line beside the crossing's vias, so none is drawn. von drops across the centre line on Metal2, and vop climbs beside it to a middle track and crosses above it on Metal3, so that each net has the same lengths of Metal2 and Metal3 in the crossing. sp and sn cross in the same way above the input pair. clk runs down the centre line on Metal4 from the logic to the reset devices and over the crossing, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
+Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS, and their lanes run side by side only over the 0.55 um between the inner spine and the crossing, two tracks apart. The middle track there is too short for a vss line beside the crossing's vias, so none is drawn. von drops across the centre line on Metal2, and vop climbs beside it to a middle track and crosses above it on Metal3, so that each net has the same lengths of Metal2 and Metal3 in the crossing. sp and sn cross in the same way above the input pair. clk runs down the centre line on Metal4 from the logic to the reset devices and over the crossing, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. clk2 and clk3 therefore rise in each half at the device they drive and meet on their track over the ring, rather than being fed from the centre line, which carries clk on Metal4 and clkb on Metal2. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
 
@@ -395,7 +395,7 @@ Attempt 1 put the outer spines outside every device that touches a latch node, s
 
 No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.6 and 8.8 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), and one with equal metal on both nets 21.6 aF, which is within the row. The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in every attempt, with one crossing or two. Its cause has not been found: a symmetry check of the GDS below the logic (every layer against its mirror image) finds only the crossings, the web of the input pair's gates and the kit's pin marks asymmetric. The offset bench will judge the flip point that these differences move.
 
-The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: the smallest on commit 0760fa7, the largest and the mixed point on commit dfef311, whose generator draws even finger counts as the present one does. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
+The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: the smallest on commit 0760fa7, and the largest and the mixed point on commit dfef311 and again on commit 729e8b7, whose runs gave the same figures. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
 
 .. list-table::
    :header-rows: 1
