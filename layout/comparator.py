@@ -36,6 +36,13 @@ WELL_INSIDE = 400
 INNER = 1300
 # a crossing's jogs beside the centre line
 JOG = 750
+NEAR_JOG = 300
+# Magic's input rules for the kit merge Via2 cuts up to 0.22 um apart into one contact, which bridges the Metal3
+# between two tracks, so the tracks of a crossing are further apart than the routing pitch
+CROSSING_PITCH = 420
+# the crossing of the latch nodes below the latch nmos row
+LOW_TRACK = 200
+ABOVE_CROSSING = 300
 # the input pair's bars face each other this far apart
 WEB_GAP = 500
 # height of a bar that passes the fingers of another gate, above its run
@@ -188,8 +195,8 @@ class Core:
 
     def stack(self):
         self.ring_bottom = 0
-        self.twist_low = tuple(500 + PITCH * step for step in range(3))
-        self.row_n.place(snap(self.twist_low[2] + 560 - self.row_n.low()))
+        self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in range(4))
+        self.row_n.place(snap(self.twist_low[3] + ABOVE_CROSSING - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
                                     self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
@@ -206,7 +213,7 @@ class Core:
             self.row_upper.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP - self.row_upper.low()))
         above = self.row_upper.y + self.upper.height + comb_offset(self.upper) + ROW_GAP
         if self.lower:
-            self.twist_sources = tuple(above + PITCH * step for step in range(3))
+            self.twist_sources = tuple(above + CROSSING_PITCH * step for step in range(3))
             above = self.twist_sources[2] + ROW_GAP
         self.row_switch.place(snap(above + comb_offset(*self.row_switch.runs) + COMB_HALF - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
@@ -276,17 +283,15 @@ class Wiring:
         """Height at which the strips of runs that stand on one line are lifted: the middle of the shortest."""
         return runs[0].y + min(run.height for run in runs) // 2
 
-    def twist(self, ys, upper, lower, upper_reach, lower_reach, spines=True):
-        """Two mirrored nets exchange their tracks at the centre line. On the left, upper runs on the top track from
-        upper_reach and lower on the bottom one from lower_reach, where spines meet them. upper drops across the
-        centre line on Metal2; lower climbs on Metal2 beside it to the middle track, crosses above upper on Metal3 and
-        climbs again on the right, so that each net has the same lengths of Metal2 and Metal3."""
+    def twist(self, ys, upper, lower, upper_reach, lower_reach):
+        """Two mirrored nets exchange their tracks at the centre line on three tracks. On the left, upper runs on the
+        top track from upper_reach and lower on the bottom one from lower_reach. upper drops across the centre line on
+        Metal2; lower climbs on Metal2 beside it to the middle track, crosses above upper on Metal3 and climbs again on
+        the right. Both have the same lengths of Metal2 and Metal3 between their vias, but lower has two Metal2 pieces
+        to upper's one."""
         low, middle, high = ys
         self.h("metal3", upper, high, upper_reach, -JOG)
         self.h("metal3", lower, low, lower_reach, -JOG)
-        if spines:
-            self.via("via2", upper, upper_reach, high)
-            self.via("via2", lower, lower_reach, low)
         self.h("metal3", upper, high, -JOG, 0, False)
         self.via("via2", upper, 0, high, False)
         self.v("metal2", upper, 0, high, low, False)
@@ -297,7 +302,27 @@ class Wiring:
             self.v("metal2", lower, x, y1, y2, False)
             self.via("via2", lower, x, y2, False)
         self.h("metal3", lower, middle, -JOG, JOG, False)
-        return low, high
+
+    def cross(self, ys, upper, lower, upper_reach, lower_reach):
+        """Two mirrored nets exchange their tracks at the centre line on four tracks, each with one jog of two pitches
+        and one of a pitch in Metal2, so that both have the same Metal2 and the same line ends. On the left, upper runs
+        on the top track from upper_reach and lower on the bottom one from lower_reach. upper drops to the second track
+        under lower's crossing on the third, and lower climbs to the third outside upper's drop."""
+        first, second, third, top = ys
+        self.h("metal3", upper, top, upper_reach, -JOG)
+        self.h("metal3", lower, first, lower_reach, -JOG)
+        self.via("via2", upper, upper_reach, top)
+        self.via("via2", lower, lower_reach, first)
+        pieces = ((upper, top, -JOG, -NEAR_JOG, second, JOG, first),
+                  (lower, first, -JOG, -JOG, third, NEAR_JOG, top))
+        for net, start, x0, x1, middle, x2, end in pieces:
+            self.h("metal3", net, start, x0, x1, False)
+            for x, y1, y2 in ((x1, start, middle), (x2, middle, end)):
+                self.via("via2", net, x, y1, False)
+                self.v("metal2", net, x, y1, y2, False)
+                self.via("via2", net, x, y2, False)
+            self.h("metal3", net, middle, x1, x2, False)
+            self.h("metal3", net, end, x2, JOG, False)
 
     def latch_rows(self):
         core = self.core
@@ -466,13 +491,13 @@ class Wiring:
         self.via("via3", "sn", x, low)
         x_sp, _ = self.sources_at
         self.via("via2", "sp", x_sp, high)
-        self.twist(core.twist_sources, "sp", "sn", x_sp, x, spines=False)
+        self.twist(core.twist_sources, "sp", "sn", x_sp, x)
 
     def clocks(self, band):
         """clk down the centre line on Metal4 from the logic past the reset devices and over the crossing below them;
         clk3, clk2 and outp climb on Metal4 from their devices to the logic."""
         core = self.core
-        self.v("metal4", "clk", 0, core.twist_low[0] - 400, band["clk"], mirrored=False)
+        self.v("metal4", "clk", 0, self.clk_low, band["clk"], mirrored=False)
         for y in (self.clk_low, self.clk_high, band["clk"]):
             self.via("via3", "clk", 0, y, False)
         x, y = core.hold.pad("clk3")
@@ -496,9 +521,9 @@ class Wiring:
 
     def spines(self):
         core = self.core
-        self.v("metal2", "von", -INNER, core.twist_low[2], self.von_top)
+        self.v("metal2", "von", -INNER, core.twist_low[3], self.von_top)
         self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
-        self.twist(core.twist_low, "von", "vop", -INNER, core.outer)
+        self.cross(core.twist_low, "von", "vop", -INNER, core.outer)
 
 
 def logic_rows(core, risers):
