@@ -189,7 +189,7 @@ layout/comparator.py draws the cell in KLayout from sizes.toml and the connectio
 
 The input pair is a cross quad. M3 takes the upper left and the lower right quarters and M4 the other two, each quarter half of the device's fingers, with a dummy at each end of both rows, so an even finger count is a common centroid. An odd count puts the extra finger of each device in the upper row, which leaves the two devices mirror images of each other but their centroids apart by a fraction of a finger pitch, and a single finger has no lower row at all. The mirror exchanges M3 and M4, so no split of 1 or 5 fingers a device can put both centroids on the centre line, and the sizer is expected to choose even counts. The gates of the pair face each other between its two rows. M3's bar crosses the centre line in poly, and M4's is bridged over it in Metal1. Each latch pair is one diffusion a side, the outer device's fingers beside the inner one's with their sources shared, and each gate has its bar on its own side with its contact at the end nearer its net, with a dummy beyond the outer end.
 
-Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS, and their lanes run side by side only over the 0.55 um between the inner spine and the crossing, two tracks apart. The middle track there is too short for a vss line beside the crossing's vias, so none is drawn. von drops across the centre line on Metal2, and vop climbs beside it to a middle track and crosses above it on Metal3, so that each net has the same lengths of Metal2 and Metal3 in the crossing. sp and sn cross in the same way above the input pair. clk runs down the centre line on Metal4 from the logic to the reset devices and over the crossing, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. clk2 and clk3 therefore rise in each half at the device they drive and meet on their track over the ring, rather than being fed from the centre line, which carries clk on Metal4 and clkb on Metal2. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
+Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS, on four Metal3 tracks. von drops from the top track to the second on Metal2 0.3 um left of the centre line, under vop's piece on the third track, and on to the bottom track 0.75 um right of it. vop climbs from the bottom track to the third 0.75 um left of the centre line, and to the top one 0.3 um right of it. Each net has one Metal2 jog of two pitches and one of a pitch, so both have the same Metal2, Metal3 and line ends, and they differ only in the track of the middle piece and in which net lies on top where they cross. Their lanes run side by side only over the 0.55 um between the inner spine and the crossing, three tracks apart, and no vss line is drawn between them. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two. clk runs down the centre line on Metal4 from the logic to the reset devices, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. clk2 and clk3 therefore rise in each half at the device they drive and meet on their track over the ring, rather than being fed from the centre line, which carries clk on Metal4 and clkb on Metal2. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
 
@@ -253,7 +253,7 @@ Every femtofarad of wiring on a latch node or a clock costs delay and energy at 
 
 The totals alone do not bound the systematic offset. 25 aF from von to clk against 25 aF from vop to clkb leaves the two totals equal, yet moved the flip point by -2.97 mV at tt on the schematic (metastable bench, tests/test_wiring.py), while 25 aF from von to vss alone moved it by -0.77 mV in a run of the same bench. A clock and its complement inject charge of opposite sign, so each neighbour is compared with its mirror. The goal wiring_sum_error_fF holds the bench's own sum within 0.1 fF of signoff's comparator.wiring_fF in every run.
 
-The present layout (commit 675a296) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) did, with less wiring on every budgeted net. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, and the present layout's from the same command on commit 675a296. `make wiring` gives the same figures.
+The present layout (commit 920f529) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) did, with less wiring on every budgeted net. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, and the present layout's from the same command on commit 920f529. `make wiring` gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -264,27 +264,27 @@ The present layout (commit 675a296) misses every budget but the difference of vo
      - Budget
    * - every net together
      - 70.77 fF
-     - 63.59 fF
+     - 63.52 fF
      - 15 fF
    * - von, vop
      - 11.135 fF, 11.138 fF
-     - 10.834 fF, 10.855 fF
+     - 10.878 fF, 10.873 fF
      - 2 fF each
    * - between von and vop
      - 5.73 fF
-     - 3.78 fF
+     - 3.75 fF
      - 0.3 fF
    * - difference of von and vop
      - 3.8 aF
-     - 21.6 aF
+     - 5.1 aF
      - 25 aF
    * - von to a net against vop to its mirror, largest
      - 8.17 aF (vl)
-     - 56.1 aF (vss)
+     - 20.7 aF (vss)
      - 5 aF
    * - clk, clk2, clk3
      - 9.41 fF, 8.58 fF, 9.77 fF
-     - 7.52 fF, 7.40 fF, 6.91 fF
+     - 7.44 fF, 7.41 fF, 6.91 fF
      - 2 fF each
    * - outp, outn
      - 5.93 fF, 7.48 fF
@@ -292,14 +292,14 @@ The present layout (commit 675a296) misses every budget but the difference of vo
      -
    * - sp, sn
      - 5.95 fF each
-     - 3.78 fF, 3.80 fF
+     - 3.75 fF, 3.74 fF
      -
    * - clkb
      - 5.82 fF
-     - 4.75 fF
+     - 4.76 fF
      -
 
-The rows that the present layout misses stand in signoff/pending with its figures. The difference of von and vop and the largest neighbour difference are worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of -0.58 to -0.90 mV, against +0.03 to +0.05 mV on the first layout.
+The rows that the present layout misses stand in signoff/pending with its figures. The largest neighbour difference is worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of +0.08 to +0.10 mV, against +0.03 to +0.05 mV on the first layout and -0.58 to -0.90 mV on attempt 4.
 
 The cost of the wiring is nearly a fixed amount for each femtofarad. With the extracted netlist of the first layout and every capacitor scaled by the same factor (shared/probes/extraction/energy_split.py with --wiring 0, 0.212 and 1, run on the extracted netlist of the signoff run above), the first-cut sizes gave the figures below. At 15 fF the wiring costs 5.1 ps a femtofarad at ss_hot and 2.7 fJ a femtofarad at ff_hot, and at 70.8 fF 5.3 ps and 2.7 fJ, so the devices must leave that much of each row to the wiring.
 
@@ -322,7 +322,7 @@ The cost of the wiring is nearly a fixed amount for each femtofarad. With the ex
 Layouts tried
 -------------
 
-The present generator is the fourth of four mirror-floorplan attempts, each measured with `make wiring` on its own commit (with the generator then at layout/mirror/comparator.py, built by ``make wiring GENERATOR=layout/mirror/comparator.py``), DRC and LVS clean by ``signoff run signoff/comparator.toml --only drc,lvs`` on the same GDS. The first layout is the channel router of commit 3be9b31.
+The present generator is the fifth of five mirror-floorplan attempts. Attempts 1 to 4 were each measured with `make wiring` on their own commit (with the generator then at layout/mirror/comparator.py, built by ``make wiring GENERATOR=layout/mirror/comparator.py``) and were DRC and LVS clean by ``signoff run signoff/comparator.toml --only drc,lvs`` on the same GDS. Attempt 4 is also given as it stood once it drew the whole size range, from `signoff run signoff/comparator.toml` on commit 675a296, and attempt 5 from the same command on commit 920f529. The first layout is the channel router of commit 3be9b31.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +381,7 @@ The present generator is the fourth of four mirror-floorplan attempts, each meas
      - 56.1 aF
      - 7.55, 7.49, 6.95 fF
      - 591.9 um2
-   * - present (4, drawing the whole size range)
+   * - 4, drawing the whole size range
      - 675a296
      - 63.59 fF
      - 10.83, 10.86 fF
@@ -390,12 +390,21 @@ The present generator is the fourth of four mirror-floorplan attempts, each meas
      - 56.1 aF
      - 7.52, 7.40, 6.91 fF
      - 598.5 um2
+   * - 5 (present): as 4, with the latch nodes crossing on four tracks and clk ending above the crossing
+     - 920f529
+     - 63.52 fF
+     - 10.88, 10.87 fF
+     - 3.75 fF
+     - 5.1 aF
+     - 20.7 aF
+     - 7.44, 7.41, 6.91 fF
+     - 595.9 um2
 
-Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF.
+Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF. Attempt 5 came of finding where attempt 4's neighbour difference arose (next paragraph). It crosses the latch nodes on four tracks 420 nm apart, with equal Metal2 jogs on both nets, lowers the tracks onto the guard ring and stops clk at the reset devices, which cut the neighbour difference to 20.7 aF, the difference of von and vop to 5.1 aF and the area by 2.6 um2.
 
-No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.6 and 8.8 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), and one with equal metal on both nets 21.6 aF, which is within the row. The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in every attempt, with one crossing or two. Its cause has not been found: a symmetry check of the GDS below the logic (every layer against its mirror image) finds only the crossings, the web of the input pair's gates and the kit's pin marks asymmetric. The offset bench will judge the flip point that these differences move.
+No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench will judge the flip point that these differences move.
 
-The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: the smallest on commit 0760fa7, and the largest and the mixed point on commit dfef311 and again on commit 729e8b7, whose runs gave the same figures. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
+The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: all three on commit 920f529. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -408,33 +417,33 @@ The generator was run through `signoff run signoff/comparator.toml` outside CI a
      - clk, clk2, clk3
      - Area
    * - smallest (input pair, latch NMOS and switches 0.5/0.13 um in 1 finger)
-     - 48.68 fF
-     - 7.40, 7.40 fF
-     - 2.47 fF
-     - 7.1 aF
-     - 6.72, 6.23, 6.60 fF
-     - 445.1 um2
+     - 48.83 fF
+     - 7.52, 7.51 fF
+     - 2.44 fF
+     - 2.7 aF
+     - 6.81, 6.23, 6.60 fF
+     - 441.9 um2
    * - largest (input pair and latch NMOS 8/1 um, switches 6/1 um, 8 fingers each)
-     - 115.67 fF
-     - 23.05, 23.09 fF
-     - 9.11 fF
-     - 30.9 aF
-     - 18.72, 9.90, 12.95 fF
-     - 1215.6 um2
+     - 115.63 fF
+     - 23.11, 23.11 fF
+     - 9.07 fF
+     - 1.3 aF
+     - 18.63, 9.90, 12.95 fF
+     - 1210.1 um2
    * - mixed (input pair 8/0.13 um in 8, latch NMOS 0.5/1 um in 1, hold switch 6/0.13 um in 2, evaluation switch 0.5/1 um in 1)
-     - 66.32 fF
-     - 11.03, 11.04 fF
-     - 3.71 fF
-     - 8.9 aF
-     - 7.70, 7.72, 6.71 fF
-     - 639.7 um2
+     - 66.43 fF
+     - 11.16, 11.15 fF
+     - 3.68 fF
+     - 1.0 aF
+     - 7.79, 7.72, 6.71 fF
+     - 637.0 um2
 
-All three runs end SIGNOFF OPEN or FAIL on the same unbuilt and unmet rows as the design point, and in addition the largest point misses latch_difference (30.9 aF) and area (1215.6 um2), and the mixed point misses area (639.7 um2). Their delay and energy are far from the rows (worst delay 1423 ps at ss_cold, 4136 ps and 3911 ps at ss_hot, worst energy 194, 1200 and 396 fJ at ff_hot), as sizes chosen only to span the range would be.
+All three runs end SIGNOFF OPEN or FAIL on the same unbuilt and unmet rows as the design point, and in addition the largest point misses area (1210.1 um2) and the mixed point misses area (637.0 um2). Their largest neighbour differences are 24.2 aF (vss), 15.2 aF (clk) and 21.1 aF (vss). Their delay and energy are far from the rows (worst delay 1412 ps at ss_cold, 4179 ps and 4095 ps at ss_hot, worst energy 195, 1171 and 332 fJ at ff_hot), as sizes chosen only to span the range would be. On attempt 4 (commits 0760fa7 and dfef311) the largest point also missed latch_difference with 30.9 aF.
 
 Datasheet
 ---------
 
-The figures below are from `signoff run signoff/comparator.toml` on commit 675a296, with the extracted layout (Magic, capacitance only, 63.6 fF of wiring) and the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
+The figures below are from `signoff run signoff/comparator.toml` on commit 920f529, with the extracted layout (Magic, capacitance only, 63.5 fF of wiring) and the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
 
 .. list-table::
    :header-rows: 1
@@ -446,39 +455,39 @@ The figures below are from `signoff run signoff/comparator.toml` on commit 675a2
      - Energy, schematic (fJ)
      - Flip point, extracted (mV)
    * - tt, 1.2 V, 27 C
-     - 512, 501, 497
+     - 516, 505, 493
      - 317, 306, 306
-     - 262, 259
+     - 263, 258
      - 154, 154
-     - -0.790
+     - +0.101
    * - ss, 1.14 V, 85 C
-     - 744, 726, 718
+     - 749, 731, 714
      - 450, 433, 433
-     - 232, 229
+     - 232, 228
      - 133, 133
-     - -0.689
+     - +0.094
    * - ss, 1.14 V, -40 C
-     - 688, 661, 652
+     - 691, 665, 649
      - 415, 388, 388
-     - 218, 215
+     - 219, 214
      - 124, 124
-     - -0.578
+     - +0.089
    * - ff, 1.26 V, -40 C
-     - 354, 347, 344
+     - 357, 350, 341
      - 225, 218, 218
-     - 299, 296
+     - 300, 294
      - 181, 181
-     - -0.874
+     - +0.095
    * - ff, 1.26 V, 85 C
-     - 421, 417, 416
+     - 425, 421, 412
      - 265, 261, 261
-     - 324, 322
+     - 326, 321
      - 197, 197
-     - -0.902
+     - +0.076
 
-The layout measures 598.5 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 744 ps at ss_hot and the worst energy from 354 to 324 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset, mostly from the 21.6 aF between von and vop. It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
+The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 749 ps at ss_hot and the worst energy from 354 to 326 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It moved from -0.58 to -0.90 mV on attempt 4 to +0.08 to +0.10 mV when the crossing was redrawn (section Layouts tried). It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
 
-The higher output stays above 93.5% of vdd in every evaluation of the transient bench and above 93.2% within 40 nV of the flip point, against the project's rows of 50%.
+The higher output stays above 93.4% of vdd in every evaluation of the transient bench and above 93.1% within 40 nV of the flip point, against the project's rows of 50%.
 
 CI time
 -------

@@ -67,7 +67,7 @@ Budgets
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 21.6 aF on the present one, wiring bench), and the metastable bench reads a flip point of -0.58 to -0.90 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. wrasp predict will print the node capacitances (offset model issue), and the offset_systematic row judges the result (offset issue).
+     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. wrasp predict will print the node capacitances (offset model issue), and the offset_systematic row judges the result (offset issue).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
@@ -173,17 +173,17 @@ The findings below concern the wiring budget, the wiring bench and the redrawn l
      - The wiring costs a fixed amount for each femtofarad, not a share of the figures, so a 15% allowance over the schematic understated it.
      - serious
      - The budget is stated in femtofarads (15 fF in all), and the targets of the devices are set without wiring.
-     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 63.6 fF on the present layout (70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
+     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 63.5 fF on the present layout (70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
    * - W2
      - Each latch node drives a gate on the other side, and the centroid puts a drain of each input device on both sides, so von and vop must cross, and a mirror that swaps them would short them at the centre line.
      - serious
-     - von and vop cross only at the centre line, in short pieces, with the net on top alternating and a vss line between lanes that run side by side.
-     - The row latch_coupling (0.3 fF), pending at 3.78 fF on the present layout, which crosses von and vop once at the centre line (5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals and one gave 21.6 aF (comparator chapter, section Layouts tried, runs of attempts 3 and 4), and the row latch_difference holds the present layout at 21.6 aF.
+     - von and vop cross once, in pieces that lie within 0.9 um of the centre line, with equal Metal2 jogs on both nets. The review's alternating crossings and the vss line between side-by-side lanes are not drawn (comparator chapter, sections Layout and Layouts tried).
+     - The row latch_coupling (0.3 fF), pending at 3.75 fF on the present layout (5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the present layout at 5.1 aF.
    * - W3
      - 25 aF from von to clk and 25 aF from vop to clkb leave the totals equal, yet moved the flip point by about 3 mV at tt.
      - serious
      - von's wiring to every net must equal vop's wiring to that net's mirror within 5 aF.
-     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 56.1 aF on the present layout (8.17 aF on the first).
+     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 20.7 aF on the present layout (8.17 aF on the first, 56.1 aF in attempt 4).
    * - W4
      - A layout with 25 fF in all can still carry 5.5 fF on each latch node and 4.2 to 4.8 fF on each clock.
      - serious
