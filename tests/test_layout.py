@@ -23,7 +23,29 @@ for index in layout.layer_indexes():
         metal = pya.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
         inside = metal.interacting(pya.Region(pya.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() > 0
         print("label", info.layer, info.datatype, text.string, int(inside))
+# Magic's input rules for the kit grow Via1, Via2 and Via3 cuts by 110 nm and merge those that then touch
+for layer in (19, 29, 49):
+    cuts = pya.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
+    for group in cuts.sized(round(0.11 / layout.dbu)).merged().each():
+        inside = cuts.interacting(pya.Region(group))
+        if inside.count() > 1:
+            for cut in inside.each():
+                centre = cut.bbox().center()
+                print("merged", layer, round(centre.x * layout.dbu * 1000), round(centre.y * layout.dbu * 1000))
 """
+
+
+def read_layout(gds):
+    reader = gds.parent / "reader.py"
+    reader.write_text(READER)
+    read = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=300)
+    assert read.returncode == 0, read.stderr
+    return read.stdout
+
+
+def merged_cuts(text):
+    return {(int(layer), int(x), int(y)) for layer, x, y in re.findall(r"^merged (\d+) (-?\d+) (-?\d+)$", text, re.M)}
 
 
 @pytest.fixture(scope="module")
@@ -31,12 +53,7 @@ def committed_layout(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout") / "comparator.gds"
     run = generate(SIZES, out)
     assert run.returncode == 0, run.stderr
-    reader = out.parent / "reader.py"
-    reader.write_text(READER)
-    read = subprocess.run(["klayout", "-zz", "-rd", f"gds={out}", "-r", str(reader)],
-                          capture_output=True, text=True, timeout=300)
-    assert read.returncode == 0, read.stderr
-    return read.stdout
+    return read_layout(out)
 
 
 def test_committed_sizes_give_one_top_cell_named_comparator(committed_layout):
@@ -49,6 +66,30 @@ def test_every_port_has_a_label_on_metal_in_the_top_cell(committed_layout):
     on_metal = {text for layer, purpose, text, inside in labels
                 if int(layer) in METALS and int(purpose) == LABEL_PURPOSE and inside == "1"}
     assert set(topology.PORTS) <= on_metal, f"unlabelled ports: {sorted(set(topology.PORTS) - on_metal)}"
+
+
+def test_cuts_that_magic_merges_are_mirrored(committed_layout):
+    # a merged pair of stacked Via2 cuts in the latch crossing gave vop 25 aF more than von to vss
+    merged = merged_cuts(committed_layout)
+    assert {(layer, -x, y) for layer, x, y in merged} == merged
+
+
+@pytest.mark.parametrize("gap, merged", [(220, True), (225, False)])
+def test_reader_finds_cuts_that_magic_merges(tmp_path, gap, merged):
+    gds = tmp_path / "cuts.gds"
+    writer = tmp_path / "writer.py"
+    writer.write_text(f"""
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cuts")
+top.shapes(layout.layer(29, 0)).insert(pya.Box(0, 0, 190, 190))
+top.shapes(layout.layer(29, 0)).insert(pya.Box(0, 190 + {gap}, 190, 380 + {gap}))
+layout.write("{gds}")
+""")
+    subprocess.run(["klayout", "-zz", "-r", str(writer)], check=True, capture_output=True, timeout=120)
+    found = merged_cuts(read_layout(gds))
+    assert found == ({(29, 95, 95), (29, 95, 285 + gap)} if merged else set())
 
 
 @pytest.mark.parametrize("old, new, group", [
