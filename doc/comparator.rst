@@ -492,18 +492,18 @@ The higher output stays above 93.4% of vdd in every evaluation of the transient 
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit 894b434, restricted to two cores with taskset and with an empty HOME, took 5 minutes 55 seconds (454 s of user time) against the budget of 45 minutes. The same command on commit 6c40e57 took 5 minutes 37 seconds.
+`.ci/run` on a fresh clone of commit 6b7732a, restricted to two cores with taskset and with an empty HOME, took 6 minutes 6 seconds (455 s of user time) against the budget of 45 minutes. The same command took 5 minutes 37 seconds on commit 6c40e57 and 5 minutes 55 seconds on commit 894b434.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (155 tests)
-     - 151 s
+   * - pytest (163 tests)
+     - 172 s
    * - kit DRC deck, LVS and extraction
      - about 25 s
    * - transient and metastable benches at five corners and the wiring bench, extracted
-     - 106 s
+     - 102 s
    * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
-     - 88 s
+     - 81 s

@@ -178,7 +178,7 @@ The findings below concern the wiring budget, the wiring bench and the redrawn l
      - Each latch node drives a gate on the other side, and the centroid puts a drain of each input device on both sides, so von and vop must cross, and a mirror that swaps them would short them at the centre line.
      - serious
      - von and vop cross once, in pieces that lie within 0.9 um of the centre line, with equal Metal2 jogs on both nets. The review's alternating crossings and the vss line between side-by-side lanes are not drawn (comparator chapter, sections Layout and Layouts tried).
-     - The row latch_coupling (0.3 fF), pending at 3.75 fF on the present layout (5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the present layout at 5.1 aF.
+     - The row latch_coupling (0.3 fF), pending at 3.75 fF on the present layout (5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the present layout at 5.1 aF. tests/test_layout.py, test_cuts_that_magic_merges_are_mirrored, holds the Via cuts that Magic merges to mirror pairs, since a merged pair in the crossing of attempt 4 gave vop about 25 aF more than von to vss.
    * - W3
      - 25 aF from von to clk and 25 aF from vop to clkb leave the totals equal, yet moved the flip point by about 3 mV at tt.
      - serious
