@@ -56,7 +56,7 @@ wiring: layout
 	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
 
 test: install
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -rx
 
 signoff:
 	signoff run $(CONFIG) -j $(CORES)
