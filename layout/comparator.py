@@ -68,6 +68,21 @@ def check_range(sizes):
         check_finger(group, nm(size.w), size.ng)
 
 
+def partner(name):
+    """The device drawn across the centre line from name: its matched pair, else the device on the mirrors of its
+    nets, else itself."""
+    for pair in topology.MATCHED_PAIRS:
+        if name in pair:
+            return pair[1 - pair.index(name)]
+    device = topology.device(name)
+    ends = {topology.mirror(device.drain), topology.mirror(device.source)}
+    terminals = (device.kind, topology.mirror(device.gate), ends)
+    for other in topology.DEVICES:
+        if other.name != name and (other.kind, other.gate, {other.drain, other.source}) == terminals:
+            return other.name
+    return name
+
+
 def comb_offset(*runs):
     """Distance of a comb from the Activ of its run, clear of the strip pads, which reach past a short strip."""
     return max(COMB, max((STRIP_PAD[1] - run.height) // 2 for run in runs) + WIDE_SPACE + COMB_HALF)
@@ -107,12 +122,18 @@ class Core:
     # runs
 
     def device(self, name, first, sides, ends, fingers=None):
+        """A run of one device, planned at the wider finger of the device and its image, each drawn at its own."""
         device = topology.device(name)
-        size = self.size[name]
+        size, mate = self.size[name], self.size[partner(name)]
+        if (mate.l, mate.ng) != (size.l, size.ng):
+            raise LayoutError(f"{name} and {partner(name)} face each other across the centre line, so they may differ "
+                              "in width only")
+        check_finger(name, nm(size.w), size.ng)
+        drawn, across = nm(size.w) // size.ng, nm(mate.w) // mate.ng
         count = fingers or size.ng
         other = device.source if first == device.drain else device.drain
-        run = Run(name, device.kind, nm(size.w) // size.ng, nm(size.l), [device.gate] * count,
-                  alternate(first, other, count), {device.gate: sides}, {device.gate: ends})
+        run = Run(name, device.kind, max(drawn, across), nm(size.l), [device.gate] * count,
+                  alternate(first, other, count), {device.gate: sides}, {device.gate: ends}, drawn, across)
         return run.prepare(self.layout)
 
     def latch(self, inner, outer, inner_side):
@@ -121,6 +142,9 @@ class Core:
         spine of its net."""
         first, second = topology.device(inner), topology.device(outer)
         size = self.size[inner]
+        if self.size[outer] != size:
+            raise LayoutError(f"{inner} and {outer} are drawn as one latch run and its image, so they must have "
+                              "one size")
         count_inner, count_outer = (size.ng + 1) // 2, size.ng // 2
         outward = alternate(second.source, second.drain, count_outer)[::-1] if count_outer else []
         inward = alternate(first.source, first.drain, count_inner)

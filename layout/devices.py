@@ -140,20 +140,44 @@ def pcell(layout, kind, finger_nm, length_nm, fingers):
 class Run:
     """One continuous diffusion of fingers: gates holds the gate net of each finger and strips the net of each source or
     drain strip. Each gate net has a poly bar on its own side (UP or DOWN) and a contact beside the run at one end (-1
-    left, +1 right), or over the middle of a lone finger (0)."""
+    left, +1 right), or over the middle of a lone finger (0).
 
-    def __init__(self, name, kind, finger, length, gates, strips, sides, ends):
+    The run is placed and wired at the finger width finger; its PCell is drawn at drawn, the finger of its own device,
+    and its image at across, the finger of the device across the centre line. Both default to finger."""
+
+    def __init__(self, name, kind, finger, length, gates, strips, sides, ends, drawn=None, across=None):
         if len(strips) != len(gates) + 1:
             raise LayoutError(f"{name}: {len(gates)} fingers need {len(gates) + 1} strips, not {len(strips)}")
         self.name, self.kind, self.finger, self.length = name, kind, finger, length
+        self.drawn = finger if drawn is None else drawn
+        self.across = self.drawn if across is None else across
         self.gates, self.strips = list(gates), list(strips)
         self.sides, self.ends = dict(sides), dict(ends)
         self.x = self.y = 0
         self.flipped = False
-        self.cell = self.shape = None
+        self.cell = self.shape = self.layout = None
+        self.rise = 0
 
     def prepare(self, layout):
-        self.cell, self.shape = pcell(layout, self.kind, self.finger, self.length, len(self.gates))
+        self.layout = layout
+        count = len(self.gates)
+        self.cell, drawn = pcell(layout, self.kind, self.drawn, self.length, count)
+        if self.drawn == self.finger:
+            self.shape, self.rise = drawn, 0
+            return self
+
+        # the shape comes from the PCell at the planned width, which the image draws, so no cell is left unused
+        _, self.shape = pcell(layout, self.kind, self.finger, self.length, count)
+        sides = set(self.sides.values())
+        if len(sides) > 1:
+            raise LayoutError(f"{self.name}: a finger of {self.drawn / 1000:g} um mirrored by one of "
+                              f"{self.finger / 1000:g} um needs every gate bar of the run on one side")
+        if (drawn.columns, drawn.fingers, drawn.width) != (self.shape.columns, self.shape.fingers, self.shape.width):
+            raise LayoutError(f"{self.name}: the {self.kind} PCell places the strips of a {self.drawn / 1000:g} um "
+                              f"finger apart from those of its mirror's {self.finger / 1000:g} um, so the two cannot "
+                              "face each other")
+        # the narrower PCell stands against its gate bars, so that the bars and the web stay where they were planned
+        self.rise = self.shape.poly[1] - drawn.poly[1] if UP in sides else self.shape.poly[0] - drawn.poly[0]
         return self
 
     @property
@@ -218,15 +242,20 @@ class Run:
         return left, low, right, high
 
     def draw(self, canvas, drawing):
+        y = (self.y + self.rise) * canvas.scale
         if self.flipped:
             # the PCell draws its substrate mark on one strip, so an image is flipped rather than moved
-            place = pya.Trans(pya.Trans.M90, (self.x + self.width) * canvas.scale, self.y * canvas.scale)
+            place = pya.Trans(pya.Trans.M90, (self.x + self.width) * canvas.scale, y)
         else:
-            place = pya.Trans(self.x * canvas.scale, self.y * canvas.scale)
+            place = pya.Trans(self.x * canvas.scale, y)
         canvas.cell.insert(pya.CellInstArray(self.cell.cell_index(), place))
         for column, net in enumerate(self.strips):
             x = self.strip_x(column)
-            drawing.block("metal1", (x - 80, self.y, x + 80, self.y + self.height), net)
+            strip = (x - 80, self.y, x + 80, self.y + self.height)
+            drawing.block("metal1", strip, net)
+            # the strips of a narrower PCell span the planned height, where the mirrored stubs and combs land
+            if self.drawn != self.finger:
+                canvas.box("metal1", *strip)
         for net in self.sides:
             self._bar(canvas, drawing, net)
 
@@ -259,11 +288,11 @@ def contact(canvas, drawing, net, x, y):
 
 
 def image(run, mirror):
-    """The run across the centre line, on the mirrors of its nets."""
+    """The run across the centre line, on the mirrors of its nets and at the finger of the device there."""
     other = Run(run.name + "_image", run.kind, run.finger, run.length, [mirror(net) for net in run.gates[::-1]],
                 [mirror(net) for net in run.strips[::-1]], {mirror(net): side for net, side in run.sides.items()},
-                {mirror(net): (None if end is None else -end) for net, end in run.ends.items()})
-    other.cell, other.shape = run.cell, run.shape
+                {mirror(net): (None if end is None else -end) for net, end in run.ends.items()}, run.across, run.drawn)
+    other.prepare(run.layout)
     other.x, other.y = -run.x - run.width, run.y
     other.flipped = not run.flipped
     return other

@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "comparator" / "sizes.toml"
-GENERATOR = ROOT / "layout" / "comparator.py"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def klayout_path():
@@ -17,11 +17,24 @@ def klayout_path():
     return path
 
 
-def generate(sizes, out):
+def environment(folder):
     # the kit's PCell library loads through the temporary folder, which other klayout runs must not share
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()), TMPDIR=str(Path(out).parent))
-    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
+    return dict(os.environ, KLAYOUT_PATH=str(klayout_path()), TMPDIR=str(folder))
+
+
+def generate(sizes, out, root=ROOT):
+    generator = root / "layout" / "comparator.py"
+    return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(generator)],
+                          cwd=root, env=environment(Path(out).parent), capture_output=True, text=True, timeout=900)
+
+
+def patched_copy(folder, patch):
+    """The sizes, the package and the layout generator copied to folder, with the fault patch applied."""
+    copy = folder / "project"
+    for part in ("wrasp", "design", "layout"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    return copy
 
 
 def sizes_with(tmp_path, old, new):

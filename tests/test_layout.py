@@ -2,7 +2,7 @@ import re
 import subprocess
 
 import pytest
-from layouts import ROOT, SIZES, generate, sizes_with
+from layouts import FAULTS, ROOT, SIZES, environment, generate, patched_copy, sizes_with
 
 from wrasp import topology
 
@@ -35,13 +35,61 @@ for layer in (19, 29, 49):
 """
 
 
-def read_layout(gds):
+# the input pair's gates, found from the poly under the inp label: each M3 finger's width beside that of the finger
+# across the centre line from it
+GATES = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+poly = pya.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged()
+gates = (poly & pya.Region(top.begin_shapes_rec(layout.layer(1, 0)))).merged()
+texts = top.shapes(layout.layer(8, 25)).each(pya.Shapes.STexts)
+label = next(shape.text for shape in texts if shape.text.string == "inp")
+inp = poly.interacting(pya.Region(pya.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+for gate in gates.interacting(inp).each():
+    box = gate.bbox()
+    for other in gates.interacting(pya.Region(pya.Box(-box.right, box.bottom, -box.left, box.top))).each():
+        print("gate", round(box.height() * layout.dbu * 1000), round(other.bbox().height() * layout.dbu * 1000))
+"""
+
+# a latch run drawn from device sizes in which one half of the pair is narrowed
+UNEVEN = """
+import sys
+from pathlib import Path
+sys.path.insert(0, {root!r})
+from layout import comparator
+from wrasp import sizes
+whole = sizes.device_sizes
+
+
+def uneven(table):
+    found = whole(table)
+    size = found[{device!r}]
+    found[{device!r}] = sizes.Size(size.w / 2, size.l, size.ng)
+    return found
+
+
+comparator.sizes_file.device_sizes = uneven
+comparator.main(Path({sizes!r}), Path({out!r}))
+"""
+
+
+def run_reader(script, gds):
     reader = gds.parent / "reader.py"
-    reader.write_text(READER)
+    reader.write_text(script)
     read = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(reader)],
                           capture_output=True, text=True, timeout=300)
     assert read.returncode == 0, read.stderr
     return read.stdout
+
+
+def input_widths(gds):
+    return [(int(m3), int(m4)) for m3, m4 in re.findall(r"^gate (\d+) (\d+)$", run_reader(GATES, gds), re.M)]
+
+
+def read_layout(gds):
+    return run_reader(READER, gds)
 
 
 def merged_cuts(text):
@@ -49,11 +97,24 @@ def merged_cuts(text):
 
 
 @pytest.fixture(scope="module")
-def committed_layout(tmp_path_factory):
+def committed_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout") / "comparator.gds"
     run = generate(SIZES, out)
     assert run.returncode == 0, run.stderr
-    return read_layout(out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def committed_layout(committed_gds):
+    return read_layout(committed_gds)
+
+
+@pytest.fixture(scope="module")
+def half_width_input(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("half_width_input")
+    copy = patched_copy(folder, FAULTS / "half_width_input.patch")
+    out = folder / "comparator.gds"
+    return generate(copy / "design" / "comparator" / "sizes.toml", out, root=copy), out
 
 
 def test_committed_sizes_give_one_top_cell_named_comparator(committed_layout):
@@ -166,4 +227,37 @@ def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new
     assert run.returncode != 0
     for word in words:
         assert word in run.stderr, run.stderr
+    assert not out.exists()
+
+
+def test_committed_input_pair_has_one_finger_width(committed_gds):
+    widths = input_widths(committed_gds)
+    assert len(widths) == 4
+    assert all(m3 == m4 for m3, m4 in widths), widths
+
+
+def test_half_width_input_fault_is_still_drawn(half_width_input):
+    # the fault must reach LVS and the benches as a layout, not stop the generator
+    run, out = half_width_input
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0
+
+
+def test_half_width_input_fault_halves_m3_in_both_quarters(half_width_input):
+    run, out = half_width_input
+    assert run.returncode == 0, run.stderr
+    widths = input_widths(out)
+    assert len(widths) == 4
+    assert all(2 * m3 == m4 for m3, m4 in widths), widths
+
+
+@pytest.mark.parametrize("kept, halved", [("M1", "M2"), ("M5", "M6")])
+def test_latch_run_with_unequal_halves_is_refused(tmp_path, kept, halved):
+    out = tmp_path / "comparator.gds"
+    driver = tmp_path / "uneven.py"
+    driver.write_text(UNEVEN.format(root=str(ROOT), device=halved, sizes=str(SIZES), out=str(out)))
+    run = subprocess.run(["klayout", "-zz", "-r", str(driver)], cwd=ROOT, env=environment(tmp_path),
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert f"{kept} and {halved}" in run.stderr, run.stderr
     assert not out.exists()
