@@ -161,6 +161,26 @@ Every testbench drives clk through an inverter of its own (1/0.5 um, from an ide
    * - metastable
      - held_output_pct
      - the same as above, for an evaluation at each end of the final bracket (36 nV wide)
+   * - offset
+     - offset_mv
+     - differential input at which the decision flips, the mean of two bisections over plus and minus 300 mV in 14 steps, one with every step after a decision at +300 mV and one with every step after a decision at -300 mV
+   * - offset
+     - flip_positive_mv, flip_negative_mv
+     - the flip point of each of the two bisections
+   * - offset
+     - hysteresis_mv
+     - the absolute difference of the two flip points
+   * - ripple
+     - flip_mv
+     - differential input at which the decision flips with a clean supply, by bisection over plus and minus 300 mV in 14 steps
+   * - ripple
+     - ripple_flip_mv
+     - the flip point with a 50 mV sine at 100 MHz on vdd, by bisection over plus and minus 5 mV around flip_mv in 8 steps, for the sine at 0, 90, 180 and 270 degrees at the clock edge, first with vrefp and vrefn on the rippling supply and then with them clean
+   * - ripple
+     - shift_mv
+     - the absolute difference of each ripple_flip_mv from flip_mv
+
+Each step of the offset bench is one transient of 16 ns: 1 ns of reset, the evaluation of the history decision, a reset half period in the middle of which the input moves to the value under test, and the evaluation under test. Each step of the ripple bench is one evaluation after 1 ns of reset. Both benches run their searches in one .control block, so one run is one mismatch sample. A step reads the outputs at the end of its evaluation. Where exactly one has fallen it gives the decision, and otherwise the decision counts for the side to which von and vop lean. A search whose decisions all fall on one side prints the edge of its bracket (300 mV, or 5 mV from flip_mv), and offset_mv then prints that edge too, so that a flip point outside the bracket fails every offset row. The searches step time by at most 20 ps. On the extracted layout at tt, with 4 mismatch samples and at the five corners without mismatch, every flip point agreed with that of a 5 ps step within one bisection step (37 uV), and a run took a third of the time (signoff sim of the offset bench as committed in commit 32cce84 and of a copy with a 5 ps step, on the layout of commit 920f529).
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
 
@@ -402,7 +422,7 @@ The present generator is the fifth of five mirror-floorplan attempts. Attempts 1
 
 Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF. Attempt 5 came of finding where attempt 4's neighbour difference arose (next paragraph). It crosses the latch nodes on four tracks 420 nm apart, with equal Metal2 jogs on both nets, lowers the tracks onto the guard ring and stops clk at the reset devices, which cut the neighbour difference to 20.7 aF, the difference of von and vop to 5.1 aF and the area by 2.6 um2.
 
-No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench will judge the flip point that these differences move.
+No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench reads the flip point that these differences move as +0.09 to +0.16 mV at the five corners (section Datasheet).
 
 The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: all three on commit 920f529. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
 
@@ -485,25 +505,112 @@ The figures below are from `signoff run signoff/comparator.toml` on commit 920f5
      - 197, 197
      - +0.076
 
-The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 749 ps at ss_hot and the worst energy from 354 to 326 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It moved from -0.58 to -0.90 mV on attempt 4 to +0.08 to +0.10 mV when the crossing was redrawn (section Layouts tried). It is a figure of the metastable bench, not yet the offset_systematic row, which needs the offset bench.
+The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 749 ps at ss_hot and the worst energy from 354 to 326 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It moved from -0.58 to -0.90 mV on attempt 4 to +0.08 to +0.10 mV when the crossing was redrawn (section Layouts tried). That is a figure of the metastable bench. The offset bench, which the offset_systematic row reads, gives +0.09 to +0.16 mV (below).
 
 The higher output stays above 93.4% of vdd in every evaluation of the transient bench and above 93.1% within 40 nV of the flip point, against the project's rows of 50%.
+
+The offset and ripple figures below are from the `signoff run signoff/comparator.toml` of `.ci/run` on a fresh clone of commit fcd3e90, extracted and without mismatch. Its layout is that of commit 920f529, whose GDS the generator of commit f0c3914 writes unchanged, and its transient and wiring figures are those of the table above. Flip points are in mV of inp minus inn, and one bisection step is 37 uV for the flip points and 39 uV for the ripple shifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flip after +300 mV (mV)
+     - Flip after -300 mV (mV)
+     - offset_mv
+     - hysteresis_mv
+     - Worst shift_mv, references on the sine
+     - Worst shift_mv, references clean
+   * - tt, 1.2 V, 27 C
+     - +0.165
+     - +0.165
+     - +0.165
+     - 0
+     - 0.020
+     - 0.059
+   * - ss, 1.14 V, 85 C
+     - +0.165
+     - +0.128
+     - +0.146
+     - 0.037
+     - 0.020
+     - 0.059
+   * - ss, 1.14 V, -40 C
+     - +0.165
+     - +0.165
+     - +0.165
+     - 0
+     - 0.020
+     - 0.059
+   * - ff, 1.26 V, -40 C
+     - +0.128
+     - +0.165
+     - +0.146
+     - 0.037
+     - 0.020
+     - 0.059
+   * - ff, 1.26 V, 85 C
+     - +0.092
+     - +0.092
+     - +0.092
+     - 0
+     - 0.020
+     - 0.059
+
+offset_systematic (within 2 mV), hysteresis (1 mV) and ripple_shift_corners (2 mV) are met at every corner, each by a wide margin. Without mismatch the ripple moves the flip point by one or two bisection steps at most.
+
+Over the 40 mismatch samples at tt of the same run, offset_mv has a sigma of 8.60 mV against the 5 mV row (mean +1.21 mV, from -17.7 to +19.8 mV), so offset_sigma is missed with the first-cut sizes, which were not chosen for offset. The hysteresis of the samples is at most 37 uV. The worst ripple shift is 1.70 mV, at 90 degrees with the references on the sine, in sample 12, whose offset is -17.7 mV, so ripple_shift (2 mV) is met with 0.3 mV to spare. The shift grows with the sample's offset (a correlation of 0.72 between the worst shift with the references on the sine and the magnitude of offset_mv), because the sine on vrefp and vrefn moves the common mode of the source nodes and the mismatched pair turns part of it into a difference. With the references clean the worst shift is 0.49 mV. At 0 and 180 degrees the sine crosses its mean at the clock edge and the worst shift is 0.25 mV.
+
+Faults
+------
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. The copy is built as its [[fault]] entry says and the named check must then fail, while it passes on the clean design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure with the fault
+   * - guard_ring_removed
+     - the layout generator draws no guard ring around the comparator
+     - drc (LU.b)
+     - 16 LU.b violations
+   * - hold_gate_short
+     - M9's drain tied to its source, in the schematic generator (xp written as sp) and in the layout generator (a Metal1 bar across M9's strips, on the left only)
+     - offset_systematic
+     - offset_mv from +58.0 to +97.0 mV over the five corners (+97.0 mV at ff_hot)
+   * - half_width_input
+     - M3 at half the width of M4 in the device sizes from which both the schematic and the layout are built
+     - offset_systematic
+     - offset_mv from -77.5 mV (ss_cold) to -125.4 mV (ff_hot)
+   * - hold_gate_pair_short
+     - M9 and M10 both shorted in the connection table
+     - energy
+     - not counted yet, because energy fails on the clean design too (pending)
+
+With M9 shorted, side p integrates without the hold-gating switch's resistance and wins the decisions near zero input, so the flip point moves positive. A narrower M3 carries less current at the same gate voltage, so inp must be lower for side p to keep up and the flip point moves negative. The figures are from the faults check of the run above, which builds each copy with `make schematic netlist layout`, extracts it and runs the offset bench at the five corners. In the patched layout M3's four fingers are 0.5 um wide and M4's 1 um, and the copy passes DRC and LVS (`signoff run --only drc,lvs` and `signoff extract` on a patched copy of commit f0c3914's tree).
+
+The layout generator plans each run of a mirrored pair at the wider finger of the two devices and draws each PCell at its own device's finger, against its gate bars, with Metal1 over its strips up to the planned height. A latch run holds fingers of both devices of its pair and is refused when their sizes differ. With equal sizes the GDS is the same as before this was added (KLayout's strmcmp on the committed sizes and the three size points).
 
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit 6b7732a, restricted to two cores with taskset and with an empty HOME, took 6 minutes 6 seconds (455 s of user time) against the budget of 45 minutes. The same command took 5 minutes 37 seconds on commit 6c40e57 and 5 minutes 55 seconds on commit 894b434.
+`.ci/run` on a fresh clone of commit fcd3e90, restricted to two cores with taskset and with an empty HOME, took 25 minutes 53 seconds (42 minutes 15 seconds of user time) against the budget of 45 minutes. The offset and ripple benches took it from 6 minutes 6 seconds on commit 6b7732a. The same command took 5 minutes 37 seconds on commit 6c40e57 and 5 minutes 55 seconds on commit 894b434.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (163 tests)
-     - 172 s
+   * - pytest (196 tests, 3 of them listed misses)
+     - 447 s
    * - kit DRC deck, LVS and extraction
-     - about 25 s
-   * - transient and metastable benches at five corners and the wiring bench, extracted
-     - 102 s
-   * - faults guard_ring_removed and hold_gate_pair_short, each built and run in a copy
-     - 81 s
+     - about 26 s
+   * - offset and ripple benches (5 corners and 40 samples each), transient and metastable benches at five corners and the wiring bench, extracted
+     - 925 s
+   * - faults guard_ring_removed, hold_gate_pair_short, hold_gate_short and half_width_input, each built and run in a copy
+     - 171 s
+
+One run of the offset bench (28 steps of 16 ns) took about 17 s on one core on the extracted layout, and one of the ripple bench (78 steps of 6 ns) about 20 s, in `signoff sim` at tt and ff_hot, or about 0.6 s and 0.25 s a step.

@@ -19,12 +19,12 @@ Ordinary operation
      - With separate switches, sp and sn keep different charge through reset, and the next flip point moved by 5 mV with the previous decision at tt.
      - serious
      - The equaliser M13 (PMOS on clkb) shorts sp to sn through reset, and the latch enable is shared. The source nodes stay separate, because a shared node drew 40 uA through the hold phase.
-     - The structure: tests/test_topology.py, test_source_nodes_are_separate_and_equalised_in_reset. The memory itself is not yet covered; the hysteresis row and the two-cycle case of the offset bench cover it (offset issue, parts 1 and 3).
+     - The structure: tests/test_topology.py, test_source_nodes_are_separate_and_equalised_in_reset. The memory: the hysteresis row, judged by the offset bench at every corner after extraction (at most 37 uV), tests/test_offset.py, test_flip_after_each_history_within_hysteresis_row (tt and ff hot on the schematic), and test_history_moves_the_flip_point_without_equaliser, which turns M13 off in a copy and finds the two histories 29.6 mV apart at tt on the schematic. The sign there is the opposite of the review's probe: after a positive decision sp ends the reset 67 mV above sn, so the flip point moves positive.
    * - N2
      - A NAND3 reading outp and outn in fixed stack positions gave -1.31 mV of systematic offset at tt and -1.89 mV at ff hot.
      - serious
      - Every gate that reads outp and outn is two half gates with the inputs in opposite stack positions (M30 to M37).
-     - The structure: tests/test_topology.py, test_every_gate_reading_both_outputs_is_split_with_opposite_order. The swapped-input offset at five corners is not yet covered (offset issue, tests).
+     - The structure: tests/test_topology.py, test_every_gate_reading_both_outputs_is_split_with_opposite_order. The offset: tests/test_offset.py, test_split_decision_gate_removes_stack_order_sign, with the split gate at 0 mV and one half gate's inputs swapped back at -0.09 to -0.18 mV on the schematic at the five corners. The swapped gate moves the flip point far less than the review's NAND3 did, so test_split_decision_gate_removes_stack_offset, which asks for 0.3 mV, is a listed miss.
    * - N3
      - Bisections of two full periods, the ripple cases and 2,000 noise decisions exceed 45 minutes on two cores.
      - serious
@@ -57,7 +57,7 @@ Budgets
      - The first-cut offset is about 44 mV by the kit's coefficients (48 mV over 12 samples), led by the latch PMOS, the latch enable and the switches.
      - serious
      - Shared latch enable, switches deep in triode, a latch-enable delay, longer latch and switch channels, and a term-by-term budget in the model chapter.
-     - Not yet covered. The first-cut sizes are not offset-sized. The 40-sample Monte Carlo (offset issue, part 3) and the model budget (offset model issue, part 3) cover it.
+     - The row offset_sigma, 8.60 mV over 40 samples at tt after extraction with the first-cut sizes, pending because the sizes are not offset-sized. The model budget is not yet covered (offset model issue, part 3).
    * - B2
      - Three modelled pairs give 31.1 mV against 43.5 mV for all five, so the model would fail its 30% bar in 42% of seed sets.
      - serious
@@ -67,7 +67,7 @@ Budgets
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. wrasp predict will print the node capacitances (offset model issue), and the offset_systematic row judges the result (offset issue).
+     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. The row offset_systematic, judged by the offset bench, reads +0.09 to +0.16 mV at the five corners. wrasp predict will print the node capacitances (offset model issue).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
@@ -100,12 +100,12 @@ Limits, errors and mode changes
      - The memory of N1 reached 8.9 mV at ff hot.
      - serious
      - As N1.
-     - Not yet covered (offset issue, the two-cycle test at tt and ff hot).
+     - As N1. tests/test_offset.py, test_flip_after_each_history_within_hysteresis_row, runs the two histories at tt and ff hot.
    * - L3
      - The NAND3 asymmetry of N2 reverses its sign exactly when outp and outn swap.
      - serious
      - As N2, and the offset bracket is widened to 300 mV for the half_width_input fault.
-     - As N2.
+     - As N2, whose test runs all five corners. The fault half_width_input moves the flip point by -77.5 to -125.4 mV, inside the bracket, and fails offset_systematic. tests/test_offset.py, test_flip_beyond_the_bracket_reads_as_its_edge and test_bracket_edge_on_known_flip_points, hold a flip point beyond 300 mV to the edge.
    * - L4
      - The transient bench crashed with M9 shorted.
      - serious
@@ -133,7 +133,7 @@ Revised clocking
      - With M9 shorted, side p wins every decision and energy falls, so that fault does not fail energy.
      - serious
      - hold_gate_short is caught by offset_systematic, and hold_gate_pair_short (M9 and M10 shorted) by energy.
-     - hold_gate_pair_short: its [[fault]] entry and tests/test_faults.py. hold_gate_short is not yet covered (offset issue, part 4).
+     - hold_gate_pair_short: its [[fault]] entry and tests/test_faults.py. hold_gate_short: its [[fault]] entry, which offset_systematic catches with the flip point at +58.0 to +97.0 mV over the five corners.
    * - C2
      - The switch pairs M14/M15 and M9/M10 move the flip point by 2.6 mV for 10 mV on a gate.
      - serious

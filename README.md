@@ -11,6 +11,8 @@ On a fresh machine with the tools below, two commands are needed:
     make          # installs the package, builds the views from the committed sizes and runs the transient testbench at tt
     make check    # the test command: pytest, every view from source, signoff run, and the pending list
 
+pytest lists as xfailed, with its reason, each test case that fails at present. Such a listed miss stays in the suite and does not fail `make check`.
+
 `make` prints the transient figures at tt as a short table. `make check` is what .ci/run calls. `make wiring` draws and extracts the layout and prints the wiring of every net, which is what the wiring rows of the sign-off judge.
 
 ## Tools
