@@ -180,7 +180,7 @@ Every testbench drives clk through an inverter of its own (1/0.5 um, from an ide
      - shift_mv
      - the absolute difference of each ripple_flip_mv from flip_mv
 
-Each step of the offset bench is one transient of 16 ns: 1 ns of reset, the evaluation of the history decision, a reset half period in the middle of which the input moves to the value under test, and the evaluation under test. Each step of the ripple bench is one evaluation after 1 ns of reset. Both benches run their searches in one .control block, so one run is one mismatch sample. A step reads the outputs at the end of its evaluation. Where exactly one has fallen it gives the decision, and otherwise the decision counts for the side to which von and vop lean. A search whose decisions all fall on one side prints the edge of its bracket (300 mV, or 5 mV from flip_mv), and offset_mv then prints that edge too, so that a flip point outside the bracket fails every offset row. The searches step time by at most 20 ps. On the extracted layout at tt, with 4 mismatch samples and at the five corners without mismatch, every flip point agreed with that of a 5 ps step within one bisection step (37 uV), and a run took a third of the time (signoff sim of the offset bench as committed in commit 32cce84 and of a copy with a 5 ps step, on the layout of commit 920f529).
+Each step of the offset bench is one transient of 16 ns: 1 ns of reset, the evaluation of the history decision, a reset half period in the middle of which the input moves to the value under test, and the evaluation under test. Each step of the ripple bench is one evaluation after 1 ns of reset. Both benches run their searches in one .control block, so one run is one mismatch sample. A step reads the outputs at the end of its evaluation. Where exactly one has fallen it gives the decision, and otherwise the decision counts for the side to which von and vop lean. A search whose decisions all fall on one side prints the edge of its bracket (300 mV, or 5 mV from flip_mv), and offset_mv then prints that edge too, so that a flip point outside the bracket fails every offset row. The searches step time by at most 20 ps. On the extracted layout at tt, with 4 mismatch samples and at the five corners without mismatch, every flip point of the offset bench agreed with that of a 5 ps step within one bisection step (37 uV), and a run took a third of the time. For the ripple bench with 4 samples at tt, flip_mv agreed within one step and every shift_mv within 78 uV, two steps of its window (signoff sim of each bench as committed in commit 32cce84 and of a copy with a 5 ps step, on the layout of commit 920f529).
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
 
