@@ -5,7 +5,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "comparator" / "sizes.toml"
-FAULTS = ROOT / "tests" / "faults"
 
 
 def klayout_path():
@@ -26,15 +25,6 @@ def generate(sizes, out, root=ROOT):
     generator = root / "layout" / "comparator.py"
     return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(generator)],
                           cwd=root, env=environment(Path(out).parent), capture_output=True, text=True, timeout=900)
-
-
-def patched_copy(folder, patch):
-    """The sizes, the package and the layout generator copied to folder, with the fault patch applied."""
-    copy = folder / "project"
-    for part in ("wrasp", "design", "layout"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    return copy
 
 
 def sizes_with(tmp_path, old, new):

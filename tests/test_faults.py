@@ -1,33 +1,12 @@
 import math
-import os
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
+from copies import FAULTS, netlist_of, patched_copy
+from layouts import generate
 
 import spice
 
-ROOT = Path(__file__).resolve().parents[1]
-FAULTS = ROOT / "tests" / "faults"
 PATCHES = sorted(FAULTS.glob("*.patch"))
-
-
-def patched_copy(tmp_path, patch):
-    copy = tmp_path / "project"
-    for part in ("wrasp", "design", "xschem", "scripts", "layout"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    return copy
-
-
-def netlist_of(copy):
-    environment = os.environ | {"PYTHONPATH": str(copy)}
-    subprocess.run([sys.executable, "-m", "wrasp.cli", "schematic"], cwd=copy, env=environment, check=True, timeout=60)
-    subprocess.run([str(copy / "scripts" / "netlist.sh"), "design/comparator/comparator.sch", "build/netlist"],
-                   cwd=copy, check=True, timeout=120, capture_output=True)
-    return copy / "build" / "netlist" / "comparator.spice"
 
 
 def energies(folder, netlist):
@@ -59,9 +38,6 @@ def test_layout_without_guard_ring_is_still_drawn(tmp_path):
     # the fault must reach the DRC deck as a layout, not stop the generator
     copy = patched_copy(tmp_path, FAULTS / "guard_ring_removed.patch")
     gds = tmp_path / "comparator.gds"
-    # the kit's PCell library loads through the temporary folder, which must not be shared with other klayout runs
-    environment = os.environ | {"KLAYOUT_PATH": f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
-                                "TMPDIR": str(tmp_path)}
-    subprocess.run(["klayout", "-zz", "-rd", f"out={gds}", "-r", "layout/comparator.py"], cwd=copy, env=environment,
-                   check=True, timeout=300, capture_output=True)
+    run = generate(copy / "design" / "comparator" / "sizes.toml", gds, root=copy)
+    assert run.returncode == 0, run.stderr
     assert gds.stat().st_size > 0

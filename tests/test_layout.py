@@ -2,7 +2,8 @@ import re
 import subprocess
 
 import pytest
-from layouts import FAULTS, ROOT, SIZES, environment, generate, patched_copy, sizes_with
+from copies import FAULTS, patched_copy
+from layouts import ROOT, SIZES, environment, generate, sizes_with
 
 from wrasp import topology
 

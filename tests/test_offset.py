@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from test_faults import netlist_of, patched_copy
+from copies import netlist_of, patched_copy
 
 import spice
 

@@ -1,17 +1,18 @@
 comparator ripple: flip point under a 50 mV sine on vdd at the clock rate, at four phases of the evaluating edge
 
 * each step is one evaluation after 1 ns of reset
-.param tper={1/fclk} treset=1n vcm=0.3 amplitude=50m window=5m
+.param tper={1/fclk} treset=1n vcm=0.3 bracket=0.3 amplitude=50m window=5m
 .param tedge={treset+25p} tend={treset+tper/2} radian={3.14159265358979/180}
-.csparam half={vdd/2} vcm={vcm} amplitude={amplitude} window={window} tend={tend}
+.csparam half={vdd/2} vcm={vcm} bracket={bracket} amplitude={amplitude} window={window} tend={tend}
 
-* vdd carries the sine, whose phase at the clock edge is vphase degrees; the references follow it when vfollow is 1
+* the sine's phase at the clock edge is vphase degrees; the references follow it when vfollow is 1
 Vamplitude amplitude 0 0
 Vphase phase 0 0
 Vfollow follow 0 0
-Bsupply vdd 0 v = {vdd} + v(amplitude)*sin(2*3.14159265358979*fclk*(time - tedge) + radian*v(phase))
-Brefp vrefp 0 v = {vdd} + v(follow)*v(amplitude)*sin(2*3.14159265358979*fclk*(time - tedge) + radian*v(phase))
-Brefn vrefn 0 v = {vdd} + v(follow)*v(amplitude)*sin(2*3.14159265358979*fclk*(time - tedge) + radian*v(phase))
+Bripple ripple 0 v = v(amplitude)*sin(2*3.14159265358979*fclk*(time - tedge) + radian*v(phase))
+Bsupply vdd 0 v = {vdd} + v(ripple)
+Brefp vrefp 0 v = {vdd} + v(follow)*v(ripple)
+Brefn vrefn 0 v = {vdd} + v(follow)*v(ripple)
 Vground vss 0 0
 
 * clock through the bench's own inverter, on the rippling supply
@@ -42,8 +43,8 @@ let case = -1
 * case -1 is the run's own flip point, over +-300 mV in 14 steps without ripple
 while case lt 8
   if case lt 0
-    let low = -0.3
-    let high = 0.3
+    let low = -bracket
+    let high = bracket
     let steps = 14
   else
     alter vamplitude dc = amplitude
