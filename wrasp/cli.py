@@ -3,12 +3,20 @@
 import argparse
 import sys
 
+from wrasp.devices import DevicesError
+from wrasp.ngspice import NgspiceError
 from wrasp.sizes import SizesError
 
 
 def _schematic(args):
     from wrasp import schematic
     schematic.write(args.sizes, args.out)
+
+
+def _devices(args):
+    from wrasp import devices
+    for path in devices.write(args.out, args.model, args.corner):
+        print(f"wrote {path}")
 
 
 def parser():
@@ -19,6 +27,13 @@ def parser():
     command.add_argument("--sizes", default="design/comparator/sizes.toml")
     command.add_argument("--out", default="design/comparator", help="folder for comparator.sch and comparator.sym")
     command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("devices", help="sweep sg13_lv_nmos and sg13_lv_pmos at the corners and write their tables")
+    command.add_argument("--out", default="data/devices", help="folder for the tables")
+    command.add_argument("--corner", nargs="+", action="extend", metavar="NAME",
+                         help="corners of the limits to sweep (default all; the junction tables need all)")
+    command.add_argument("--model", nargs="+", action="extend", metavar="NAME", help="models to sweep (default both)")
+    command.set_defaults(run=_devices)
     return top
 
 
@@ -26,7 +41,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except SizesError as error:
+    except (SizesError, DevicesError, NgspiceError) as error:
         print(f"wrasp: {error}", file=sys.stderr)
         return 1
     except OSError as error:

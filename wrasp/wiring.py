@@ -4,23 +4,16 @@ Run as `python3 -m wrasp.wiring [NETLIST]`; without an argument it reads $SIGNOF
 """
 
 import argparse
-import math
 import os
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from wrasp import topology
+from wrasp import netlist, topology
 
 CELL = "comparator"
 LATCH = ("von", "vop")
 CLOCKS = ("clk", "clk2", "clk3")
-
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-# a number, a scale factor and an optional unit, as SPICE reads a value
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 
 class WiringError(Exception):
@@ -47,27 +40,7 @@ class Wiring:
         return {next(iter(pair - {net})) for pair in self.pairs if net in pair and len(pair) == 2}
 
 
-def farads(text):
-    match = VALUE.fullmatch(text)
-    if not match:
-        return None
-    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
-
-
-def _lines(path, text):
-    """Cards with their continuation lines joined, each with the line number it starts on."""
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise WiringError(f"{path}:{number}: a continuation line with no card before it")
-            cards[-1][1] += " " + stripped[1:]
-        else:
-            cards.append([number, stripped])
-    return cards
+farads = netlist.value
 
 
 def _nodes(words):
@@ -85,50 +58,28 @@ def _nodes(words):
 
 def read(path, cell=CELL):
     """The capacitors and nets of subcircuit cell in a flat SPICE netlist."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or "not text"
-        raise WiringError(f"{path}: cannot read ({reason})") from None
+        return _read(netlist.subcircuit(path, cell))
+    except netlist.NetlistError as error:
+        raise WiringError(str(error)) from None
 
-    wiring, inside, found = Wiring(), False, False
-    for number, card in _lines(path, text):
-        words = card.split()
+
+def _read(block):
+    wiring = Wiring()
+    for number, words in block.cards:
         head = words[0].lower()
-        if head == ".subckt":
-            if len(words) > 1 and words[1] == cell:
-                if found:
-                    raise WiringError(f"{path}:{number}: a second subcircuit {cell}")
-                inside = found = True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if head in (".param", ".include", ".lib"):
             continue
         if head.startswith("."):
-            raise WiringError(f"{path}:{number}: {words[0]} inside subcircuit {cell} is not read by the wiring bench")
+            raise WiringError(f"{block.path}:{number}: {words[0]} inside subcircuit {block.name} "
+                              "is not read by the wiring bench")
         nodes = _nodes(words)
         if nodes is None:
-            raise WiringError(f"{path}:{number}: {words[0]} is not an element that the wiring bench reads")
+            raise WiringError(f"{block.path}:{number}: {words[0]} is not an element that the wiring bench reads")
         wiring.nets.update(nodes)
-        if head[0] != "c":
-            continue
-        if len(words) < 4:
-            raise WiringError(f"{path}:{number}: capacitor {words[0]} has no value")
-        value = farads(words[3])
-        if value is None or not math.isfinite(value):
-            raise WiringError(f"{path}:{number}: capacitor {words[0]} has a value that cannot be read: {words[3]!r}")
-        if value < 0:
-            raise WiringError(f"{path}:{number}: capacitor {words[0]} is negative ({words[3]})")
-        wiring.pairs[frozenset(nodes)] += value * 1e15
-    if not found:
-        raise WiringError(f"{path}: no subcircuit {cell}")
-    if inside:
-        raise WiringError(f"{path}: subcircuit {cell} has no .ends")
+        if head[0] == "c":
+            capacitor = netlist.capacitor(block.path, number, words)
+            wiring.pairs[frozenset(capacitor.nets)] += capacitor.farads * 1e15
     return wiring
 
 

@@ -1,0 +1,3 @@
+* netlist reader case, hand-written: the comparator is cut before its .ends
+.subckt comparator vdd vss clk inp inn vrefp vrefn outp outn rdy
+XM1 von vop vss vss sg13_lv_nmos w=2u l=0.25u ng=2

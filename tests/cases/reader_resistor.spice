@@ -1,0 +1,5 @@
+* netlist reader case, hand-written: a resistor card, which the reader does not read
+.subckt comparator vdd vss clk inp inn vrefp vrefn outp outn rdy
+XM1 von vop vss vss sg13_lv_nmos w=2u l=0.25u ng=2
+R1 von vop 1k
+.ends

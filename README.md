@@ -44,3 +44,5 @@ signoff judges the comparator after extraction at five corners (tt, ss and ff at
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | reference manual |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for deliberate test bugs |
+
+Netlists are read by the project's own reader in wrasp/netlist.py, which the wiring bench shares for joining continuation lines, finding the subcircuit and reading values with their scale factors. It returns the kit MOSFETs and capacitors of one subcircuit of a flat netlist from xschem or Magic, and refuses anything else with the file and line. Two parsers from PyPI were tried on both comparator netlists and not taken. spicelib 1.6.4 refuses a file of subcircuits without a closing .end, and it reads 1meg as 1e-3 and 1a as 1. eda-netlist-parser 0.1.2 keeps every value as text, takes -1a and .5f for model names, adds the cards of a second subcircuit of the same name to the first and keeps no line numbers.
