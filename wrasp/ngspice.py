@@ -29,6 +29,13 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    params: tuple = ()
+
+    def parameter(self, name):
+        for key, value in self.params:
+            if key == name:
+                return value
+        raise NgspiceError(f"corner {self.name} has no parameter {name}")
 
     def describe(self):
         return f"{self.name}: {self.process}, {self.vdd:g} V, {self.temp:g} C"
@@ -39,7 +46,8 @@ def corners(path=LIMITS):
     path = Path(path)
     try:
         entries = tomllib.loads(path.read_text())["corner"]
-        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      tuple((key, float(value)) for key, value in entry.get("params", {}).items()))
                 for entry in entries}
     except OSError as error:
         raise NgspiceError(f"{path}: cannot read ({error.strerror})") from None

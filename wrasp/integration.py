@@ -1,0 +1,441 @@
+"""Integration model: how strongly each device's error reaches the comparator's decision.
+
+The comparator of a netlist is driven as the offset bench drives it, with every MOSFET replaced by the charge-based
+expression of wrasp.mosfet. The common-mode trajectory of the evaluation under test is solved by backward Euler
+and held on the mirror of the topology, so that the latch stays balanced at its flip point. The decision is the
+difference of von and vop at the end of the window. Its sensitivity to every device parameter, every capacitor and
+the input comes from one adjoint solve back along the trajectory, with the linearisation taken exactly, so the
+capacitances' dependence on bias is in it. An error referred to the input is its sensitivity over the input's.
+
+The model serves flat netlists of the gated-hold comparator (the ports of wrasp.topology) built of sg13_lv_nmos
+and sg13_lv_pmos with lengths of 0.13 to 1 um and fingers of at least 0.15 um, at the corners of the locked
+specification.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from wrasp import mosfet, ngspice, topology
+from wrasp.netlist import NetlistError
+
+# the offset bench's stimulus (benches/comparator/offset.sp)
+COMMON_MODE = 0.3
+LARGE = 0.3
+RESET = 1e-9
+EDGE = 50e-12
+CLOCK_PMOS = (1.0, 0.13)
+CLOCK_NMOS = (0.5, 0.13)
+
+STEP = 1e-12
+WINDOW = 800e-12
+# the window opens this far ahead of the clock edge under test
+LEAD = 50e-12
+TOLERANCE = 1e-9
+ITERATIONS = 60
+FIXED = ("vdd", "vss", "vrefp", "vrefn", "inp", "inn", "clock")
+PARAMETERS = ("threshold", "mobility", "width", "length")
+PERTURBATION = {"threshold": 1e-5, "mobility": 1e-5, "width": 1e-5, "length": 1e-5}
+SCENARIOS = ("offset", "reset")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    """The instances of one device type, as arrays."""
+    mosfet: object
+    names: list
+    drain: np.ndarray
+    gate: np.ndarray
+    source: np.ndarray
+    bulk: np.ndarray
+    width: np.ndarray
+    length: np.ndarray
+    source_junction: tuple
+    drain_junction: tuple
+
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass
+class Sensitivity:
+    """Sensitivities of the decision (V) to the input and to each parameter; inputs and gate shifts in V, widths and
+    lengths in um, mobility as a fraction, capacitances in F."""
+    corner: str
+    scenario: str
+    input: float
+    instances: list
+    parameters: dict = field(default_factory=dict)
+    capacitors: list = field(default_factory=list)
+    grounded: dict = field(default_factory=dict)
+
+    def referred(self, parameter):
+        """Shift of the flip point (V) per unit of a parameter of each instance."""
+        return -self.parameters[parameter] / self.input
+
+
+class Circuit:
+    def __init__(self, netlist, corner):
+        self.corner = ngspice.corners()[corner] if isinstance(corner, str) else corner
+        self.vdd = self.corner.vdd
+        self.period = 1 / self.corner.parameter("fclk")
+        load = self.corner.parameter("cload")
+        if tuple(netlist.ports) != topology.PORTS:
+            raise ModelError(f"{netlist.path}: subcircuit {netlist.cell} has ports {' '.join(netlist.ports)}, "
+                             f"not {' '.join(topology.PORTS)}")
+
+        instances = [_Instance.of(device) for device in netlist.devices]
+        instances = [item for item in instances if len({item.drain, item.gate, item.source, item.bulk}) > 1]
+        instances.append(_Instance("clock_pmos", "sg13_lv_pmos", "clk", "clock", "vdd", "vdd",
+                                   CLOCK_PMOS[0] * 1e-6, CLOCK_PMOS[1] * 1e-6, 1))
+        instances.append(_Instance("clock_nmos", "sg13_lv_nmos", "clk", "clock", "vss", "vss",
+                                   CLOCK_NMOS[0] * 1e-6, CLOCK_NMOS[1] * 1e-6, 1))
+        capacitors = [(capacitor.nets[0], capacitor.nets[1], capacitor.farads) for capacitor in netlist.capacitors]
+        capacitors += [("outp", "vss", load), ("outn", "vss", load)]
+
+        nets = set(FIXED)
+        for item in instances:
+            nets.update((item.drain, item.gate, item.source, item.bulk))
+        for one, other, _ in capacitors:
+            nets.update((one, other))
+        self.unknown = sorted(nets - set(FIXED))
+        self.names = self.unknown + list(FIXED)
+        self.index = {name: number for number, name in enumerate(self.names)}
+        self.size = len(self.unknown)
+        for net in ("von", "vop", "clk"):
+            if net not in self.index:
+                raise ModelError(f"{netlist.path}: no net {net} in subcircuit {netlist.cell}")
+
+        self.groups = []
+        for model in mosfet.MODELS:
+            chosen = [item for item in instances if item.model == model]
+            if chosen:
+                self.groups.append(self._group(model, chosen))
+        unknown_models = {item.model for item in instances} - set(mosfet.MODELS)
+        if unknown_models:
+            raise ModelError(f"{netlist.path}: the integration model serves sg13_lv_nmos and sg13_lv_pmos, "
+                             f"not {', '.join(sorted(unknown_models))}")
+        self.capacitors = np.array([(self.index[one], self.index[other]) for one, other, _ in capacitors], int)
+        self.capacitor_values = np.array([value for _, _, value in capacitors])
+        self.capacitor_names = [(one, other) for one, other, _ in capacitors]
+
+        self.mirror = np.arange(self.size)
+        for one, other in topology.MIRRORED_NETS:
+            if one in self.index and other in self.index and self.index[one] < self.size:
+                self.mirror[self.index[one]], self.mirror[self.index[other]] = self.index[other], self.index[one]
+        self.history = 0.0
+        self.test = 0.0
+
+    def _group(self, model, chosen):
+        device = mosfet.mosfet(model, self.corner.name)
+        lengths = np.array([item.length * 1e6 for item in chosen])
+        device.check(lengths)
+        for item in chosen:
+            if item.width / item.fingers < mosfet.LEAST_FINGER - 1e-12:
+                raise ModelError(f"{item.name}: a finger of {item.width / item.fingers * 1e6:g} um is under the kit's "
+                                 f"least of {mosfet.LEAST_FINGER * 1e6:g} um")
+        source, drain = [], []
+        for item in chosen:
+            if item.areas is None:
+                source_area, drain_area, source_perimeter, drain_perimeter = mosfet.diffusions(item.width, item.fingers)
+            else:
+                source_area, drain_area, source_perimeter, drain_perimeter = item.areas
+            source.append((source_area * item.multiplier, source_perimeter * item.multiplier,
+                           item.width * item.multiplier))
+            drain.append((drain_area * item.multiplier, drain_perimeter * item.multiplier,
+                          item.width * item.multiplier))
+        return Group(device, [item.name for item in chosen],
+                     *(np.array([self.index[getattr(item, terminal)] for item in chosen])
+                       for terminal in ("drain", "gate", "source", "bulk")),
+                     np.array([item.width * item.multiplier * 1e6 for item in chosen]), lengths,
+                     tuple(np.array(column) for column in zip(*source)),
+                     tuple(np.array(column) for column in zip(*drain)))
+
+    # sources
+
+    def clock(self, time):
+        """The bench's ideal clock source: low through the first reset, then a pulse of half a period."""
+        if time < RESET:
+            return 0.0
+        phase = (time - RESET) % self.period
+        high = self.period / 2 - EDGE
+        if phase < EDGE:
+            return self.vdd * phase / EDGE
+        if phase < EDGE + high:
+            return self.vdd
+        if phase < 2 * EDGE + high:
+            return self.vdd * (1 - (phase - EDGE - high) / EDGE)
+        return 0.0
+
+    def differential(self, time):
+        """inp minus inn: the history value, then from the middle of the first reset half period the test value."""
+        switch = RESET + 0.75 * self.period
+        ramp = min(1.0, max(0.0, (time - switch) / EDGE))
+        return self.history + (self.test - self.history) * ramp
+
+    def fixed(self, time):
+        difference = self.differential(time)
+        return np.array([self.vdd, 0.0, self.vdd, self.vdd, COMMON_MODE + difference / 2, COMMON_MODE - difference / 2,
+                         self.clock(time)])
+
+    def full(self, state, time):
+        return np.concatenate([state, self.fixed(time)])
+
+    # elements
+
+    def caps(self, voltages, group, override=None):
+        """Every capacitance of a group's devices: (one terminal, other terminal, value) for gate to source, gate
+        to drain, gate to bulk, drain junction and source junction."""
+        drain, gate, source, bulk = (voltages[terminal] for terminal in group.terminals())
+        if override:
+            drain, gate, source, bulk = (override.get(name, value) for name, value in
+                                         zip(("drain", "gate", "source", "bulk"), (drain, gate, source, bulk)))
+        width = override.get("width", group.width) if override else group.width
+        length = override.get("length", group.length) if override else group.length
+        to_source, to_drain, to_bulk = group.mosfet.gate_capacitance(drain, gate, source, bulk, width, length)
+        sign = group.mosfet.sign
+        drain_junction = group.mosfet.junction_capacitance(sign * (drain - bulk), *group.drain_junction)
+        source_junction = group.mosfet.junction_capacitance(sign * (source - bulk), *group.source_junction)
+        return [(group.gate, group.source, to_source), (group.gate, group.drain, to_drain),
+                (group.gate, group.bulk, to_bulk), (group.drain, group.bulk, drain_junction),
+                (group.source, group.bulk, source_junction)]
+
+    def capacitance(self, voltages):
+        matrix = np.zeros((len(self.names), len(self.names)))
+        for group in self.groups:
+            for one, other, value in self.caps(voltages, group):
+                _stamp(matrix, one, other, value)
+        _stamp(matrix, self.capacitors[:, 0], self.capacitors[:, 1], self.capacitor_values)
+        return matrix
+
+    def currents(self, voltages):
+        """Current into every node from the devices, and its Jacobian."""
+        total = np.zeros(len(self.names))
+        jacobian = np.zeros((len(self.names), len(self.names)))
+        for group in self.groups:
+            terminals = group.terminals()
+            volts = [voltages[terminal] for terminal in terminals]
+            base = group.mosfet.current(*volts, group.width, group.length)
+            np.add.at(total, group.drain, -base)
+            np.add.at(total, group.source, base)
+            for position, terminal in enumerate(terminals):
+                moved = list(volts)
+                moved[position] = moved[position] + 1e-6
+                slope = (group.mosfet.current(*moved, group.width, group.length) - base) / 1e-6
+                np.add.at(jacobian, (group.drain, terminal), -slope)
+                np.add.at(jacobian, (group.source, terminal), slope)
+        return total, jacobian
+
+    # time steps
+
+    def step(self, state, time, interval):
+        """One backward Euler step, with the capacitances taken at the start of the step."""
+        size = self.size
+        before = self.full(state, time)
+        capacitance = self.capacitance(before)
+        fixed_change = self.fixed(time + interval) - before[size:]
+        guess = state.copy()
+        for _ in range(ITERATIONS):
+            voltages = self.full(guess, time + interval)
+            total, jacobian = self.currents(voltages)
+            residual = (capacitance[:size, :size] @ (guess - state) + capacitance[:size, size:] @ fixed_change
+                        - interval * total[:size])
+            matrix = capacitance[:size, :size] - interval * jacobian[:size, :size]
+            change = np.clip(np.linalg.solve(matrix, -residual), -0.2, 0.2)
+            guess = guess + change
+            if np.max(np.abs(change)) < TOLERANCE:
+                return guess, capacitance, matrix
+        raise ModelError(f"backward Euler did not converge at {time * 1e9:.3f} ns after {ITERATIONS} iterations")
+
+    def settle(self, balanced):
+        """The operating point in the first reset, by steps of growing length with the clock low."""
+        state = np.full(self.size, self.vdd / 2)
+        for interval in [1e-12] * 20 + [1e-11] * 20 + [1e-10] * 20 + [1e-9] * 40 + [1e-8] * 20:
+            state, _, _ = self.step(state, -1.0, interval)
+            if balanced:
+                state = 0.5 * (state + state[self.mirror])
+        return state
+
+    def advance(self, state, start, stop):
+        """From start to stop with short steps after each clock edge and longer ones between."""
+        time = start
+        while time < stop - 1e-16:
+            since = (time - RESET) % (self.period / 2)
+            interval = 2e-12 if since < 600e-12 else 20e-12
+            interval = min(interval, stop - time)
+            state, _, _ = self.step(state, time, interval)
+            time += interval
+        return state
+
+
+@dataclass
+class _Instance:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int
+    multiplier: int = 1
+    areas: tuple = None
+
+    @classmethod
+    def of(cls, device):
+        given = (device.source_area, device.drain_area, device.source_perimeter, device.drain_perimeter)
+        return cls(device.name, device.model, device.drain, device.gate, device.source, device.bulk, device.w,
+                   device.l, device.ng, device.m, given if None not in given else None)
+
+
+def _stamp(matrix, one, other, value):
+    np.add.at(matrix, (one, one), value)
+    np.add.at(matrix, (other, other), value)
+    np.add.at(matrix, (one, other), -value)
+    np.add.at(matrix, (other, one), -value)
+
+
+@dataclass
+class Trajectory:
+    times: list
+    states: list
+    capacitances: list
+    matrices: list
+
+
+def trajectory(circuit, scenario="offset", history=LARGE):
+    """The evaluation under test with the input at zero, held balanced on the mirror."""
+    if scenario not in SCENARIOS:
+        raise ModelError(f"unknown scenario {scenario} (known: {', '.join(SCENARIOS)})")
+    circuit.test = 0.0
+    if scenario == "reset":
+        circuit.history = 0.0
+        state = circuit.settle(balanced=True)
+        edge = RESET
+    else:
+        circuit.history = history
+        state = circuit.settle(balanced=False)
+        edge = RESET + circuit.period
+        state = circuit.advance(state, 0.0, edge - LEAD)
+        state = 0.5 * (state + state[circuit.mirror])
+
+    time = edge - LEAD
+    found = Trajectory([time], [state], [], [])
+    while time < edge + WINDOW - 1e-16:
+        following, capacitance, matrix = circuit.step(state, time, STEP)
+        state = 0.5 * (following + following[circuit.mirror])
+        time += STEP
+        found.times.append(time)
+        found.states.append(state)
+        found.capacitances.append(capacitance)
+        found.matrices.append(matrix)
+    return found
+
+
+def _charge_derivative(circuit, voltages, change):
+    """Derivative of C(v) times the voltage change of a step with respect to every node voltage."""
+    count = len(circuit.names)
+    result = np.zeros((count, count))
+    for group in circuit.groups:
+        base = circuit.caps(voltages, group)
+        for position, (terminal, name) in enumerate(zip(group.terminals(), ("drain", "gate", "source", "bulk"))):
+            moved = circuit.caps(voltages, group, {name: voltages[terminal] + 1e-5})
+            for (one, other, old), (_, _, new) in zip(base, moved):
+                charge = (new - old) / 1e-5 * (change[one] - change[other])
+                np.add.at(result, (one, terminal), charge)
+                np.add.at(result, (other, terminal), -charge)
+    return result
+
+
+def sensitivity(circuit, scenario="offset"):
+    """Sensitivities of the decision to the input, to each instance's parameters and to each capacitor."""
+    path = trajectory(circuit, scenario)
+    size = circuit.size
+    decision = np.zeros(size)
+    decision[circuit.index["von"]] = 1.0
+    decision[circuit.index["vop"]] = -1.0
+
+    steps = len(path.matrices)
+    voltages = [circuit.full(state, time) for state, time in zip(path.states, path.times)]
+    derivatives = [_charge_derivative(circuit, voltages[number], voltages[number + 1] - voltages[number])
+                   for number in range(steps)]
+
+    # adjoint of the step equations, from the end of the window back to its start
+    adjoint = [None] * steps
+    adjoint[-1] = np.linalg.solve(path.matrices[-1].T, decision)
+    for number in range(steps - 2, -1, -1):
+        backward = path.capacitances[number + 1][:size, :size] - derivatives[number + 1][:size, :size]
+        adjoint[number] = np.linalg.solve(path.matrices[number].T, backward.T @ adjoint[number + 1])
+
+    names = [name for group in circuit.groups for name in group.names]
+    found = Sensitivity(circuit.corner.name, scenario, 0.0, names,
+                        {parameter: np.zeros(len(names)) for parameter in ("gate", *PARAMETERS)},
+                        list(zip(circuit.capacitor_names, np.zeros(len(circuit.capacitor_names)))),
+                        {net: 0.0 for net in circuit.unknown})
+    capacitor_totals = np.zeros(len(circuit.capacitor_names))
+    inp, inn = circuit.index["inp"], circuit.index["inn"]
+    for number in range(steps):
+        interval = path.times[number + 1] - path.times[number]
+        weight = np.concatenate([adjoint[number], np.zeros(len(FIXED))])
+        after = voltages[number + 1]
+        change = voltages[number + 1] - voltages[number]
+        _, jacobian = circuit.currents(after)
+        found.input += interval * (0.5 * weight @ jacobian[:, inp] - 0.5 * weight @ jacobian[:, inn])
+        found.input -= 0.5 * weight @ derivatives[number][:, inp] - 0.5 * weight @ derivatives[number][:, inn]
+
+        offset = 0
+        for group in circuit.groups:
+            count = len(group.names)
+            share = found.parameters
+            for parameter, values in _group_sensitivities(circuit, group, voltages[number], after, change,
+                                                          weight, interval).items():
+                share[parameter][offset:offset + count] += values
+            offset += count
+
+        one, other = circuit.capacitors[:, 0], circuit.capacitors[:, 1]
+        capacitor_totals -= (weight[one] - weight[other]) * (change[one] - change[other])
+        for net in circuit.unknown:
+            position = circuit.index[net]
+            found.grounded[net] -= weight[position] * change[position]
+    found.capacitors = list(zip(circuit.capacitor_names, capacitor_totals))
+    return found
+
+
+def _group_sensitivities(circuit, group, before, after, change, weight, interval):
+    """One step's share of the sensitivity to each parameter of each device of a group: the channel current at the
+    end of the step and the charge of the step's voltage change."""
+    device = group.mosfet
+    volts = [after[terminal] for terminal in group.terminals()]
+    base = device.current(*volts, group.width, group.length)
+    reach = weight[group.source] - weight[group.drain]
+
+    currents = {
+        "gate": device.current(volts[0], volts[1] + 1e-5, volts[2], volts[3], group.width, group.length),
+        "threshold": device.current(*volts, group.width, group.length, threshold=1e-5),
+        "mobility": device.current(*volts, group.width, group.length, mobility=1e-5),
+        "width": device.current(*volts, group.width + 1e-5, group.length),
+        "length": device.current(*volts, group.width, group.length + 1e-5),
+    }
+    overrides = {
+        "gate": {"gate": before[group.gate] + 1e-5},
+        "threshold": {"gate": before[group.gate] - device.sign * 1e-5},
+        "mobility": None,
+        "width": {"width": group.width + 1e-5},
+        "length": {"length": group.length + 1e-5},
+    }
+    base_caps = circuit.caps(before, group)
+    found = {}
+    for parameter, moved in currents.items():
+        value = interval * reach * (moved - base) / 1e-5
+        if overrides[parameter] is not None:
+            for (one, other, old), (_, _, new) in zip(base_caps, circuit.caps(before, group, overrides[parameter])):
+                # the junctions do not move with the gate, the width or the length
+                charge = (new - old) / 1e-5 * (change[one] - change[other])
+                value = value - (weight[one] - weight[other]) * charge
+        found[parameter] = value
+    return found

@@ -1,0 +1,207 @@
+"""Charge-based MOSFET expression fitted to the device tables, for the integration model.
+
+The drain current is the EKV form in the inversion charges at source and drain, with the threshold, slope
+factor, body effect, mobility degradation, velocity saturation, drain-induced barrier lowering and channel-length
+modulation fitted to the table's currents at each tabulated length. Between two tabulated lengths the current is
+interpolated in 1/L. The gate capacitances are the table's own, interpolated in length and bias, and the junctions
+come from the junction table.
+"""
+
+import functools
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from wrasp import devices, ngspice
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+SURFACE = 0.8
+# fit parameters: threshold, slope factor, body factor, transconductance factor (A/V2), mobility degradation,
+# drain-induced barrier lowering, channel-length modulation, velocity saturation
+START = (0.4, 1.3, 0.3, 200e-6, 0.5, 0.02, 0.1, 0.03)
+LOWER = (0.0, 1.0, 0.0, 1e-6, 0.0, 0.0, 0.0, 0.0)
+UPPER = (1.0, 3.0, 2.0, 5e-3, 20.0, 0.5, 2.0, 5.0)
+SCALE = (0.1, 0.1, 0.1, 1e-4, 0.5, 0.01, 0.1, 0.05)
+# currents below this are leakage that the expression is not fitted to
+FLOOR = 1e-11
+# the kit's default diffusion lengths of a schematic device (z1, z2) and least finger width
+END_DIFFUSION = 0.34e-6
+SHARED_DIFFUSION = 0.38e-6
+LEAST_FINGER = 0.15e-6
+SIGN = {"nmos": 1.0, "pmos": -1.0}
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CAPACITANCES = ("cgs", "cgd", "cgb", "cgsol", "cgdol")
+
+
+class FitError(Exception):
+    pass
+
+
+def _softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def channel(parameters, vgs, vds, vsb, thermal, aspect, mobility=0.0):
+    """Drain current of an nmos-like device with vds >= 0, for source-referred magnitudes.
+
+    mobility scales the low-field mobility by 1 + mobility, which scales the transconductance factor and the
+    velocity-saturation term together.
+    """
+    threshold, slope, body, factor, degradation, barrier, modulation, saturation = parameters
+    factor = factor * (1 + mobility)
+    saturation = saturation * (1 + mobility)
+    vt = threshold + body * (np.sqrt(SURFACE + np.maximum(vsb, -0.5 * SURFACE)) - math.sqrt(SURFACE)) - barrier * vds
+    x = (vgs - vt) / (slope * thermal)
+    forward = _softplus(x / 2) ** 2
+    reverse = _softplus((x - vds / thermal) / 2) ** 2
+    source_charge = np.sqrt(0.25 + forward) - 0.5
+    drain_charge = np.sqrt(0.25 + reverse) - 0.5
+    specific = 2 * slope * factor * aspect * thermal ** 2
+    return (specific * (forward - reverse) * (1 + modulation * vds)
+            / ((1 + degradation * slope * thermal * (source_charge + drain_charge))
+               * (1 + saturation * (source_charge - drain_charge))))
+
+
+class Mosfet:
+    """One device type at one corner. Voltages in V, widths and lengths in um, currents in A, capacitances in F."""
+
+    def __init__(self, model, corner, folder=devices.FOLDER):
+        self.model = model
+        self.corner = corner
+        kind = "nmos" if model.endswith("nmos") else "pmos"
+        self.sign = SIGN[kind]
+        temp = ngspice.corners()[corner].temp
+        self.thermal = BOLTZMANN * (temp + 273.15) / CHARGE
+        table = devices.load(model, corner, folder)
+        self.lengths = np.array(table.grid.lengths)
+        columns = {name: np.array(values) for name, values in table.columns.items()}
+        self.parameters = np.array([self._fit(columns, length) for length in self.lengths])
+
+        grid = table.grid
+        self.vgs, self.vds, self.vsb = (np.array(values) for values in (grid.vgs, grid.vds, grid.vsb))
+        order = np.lexsort((columns["vsb"], columns["vds"], columns["vgs"], columns["l_um"]))
+        shape = (len(self.lengths), len(self.vgs), len(self.vds), len(self.vsb))
+        self.axes = (self.lengths, self.vgs, self.vds, self.vsb)
+        self.capacitance = np.stack([columns[name][order].reshape(shape) for name in CAPACITANCES], axis=-1)
+        self.junction = devices.junction(model, corner, folder)
+
+    def _fit(self, columns, length):
+        chosen = (np.isclose(columns["l_um"], length)) & (columns["id"] > FLOOR)
+        vgs, vds, vsb, current = (columns[name][chosen] for name in ("vgs", "vds", "vsb", "id"))
+        if len(current) < len(START):
+            raise FitError(f"{self.model} at {self.corner}: {len(current)} points above {FLOOR} A at l = {length} um")
+
+        def residual(parameters):
+            return np.log(channel(parameters, vgs, vds, vsb, self.thermal, 1 / length)) - np.log(current)
+
+        result = least_squares(residual, START, bounds=(LOWER, UPPER), x_scale=SCALE)
+        if not result.success:
+            raise FitError(f"{self.model} at {self.corner}: the fit at l = {length} um did not converge "
+                           f"({result.message})")
+        error = np.sqrt(np.mean(np.expm1(result.fun) ** 2))
+        if error > 0.25:
+            raise FitError(f"{self.model} at {self.corner}: the fit at l = {length} um leaves {error:.0%} rms error")
+        return result.x
+
+    def check(self, length):
+        """Refuse a length outside the tables."""
+        length = np.asarray(length, float)
+        if np.any(length < self.lengths[0] - 1e-9) or np.any(length > self.lengths[-1] + 1e-9):
+            raise FitError(f"{self.model}: l = {np.min(length):g} to {np.max(length):g} um lies outside the tables "
+                           f"({self.lengths[0]:g} to {self.lengths[-1]:g} um)")
+
+    def _interval(self, length):
+        index = np.clip(np.searchsorted(self.lengths, length, side="right") - 1, 0, len(self.lengths) - 2)
+        low, high = 1 / self.lengths[index], 1 / self.lengths[index + 1]
+        return index, (low - 1 / length) / (low - high)
+
+    def _oriented(self, drain, gate, source, bulk):
+        """Terminal voltages seen as an nmos with the lower of drain and source as its source."""
+        ud, ug, us, ub = (self.sign * np.asarray(v, float) for v in (drain, gate, source, bulk))
+        forward = ud >= us
+        low = np.where(forward, us, ud)
+        high = np.where(forward, ud, us)
+        return forward, ug - low, high - low, low - ub
+
+    def current(self, drain, gate, source, bulk, width, length, threshold=0.0, mobility=0.0):
+        """Current into the drain terminal. threshold raises the threshold magnitude and mobility scales the
+        mobility by 1 + mobility, each a scalar or one value a device."""
+        forward, vgs, vds, vsb = self._oriented(drain, gate, source, bulk)
+        index, weight = self._interval(length)
+        total = 0.0
+        for parameters, share in ((self.parameters[index], 1 - weight), (self.parameters[index + 1], weight)):
+            parameters = parameters.T.copy()
+            parameters[0] = parameters[0] + threshold
+            total = total + share * channel(parameters, vgs, vds, vsb, self.thermal, width / length, mobility)
+        return self.sign * np.where(forward, total, -total)
+
+    def gate_capacitance(self, drain, gate, source, bulk, width, length):
+        """Gate to source, gate to drain and gate to bulk, overlaps included."""
+        forward, vgs, vds, vsb = self._oriented(drain, gate, source, bulk)
+        values = _multilinear(self.axes, self.capacitance, (length, vgs, vds, vsb)) * np.asarray(width)[..., None]
+        found = dict(zip(CAPACITANCES, np.moveaxis(values, -1, 0)))
+        # the grid starts at vds = 0.05 V, so the two halves are blended to their mean towards vds = 0, which keeps
+        # the capacitances continuous where source and drain change places
+        blend = np.clip(vds / self.vds[0], 0, 1)
+        to_source = found["cgs"] + found["cgsol"]
+        to_drain = found["cgd"] + found["cgdol"]
+        mean = 0.5 * (to_source + to_drain)
+        to_source = mean + blend * (to_source - mean)
+        to_drain = mean + blend * (to_drain - mean)
+        return (np.where(forward, to_source, to_drain), np.where(forward, to_drain, to_source),
+                np.maximum(found["cgb"], 0.0))
+
+    def junction_capacitance(self, reverse, area, perimeter, edge):
+        """Junction capacitance at a reverse bias (V) of a diffusion of the given area (m2), perimeter (m) and
+        gate edge (m)."""
+        biases = np.array(sorted(self.junction))
+        coefficients = np.array([[self.junction[bias].area_f_m2, self.junction[bias].perimeter_f_m,
+                                  self.junction[bias].gate_edge_f_m] for bias in biases])
+        reverse = np.clip(reverse, biases[0], biases[-1])
+        per = [np.interp(reverse, biases, coefficients[:, column]) for column in range(3)]
+        return per[0] * area + per[1] * perimeter + per[2] * edge
+
+
+def _multilinear(axes, table, points):
+    """Linear interpolation on a regular grid, every point clipped to the grid, for a table whose last axis holds
+    several columns."""
+    points = np.broadcast_arrays(*(np.asarray(point, float) for point in points))
+    lower, weight = [], []
+    for axis, point in zip(axes, points):
+        point = np.clip(point, axis[0], axis[-1])
+        index = np.clip(np.searchsorted(axis, point, side="right") - 1, 0, len(axis) - 2)
+        lower.append(index)
+        weight.append((point - axis[index]) / (axis[index + 1] - axis[index]))
+    result = 0.0
+    for corner in range(2 ** len(axes)):
+        share = 1.0
+        index = []
+        for dimension in range(len(axes)):
+            upper = (corner >> dimension) & 1
+            share = share * (weight[dimension] if upper else 1 - weight[dimension])
+            index.append(lower[dimension] + upper)
+        result = result + share[..., None] * table[tuple(index)]
+    return result
+
+
+def diffusions(width, fingers):
+    """Source and drain areas and perimeters (m2, m) that the kit gives a schematic device (width in m)."""
+    finger = max(width / fingers, LEAST_FINGER)
+    if fingers % 2:
+        half = (fingers - 1) / 2
+        area = finger * (END_DIFFUSION + half * SHARED_DIFFUSION)
+        perimeter = 2 * (finger * (half + 1) + END_DIFFUSION + half * SHARED_DIFFUSION)
+        return area, area, perimeter, perimeter
+    inner = max(fingers - 2, 0) / 2
+    source_area = finger * (2 * END_DIFFUSION + inner * SHARED_DIFFUSION)
+    drain_area = finger * SHARED_DIFFUSION / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + inner) + 2 * END_DIFFUSION + inner * SHARED_DIFFUSION)
+    drain_perimeter = (finger + SHARED_DIFFUSION) * fingers
+    return source_area, drain_area, source_perimeter, drain_perimeter
+
+
+@functools.lru_cache(maxsize=None)
+def mosfet(model, corner):
+    return Mosfet(model, corner)
