@@ -11,6 +11,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES := design/comparator/sizes.toml
 # the package is run from this tree, so a patched copy of the project builds its own views
 WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
+# the command benches run python3 from the PATH, which must be the one with the package's dependencies
+SIGNOFF := PATH=$(CURDIR)/$(BIN):$$PATH signoff
 
 .PHONY: all install schematic netlist layout views rebuilt transient wiring test signoff pending check lock clean
 
@@ -47,19 +49,19 @@ rebuilt:
 
 # signoff sim exits 1 when a row is missed, which is expected of the first-cut sizes
 transient:
-	signoff sim $(CONFIG) transient --corner tt --out build/sim/transient -j $(CORES) || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) transient --corner tt --out build/sim/transient -j $(CORES) || [ $$? -eq 1 ]
 	@cat build/sim/transient/spec/table.md
 
 # per-net wiring of the layout as it stands, extracted as signoff extracts it
 wiring: layout
-	signoff extract $(CONFIG) comparator
+	$(SIGNOFF) extract $(CONFIG) comparator
 	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
 
 test: install
 	$(BIN)/python -m pytest -q -rx
 
-signoff:
-	signoff run $(CONFIG) -j $(CORES)
+signoff: install
+	$(SIGNOFF) run $(CONFIG) -j $(CORES)
 
 pending:
 	@echo "signoff/pending:"
@@ -69,7 +71,7 @@ pending:
 check: install
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory netlist layout rebuilt
-	status=0; signoff run $(CONFIG) -j $(CORES) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; $(SIGNOFF) run $(CONFIG) -j $(CORES) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -72,15 +72,19 @@ def environment():
     return os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": root, "OMP_NUM_THREADS": "1"}
 
 
-def header(entry, seed=1):
+def header(entry, seed=1, mismatch=False):
+    """Models, seed, temperature and the corner's parameters; mismatch takes the kit's mismatch section, as signoff
+    does for a sample."""
     models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    section = f"mos_{entry['process']}" + "_mismatch" * mismatch
     parameters = {"vdd": entry["vdd"], **entry.get("params", {})}
-    return "\n".join([f".lib {models} mos_{entry['process']}", f".option seed={seed}", f".temp {entry['temp']}",
+    return "\n".join([f".lib {models} {section}", f".option seed={seed}", f".temp {entry['temp']}",
                       *(f".param {name}={value}" for name, value in parameters.items())])
 
 
-def run(folder, deck, netlist=None, corner_name="tt", timeout=900):
-    """Run a deck (title line first) at a corner in folder and return its log; a failed run raises SpiceError."""
+def run(folder, deck, netlist=None, corner_name="tt", timeout=900, seed=None):
+    """Run a deck (title line first) at a corner in folder and return its log; a failed run raises SpiceError.
+    A seed draws one mismatch sample."""
     env = environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,7 +92,8 @@ def run(folder, deck, netlist=None, corner_name="tt", timeout=900):
     kit = Path(env["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(kit + "\nset num_threads=1\n")
     title, *lines = deck.strip().splitlines()
-    parts = [title, header(corner(corner_name))]
+    entry = corner(corner_name)
+    parts = [title, header(entry) if seed is None else header(entry, seed, mismatch=True)]
     if netlist is not None:
         parts.append(comparator(netlist))
     parts += [line for line in lines if line.strip().lower() != ".end"]

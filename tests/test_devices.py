@@ -8,6 +8,7 @@ from wrasp import cli, devices, ngspice
 
 TABLES = devices.FOLDER
 OPERATING = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgs": "cgs", "cgd": "cgd", "cgb": "cgb",
+             "cdd": "cdd", "cdg": "cdg", "cds": "cds", "css": "css", "csg": "csg", "csd": "csd",
              "cgsol": "cgsol", "cgdol": "cgdol", "vth": "vth"}
 # half a unit in the fourth figure, and a little for the solver
 ROUNDING = 5e-4 + 1e-6
@@ -43,7 +44,7 @@ def replace_line(path, number, text):
 # committed tables against fresh runs
 
 @pytest.mark.parametrize("model, corner, point", [
-    ("sg13_lv_nmos", "tt", (0.13, 0.6, 0.4, 0.0)),
+    ("sg13_lv_nmos", "tt", (0.13, 0.6, 0.5, 0.0)),
     ("sg13_lv_pmos", "tt", (0.5, 0.8, 1.2, 0.4)),
     ("sg13_lv_nmos", "ss_hot", (1.0, 0.4, 0.05, 0.4)),
     ("sg13_lv_pmos", "ss_hot", (0.13, 1.3, 0.05, 0.0)),
@@ -95,7 +96,7 @@ def test_psp_capacitances_are_charge_derivatives(tmp_path, model):
 @pytest.mark.parametrize("corner", list(ngspice.corners()))
 def test_current_rises_with_gate_voltage(model, corner):
     table = devices.load(model, corner)
-    assert len(table) == devices.GRID.rows == 672
+    assert len(table) == devices.GRID.rows == 896
     grid = table.grid
     for l_um in grid.lengths:
         for vds in grid.vds:
@@ -108,7 +109,7 @@ def test_short_pmos_threshold_at_tt():
     # 0.395 V to 0.499 V over every vgs, vds and vsb of the committed table
     table = devices.load("sg13_lv_pmos", "tt")
     thresholds = [table["vth"][row] for row in range(len(table)) if table["l_um"][row] == 0.13]
-    assert len(thresholds) == 84
+    assert len(thresholds) == 112
     assert 0.2 < min(thresholds) and max(thresholds) < 0.6, (min(thresholds), max(thresholds))
 
 
@@ -239,7 +240,7 @@ def test_table_of_another_corner(tmp_path):
 def test_missing_row(tmp_path):
     path = copy_table(tmp_path)
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    with pytest.raises(devices.DevicesError, match=r"sg13_lv_nmos_tt.csv: 671 rows do not fill the grid of 672"):
+    with pytest.raises(devices.DevicesError, match=r"sg13_lv_nmos_tt.csv: 895 rows do not fill the grid of 896"):
         devices.load("sg13_lv_nmos", "tt", tmp_path)
 
 

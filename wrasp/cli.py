@@ -1,9 +1,13 @@
 """The wrasp command."""
 
 import argparse
+import os
 import sys
 
+from wrasp import Error
 from wrasp.devices import DevicesError
+from wrasp.kit import KitError
+from wrasp.netlist import NetlistError
 from wrasp.ngspice import NgspiceError
 from wrasp.sizes import SizesError
 
@@ -17,6 +21,21 @@ def _devices(args):
     from wrasp import devices
     for path in devices.write(args.out, args.model, args.corner):
         print(f"wrote {path}")
+
+
+def _predict(args):
+    from wrasp import netlist, ngspice, offset
+    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise Error("no netlist given and SIGNOFF_NETLIST is not set")
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+    known = ngspice.corners()
+    if corner not in known:
+        raise Error(f"unknown corner {corner} (the limits have {', '.join(known)})")
+    prediction = offset.predict(netlist.read(path), corner, args.scenario)
+    print("\n".join(offset.figures(prediction)))
+    if args.table:
+        print("\n".join(offset.table(prediction)))
 
 
 def parser():
@@ -34,6 +53,14 @@ def parser():
                          help="corners of the limits to sweep (default all; the junction tables need all)")
     command.add_argument("--model", nargs="+", action="extend", metavar="NAME", help="models to sweep (default both)")
     command.set_defaults(run=_devices)
+
+    command = commands.add_parser("predict", help="offset sigma, systematic offset and the term of every pair from a netlist")
+    command.add_argument("--netlist", help="flat SPICE netlist with subcircuit comparator (default $SIGNOFF_NETLIST)")
+    command.add_argument("--corner", help="corner of the limits (default $SIGNOFF_CORNER, else tt)")
+    command.add_argument("--scenario", choices=("offset", "reset"), default="offset",
+                         help="offset: each evaluation after a decision, as the offset bench; reset: after a long reset")
+    command.add_argument("--table", action="store_true", help="also print the term-by-term budget")
+    command.set_defaults(run=_predict)
     return top
 
 
@@ -41,7 +68,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (SizesError, DevicesError, NgspiceError) as error:
+    except (Error, SizesError, DevicesError, NgspiceError, NetlistError, KitError) as error:
         print(f"wrasp: {error}", file=sys.stderr)
         return 1
     except OSError as error:

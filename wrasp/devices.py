@@ -12,7 +12,8 @@ from wrasp import ngspice
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 FOLDER = ngspice.ROOT / "data" / "devices"
-COLUMNS = ("l_um", "vgs", "vds", "vsb", "id", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "vth")
+COLUMNS = ("l_um", "vgs", "vds", "vsb", "id", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd", "cdg", "cds", "css", "csg",
+           "csd", "cgsol", "cgdol", "vth")
 GRID_COLUMNS = COLUMNS[:4]
 # table column and PSP operating-point name
 OPERATING = {"id": "ids", **{name: name for name in COLUMNS[5:]}}
@@ -40,7 +41,7 @@ class DevicesError(Exception):
 class Grid:
     lengths: tuple = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
     vgs: tuple = tuple(round(0.1 * step, 1) for step in range(14))
-    vds: tuple = (0.05, 0.4, 1.2)
+    vds: tuple = (0.05, 0.2, 0.5, 1.2)
     vsb: tuple = (0.0, 0.4)
 
     @property
@@ -333,7 +334,10 @@ def load(model, corner, folder=FOLDER):
     -7 aF at that point); its sign is kept. cgs, cgd and cgb are intrinsic and leave out the overlap
     capacitances, which PSP reports apart (cgsol and cgdol) and which are larger than the intrinsic part
     at short l, so the table carries them too (cgsol and cgdol). The ac gate capacitance equals
-    cgs + cgd + cgb + cgsol + cgdol. The junctions are in the junction table.
+    cgs + cgd + cgb + cgsol + cgdol. The drain and source rows follow PSP's sense too: cdd = dQd/dVd,
+    cdg = -dQd/dVg, cds = -dQd/dVs, and css, csg and csd likewise, each intrinsic. Their rows sum to zero with the
+    bulk terms, so cdb and csb are left out, and the bulk row follows from the sum of every column being zero.
+    The junctions are in the junction table.
     """
     _names([model], [corner])
     path = Path(folder) / f"{model}_{corner}.csv"

@@ -16,8 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from wrasp import mosfet, ngspice, topology
-from wrasp.netlist import NetlistError
+from wrasp import Error, mosfet, ngspice, topology
 
 # the offset bench's stimulus (benches/comparator/offset.sp)
 COMMON_MODE = 0.3
@@ -29,6 +28,9 @@ CLOCK_NMOS = (0.5, 0.13)
 
 STEP = 1e-12
 WINDOW = 800e-12
+# steps over which the balanced latch must have moved less than STILL volts for the window to end
+SETTLED = 100
+STILL = 1e-3
 # the window opens this far ahead of the clock edge under test
 LEAD = 50e-12
 TOLERANCE = 1e-9
@@ -39,7 +41,7 @@ PERTURBATION = {"threshold": 1e-5, "mobility": 1e-5, "width": 1e-5, "length": 1e
 SCENARIOS = ("offset", "reset")
 
 
-class ModelError(Exception):
+class ModelError(Error):
     pass
 
 
@@ -187,28 +189,24 @@ class Circuit:
 
     # elements
 
-    def caps(self, voltages, group, override=None):
-        """Every capacitance of a group's devices: (one terminal, other terminal, value) for gate to source, gate
-        to drain, gate to bulk, drain junction and source junction."""
-        drain, gate, source, bulk = (voltages[terminal] for terminal in group.terminals())
-        if override:
-            drain, gate, source, bulk = (override.get(name, value) for name, value in
-                                         zip(("drain", "gate", "source", "bulk"), (drain, gate, source, bulk)))
-        width = override.get("width", group.width) if override else group.width
-        length = override.get("length", group.length) if override else group.length
-        to_source, to_drain, to_bulk = group.mosfet.gate_capacitance(drain, gate, source, bulk, width, length)
-        sign = group.mosfet.sign
-        drain_junction = group.mosfet.junction_capacitance(sign * (drain - bulk), *group.drain_junction)
-        source_junction = group.mosfet.junction_capacitance(sign * (source - bulk), *group.source_junction)
-        return [(group.gate, group.source, to_source), (group.gate, group.drain, to_drain),
-                (group.gate, group.bulk, to_bulk), (group.drain, group.bulk, drain_junction),
-                (group.source, group.bulk, source_junction)]
+    def matrices(self, voltages, group, moved=None):
+        """Capacitance matrix of each device of a group, junctions included; with moved, also with each terminal in
+        turn moved by that much, as an array of shape (5, devices, 4, 4)."""
+        volts = [voltages[terminal] for terminal in group.terminals()]
+        if moved is None:
+            return _device_matrices(group, *volts, group.width, group.length)
+        count = len(group.names)
+        stacked = [np.tile(value, 5) for value in volts]
+        for position in range(4):
+            stacked[position][(position + 1) * count:(position + 2) * count] += moved
+        found = _device_matrices(group, *stacked, np.tile(group.width, 5), np.tile(group.length, 5))
+        return found.reshape(5, count, 4, 4)
 
     def capacitance(self, voltages):
         matrix = np.zeros((len(self.names), len(self.names)))
         for group in self.groups:
-            for one, other, value in self.caps(voltages, group):
-                _stamp(matrix, one, other, value)
+            terminals = np.stack(group.terminals(), axis=-1)
+            np.add.at(matrix, (terminals[:, :, None], terminals[:, None, :]), self.matrices(voltages, group))
         _stamp(matrix, self.capacitors[:, 0], self.capacitors[:, 1], self.capacitor_values)
         return matrix
 
@@ -218,14 +216,16 @@ class Circuit:
         jacobian = np.zeros((len(self.names), len(self.names)))
         for group in self.groups:
             terminals = group.terminals()
-            volts = [voltages[terminal] for terminal in terminals]
-            base = group.mosfet.current(*volts, group.width, group.length)
+            count = len(group.names)
+            stacked = [np.tile(voltages[terminal], 5) for terminal in terminals]
+            for position in range(4):
+                stacked[position][(position + 1) * count:(position + 2) * count] += 1e-6
+            found = group.mosfet.current(*stacked, np.tile(group.width, 5), np.tile(group.length, 5))
+            base = found[:count]
             np.add.at(total, group.drain, -base)
             np.add.at(total, group.source, base)
             for position, terminal in enumerate(terminals):
-                moved = list(volts)
-                moved[position] = moved[position] + 1e-6
-                slope = (group.mosfet.current(*moved, group.width, group.length) - base) / 1e-6
+                slope = (found[(position + 1) * count:(position + 2) * count] - base) / 1e-6
                 np.add.at(jacobian, (group.drain, terminal), -slope)
                 np.add.at(jacobian, (group.source, terminal), slope)
         return total, jacobian
@@ -324,9 +324,12 @@ def trajectory(circuit, scenario="offset", history=LARGE):
         state = circuit.advance(state, 0.0, edge - LEAD)
         state = 0.5 * (state + state[circuit.mirror])
 
+    # the window runs past the least length until the balanced latch has stopped moving, because the decision's
+    # sensitivities keep their ratios only once every node but the growing difference is still
     time = edge - LEAD
     found = Trajectory([time], [state], [], [])
-    while time < edge + WINDOW - 1e-16:
+    last = edge + circuit.period / 2 - 2 * EDGE
+    while True:
         following, capacitance, matrix = circuit.step(state, time, STEP)
         state = 0.5 * (following + following[circuit.mirror])
         time += STEP
@@ -334,7 +337,45 @@ def trajectory(circuit, scenario="offset", history=LARGE):
         found.states.append(state)
         found.capacitances.append(capacitance)
         found.matrices.append(matrix)
-    return found
+        if time >= edge + WINDOW - 1e-16 and len(found.states) > SETTLED:
+            if np.max(np.abs(found.states[-1] - found.states[-1 - SETTLED])) < STILL:
+                _check_enable(circuit, found)
+                return found
+        if time >= last:
+            raise ModelError(f"the balanced latch was still moving {(time - edge) * 1e9:.2f} ns after the clock edge")
+
+
+def _check_enable(circuit, found):
+    """Refuse a design whose latch is enabled before the latch nodes reach the latch NMOS threshold, where the
+    latch PMOS decide and the input pair's integration no longer does."""
+    enable, node = circuit.index["clk2"], circuit.index["von"]
+    latch = [(group, position) for group in circuit.groups for position in range(len(group.names))
+             if group.mosfet.sign > 0 and group.gate[position] == circuit.index["vop"]
+             and node in (group.drain[position], group.source[position])]
+    if not latch:
+        raise ModelError("no NMOS with its gate on vop and its channel on von: the latch is not found")
+    group, position = latch[0]
+    threshold = group.mosfet.threshold(group.length[position])
+    for state in found.states:
+        if state[enable] < circuit.vdd / 2:
+            if state[node] < threshold:
+                raise ModelError(f"the latch is enabled (clk2 at half supply) with the latch nodes at "
+                                 f"{state[node]:.3f} V, under the latch NMOS threshold of {threshold:.3f} V: the latch "
+                                 f"PMOS then decide, which is outside the range of the model")
+            return
+
+
+def _device_matrices(group, drain, gate, source, bulk, width, length):
+    matrix = group.mosfet.charges(drain, gate, source, bulk, width, length)
+    sign = group.mosfet.sign
+    repeat = len(np.atleast_1d(drain)) // len(group.names)
+    for terminal, voltage, junction in ((0, drain, group.drain_junction), (2, source, group.source_junction)):
+        value = group.mosfet.junction_capacitance(sign * (voltage - bulk), *(np.tile(part, repeat) for part in junction))
+        matrix[:, terminal, terminal] += value
+        matrix[:, 3, 3] += value
+        matrix[:, terminal, 3] -= value
+        matrix[:, 3, terminal] -= value
+    return matrix
 
 
 def _charge_derivative(circuit, voltages, change):
@@ -342,13 +383,12 @@ def _charge_derivative(circuit, voltages, change):
     count = len(circuit.names)
     result = np.zeros((count, count))
     for group in circuit.groups:
-        base = circuit.caps(voltages, group)
-        for position, (terminal, name) in enumerate(zip(group.terminals(), ("drain", "gate", "source", "bulk"))):
-            moved = circuit.caps(voltages, group, {name: voltages[terminal] + 1e-5})
-            for (one, other, old), (_, _, new) in zip(base, moved):
-                charge = (new - old) / 1e-5 * (change[one] - change[other])
-                np.add.at(result, (one, terminal), charge)
-                np.add.at(result, (other, terminal), -charge)
+        found = circuit.matrices(voltages, group, moved=1e-5)
+        terminals = np.stack(group.terminals(), axis=-1)
+        step = change[terminals]
+        for position in range(4):
+            charge = np.einsum("nxy,ny->nx", (found[position + 1] - found[0]) / 1e-5, step)
+            np.add.at(result, (terminals, np.repeat(terminals[:, position:position + 1], 4, axis=1)), charge)
     return result
 
 
@@ -410,32 +450,39 @@ def _group_sensitivities(circuit, group, before, after, change, weight, interval
     """One step's share of the sensitivity to each parameter of each device of a group: the channel current at the
     end of the step and the charge of the step's voltage change."""
     device = group.mosfet
-    volts = [after[terminal] for terminal in group.terminals()]
-    base = device.current(*volts, group.width, group.length)
-    reach = weight[group.source] - weight[group.drain]
+    count = len(group.names)
+    names = ("gate", "threshold", "mobility", "width", "length")
+    shift = 1e-5
 
-    currents = {
-        "gate": device.current(volts[0], volts[1] + 1e-5, volts[2], volts[3], group.width, group.length),
-        "threshold": device.current(*volts, group.width, group.length, threshold=1e-5),
-        "mobility": device.current(*volts, group.width, group.length, mobility=1e-5),
-        "width": device.current(*volts, group.width + 1e-5, group.length),
-        "length": device.current(*volts, group.width, group.length + 1e-5),
-    }
-    overrides = {
-        "gate": {"gate": before[group.gate] + 1e-5},
-        "threshold": {"gate": before[group.gate] - device.sign * 1e-5},
-        "mobility": None,
-        "width": {"width": group.width + 1e-5},
-        "length": {"length": group.length + 1e-5},
-    }
-    base_caps = circuit.caps(before, group)
-    found = {}
-    for parameter, moved in currents.items():
-        value = interval * reach * (moved - base) / 1e-5
-        if overrides[parameter] is not None:
-            for (one, other, old), (_, _, new) in zip(base_caps, circuit.caps(before, group, overrides[parameter])):
-                # the junctions do not move with the gate, the width or the length
-                charge = (new - old) / 1e-5 * (change[one] - change[other])
-                value = value - (weight[one] - weight[other]) * charge
-        found[parameter] = value
+    # base and one variant a parameter, evaluated together
+    volts = [np.tile(after[terminal], 6) for terminal in group.terminals()]
+    volts[1][count:2 * count] += shift
+    threshold = np.zeros(6 * count)
+    threshold[2 * count:3 * count] = shift
+    mobility = np.zeros(6 * count)
+    mobility[3 * count:4 * count] = shift
+    widths = np.tile(group.width, 6)
+    widths[4 * count:5 * count] += shift
+    lengths = np.tile(group.length, 6)
+    lengths[5 * count:] += shift
+    currents = device.current(*volts, widths, lengths, threshold=threshold, mobility=mobility)
+    base = currents[:count]
+    reach = weight[group.source] - weight[group.drain]
+    found = {name: interval * reach * (currents[(number + 1) * count:(number + 2) * count] - base) / shift
+             for number, name in enumerate(names)}
+
+    # the intrinsic charges move with the gate, the threshold, the width and the length; the junctions stay
+    volts = [np.tile(before[terminal], 5) for terminal in group.terminals()]
+    volts[1][count:2 * count] += shift
+    volts[1][2 * count:3 * count] -= device.sign * shift
+    widths = np.tile(group.width, 5)
+    widths[3 * count:4 * count] += shift
+    lengths = np.tile(group.length, 5)
+    lengths[4 * count:] += shift
+    matrices = device.charges(*volts, widths, lengths).reshape(5, count, 4, 4)
+    terminals = np.stack(group.terminals(), axis=-1)
+    step = change[terminals]
+    for number, name in zip((1, 2, 3, 4), ("gate", "threshold", "width", "length")):
+        charge = np.einsum("nxy,ny->nx", (matrices[number] - matrices[0]) / shift, step)
+        found[name] = found[name] - np.sum(weight[terminals] * charge, axis=1)
     return found

@@ -13,7 +13,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from wrasp import devices, ngspice
+from wrasp import Error, devices, ngspice
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -32,10 +32,12 @@ SHARED_DIFFUSION = 0.38e-6
 LEAST_FINGER = 0.15e-6
 SIGN = {"nmos": 1.0, "pmos": -1.0}
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-CAPACITANCES = ("cgs", "cgd", "cgb", "cgsol", "cgdol")
+# drain and source exchanged, in the order drain, gate, source, bulk
+SWAP = [2, 1, 0, 3]
+CAPACITANCES = ("cgs", "cgd", "cgb", "cdd", "cdg", "cds", "css", "csg", "csd", "cgsol", "cgdol")
 
 
-class FitError(Exception):
+class FitError(Error):
     pass
 
 
@@ -112,6 +114,11 @@ class Mosfet:
             raise FitError(f"{self.model}: l = {np.min(length):g} to {np.max(length):g} um lies outside the tables "
                            f"({self.lengths[0]:g} to {self.lengths[-1]:g} um)")
 
+    def threshold(self, length):
+        """The fitted threshold at zero body bias and drain voltage (V), between tabulated lengths in 1/L."""
+        index, weight = self._interval(length)
+        return (1 - weight) * self.parameters[index][0] + weight * self.parameters[index + 1][0]
+
     def _interval(self, length):
         index = np.clip(np.searchsorted(self.lengths, length, side="right") - 1, 0, len(self.lengths) - 2)
         low, high = 1 / self.lengths[index], 1 / self.lengths[index + 1]
@@ -137,21 +144,31 @@ class Mosfet:
             total = total + share * channel(parameters, vgs, vds, vsb, self.thermal, width / length, mobility)
         return self.sign * np.where(forward, total, -total)
 
-    def gate_capacitance(self, drain, gate, source, bulk, width, length):
-        """Gate to source, gate to drain and gate to bulk, overlaps included."""
+    def charges(self, drain, gate, source, bulk, width, length):
+        """Capacitance matrix of each device, dQx/dVy in the order drain, gate, source, bulk, with the overlaps
+        but without the junctions: an array of shape (devices, 4, 4)."""
         forward, vgs, vds, vsb = self._oriented(drain, gate, source, bulk)
         values = _multilinear(self.axes, self.capacitance, (length, vgs, vds, vsb)) * np.asarray(width)[..., None]
-        found = dict(zip(CAPACITANCES, np.moveaxis(values, -1, 0)))
-        # the grid starts at vds = 0.05 V, so the two halves are blended to their mean towards vds = 0, which keeps
-        # the capacitances continuous where source and drain change places
-        blend = np.clip(vds / self.vds[0], 0, 1)
-        to_source = found["cgs"] + found["cgsol"]
-        to_drain = found["cgd"] + found["cgdol"]
-        mean = 0.5 * (to_source + to_drain)
-        to_source = mean + blend * (to_source - mean)
-        to_drain = mean + blend * (to_drain - mean)
-        return (np.where(forward, to_source, to_drain), np.where(forward, to_drain, to_source),
-                np.maximum(found["cgb"], 0.0))
+        c = dict(zip(CAPACITANCES, np.moveaxis(values, -1, 0)))
+        matrix = np.zeros(np.shape(vgs) + (4, 4))
+        matrix[..., 1, :] = np.stack([-c["cgd"], c["cgs"] + c["cgd"] + c["cgb"], -c["cgs"], -c["cgb"]], axis=-1)
+        matrix[..., 0, :] = np.stack([c["cdd"], -c["cdg"], -c["cds"], -(c["cdd"] - c["cdg"] - c["cds"])], axis=-1)
+        matrix[..., 2, :] = np.stack([-c["csd"], -c["csg"], c["css"], -(c["css"] - c["csg"] - c["csd"])], axis=-1)
+        matrix[..., 3, :] = -(matrix[..., 0, :] + matrix[..., 1, :] + matrix[..., 2, :])
+        for terminal, overlap in ((2, c["cgsol"]), (0, c["cgdol"])):
+            matrix[..., 1, 1] += overlap
+            matrix[..., terminal, terminal] += overlap
+            matrix[..., 1, terminal] -= overlap
+            matrix[..., terminal, 1] -= overlap
+
+        # the grid starts at vds = 0.05 V, so the matrix is blended towards its mean with drain and source
+        # exchanged as vds falls to zero, which keeps it continuous where source and drain change places
+        swapped = matrix[..., SWAP, :][..., :, SWAP]
+        blend = np.clip(vds / self.vds[0], 0, 1)[..., None, None]
+        mean = 0.5 * (matrix + swapped)
+        matrix = mean + blend * (matrix - mean)
+        swapped = matrix[..., SWAP, :][..., :, SWAP]
+        return np.where(np.asarray(forward)[..., None, None], matrix, swapped)
 
     def junction_capacitance(self, reverse, area, perimeter, edge):
         """Junction capacitance at a reverse bias (V) of a diffusion of the given area (m2), perimeter (m) and

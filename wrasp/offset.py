@@ -148,6 +148,8 @@ def referral(sensitivity, instances):
 
 
 def predict(netlist, corner="tt", scenario="offset"):
+    for model in {device.model for device in netlist.devices}:
+        _coefficients(model)
     circuit = integration.Circuit(netlist, corner)
     sensitivity = integration.sensitivity(circuit, scenario)
     devices = {device.name: device for device in netlist.devices}

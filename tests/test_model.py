@@ -1,0 +1,249 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import spice
+from wrasp import devices, integration, mosfet, netlist, offset
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+KIT_MODELS = Path(spice.environment()["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+LATCH_PAIRS = ("M1/M2", "M5/M6", "M7/M8")
+
+
+def netlist_for(folder, sizes):
+    """The schematic of a sizes file, written and netlisted as the flow does."""
+    environment = os.environ | {"PYTHONPATH": str(ROOT)}
+    subprocess.run([sys.executable, "-m", "wrasp.cli", "schematic", "--sizes", str(sizes), "--out", str(folder)],
+                   cwd=ROOT, check=True, timeout=60, env=environment)
+    subprocess.run([str(ROOT / "scripts" / "netlist.sh"), str(folder / "comparator.sch"), str(folder)],
+                   cwd=ROOT, check=True, timeout=120, capture_output=True)
+    return netlist.read(folder / "comparator.spice")
+
+
+def resized(folder, group, w, ng):
+    data = tomllib.loads((ROOT / "design" / "comparator" / "sizes.toml").read_text())
+    data[group].update(w=w, ng=ng)
+    lines = []
+    for key, value in data.items():
+        lines.append(f"[{key}]")
+        for name, entry in value.items():
+            if isinstance(entry, dict):
+                lines.append(f"{name} = {{ " + ", ".join(f"{k} = {v}" for k, v in entry.items()) + " }")
+            else:
+                lines.append(f"{name} = {entry}")
+    path = folder / "sizes.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def schematic(comparator_netlist):
+    return netlist.read(comparator_netlist)
+
+
+@pytest.fixture(scope="module")
+def at_reset(schematic):
+    return offset.predict(schematic, "tt", "reset")
+
+
+# hand calculation
+
+def test_input_pair_threshold_term_by_hand(at_reset):
+    # delvto of sg13_lv_pmos read from the kit's file here, not through wrasp.kit
+    text = (KIT_MODELS / "sg13g2_moslv_mismatch.lib").read_text()
+    coefficient = float(re.search(r"sg13g2_lv_pmos_delvto_mm\s*=\s*(\S+)", text)[1])
+    sizes = tomllib.loads((ROOT / "design" / "comparator" / "sizes.toml").read_text())["input_pair"]
+    # one device of w x l um2 carries delvto / sqrt(w l) V, and the pair is two such devices at G = 1
+    by_hand = 1000 * math.sqrt(2) * coefficient / math.sqrt(sizes["w"] * sizes["l"])
+    assert at_reset.terms["M3/M4"]["threshold"] == pytest.approx(by_hand, rel=0.01)
+    assert abs(at_reset.referral["M3/M4"]) == pytest.approx(1, rel=1e-3)
+
+
+# pairs found in the netlist
+
+def test_pairs_are_found_in_the_schematic(schematic):
+    found, alone = offset.pairs(schematic)
+    names = {pair.name for pair in found}
+    assert {"M1/M2", "M3/M4", "M5/M6", "M7/M8", "M9/M10", "M14/M15"} <= names
+    # M11 and M12 share vl and M13 joins sp to sn, so each is its own mirror and no pair
+    assert {"XM11", "XM12"} in [set(group) for group in alone]
+    assert ("XM13",) in alone
+
+
+def test_pairs_are_found_in_the_extracted_netlist():
+    found, _ = offset.pairs(netlist.read(FIXTURES / "comparator_extracted.spice"))
+    pairs = {pair.name: pair for pair in found}
+    # four fingers a side of the input pair, two of each switch
+    assert len(pairs["M3/M4"].left) == len(pairs["M3/M4"].right) == 4
+    assert len(pairs["M14/M15"].left) == len(pairs["M9/M10"].right) == 2
+
+
+def test_unequal_halves_still_pair(schematic):
+    halved = netlist.Netlist(schematic.path, schematic.cell, schematic.ports, list(schematic.devices),
+                             list(schematic.capacitors))
+    halved.devices = [device if device.name != "XM3" else type(device)(**{**device.__dict__, "w": device.w / 2})
+                      for device in halved.devices]
+    found, _ = offset.pairs(halved)
+    assert "M3/M4" in {pair.name for pair in found}
+
+
+# the referral factor against the input pair's width
+
+@pytest.fixture(scope="module")
+def by_input_width(tmp_path_factory, at_reset):
+    found = {"base": at_reset}
+    for name, (w, ng) in {"doubled": (8.0, 8), "halved": (2.0, 2)}.items():
+        folder = tmp_path_factory.mktemp(name)
+        found[name] = offset.predict(netlist_for(folder, resized(folder, "input_pair", w, ng)), "tt", "reset")
+    return found
+
+
+@pytest.mark.parametrize("pair", LATCH_PAIRS)
+def test_latch_referral_falls_as_the_input_pair_widens(by_input_width, pair):
+    # a wider input pair integrates more charge ahead of regeneration, so every latch pair refers less
+    base = abs(by_input_width["base"].referral[pair])
+    assert abs(by_input_width["doubled"].referral[pair]) < base
+
+
+@pytest.mark.parametrize("pair", LATCH_PAIRS)
+def test_latch_referral_rises_as_the_input_pair_narrows(by_input_width, pair):
+    base = abs(by_input_width["base"].referral[pair])
+    assert abs(by_input_width["halved"].referral[pair]) > base
+
+
+# fingers of an extracted netlist
+
+@pytest.fixture(scope="module")
+def extracted_at_reset():
+    return offset.predict(netlist.read(FIXTURES / "comparator_extracted.spice"), "tt", "reset")
+
+
+def test_fingers_keep_the_threshold_term_of_their_area(at_reset, extracted_at_reset):
+    # each finger draws its own delvto over a quarter of the area, which sums to the device's
+    assert extracted_at_reset.terms["M3/M4"]["threshold"] == pytest.approx(at_reset.terms["M3/M4"]["threshold"], rel=0.01)
+
+
+def test_fingers_raise_the_width_term_and_lower_the_length_term(at_reset, extracted_at_reset):
+    # dw is absolute on each finger's width, so four fingers give twice the relative spread of one device;
+    # dl is drawn once a finger and averages over four
+    assert extracted_at_reset.terms["M3/M4"]["width"] > 1.5 * at_reset.terms["M3/M4"]["width"]
+    assert extracted_at_reset.terms["M3/M4"]["length"] < 0.7 * at_reset.terms["M3/M4"]["length"]
+
+
+def test_node_capacitance_term_is_zero_on_the_schematic(at_reset):
+    assert at_reset.offset_mv == 0
+    assert at_reset.capacitance["von_minus_vop_af"] == 0
+
+
+def test_extracted_capacitances_of_the_latch_nodes(extracted_at_reset):
+    totals = netlist.read(FIXTURES / "comparator_extracted.spice").capacitance()
+    assert extracted_at_reset.capacitance["von_ff"] == pytest.approx(totals["von"] * 1e15)
+    assert extracted_at_reset.capacitance["von_minus_vop_af"] == pytest.approx(1e18 * (totals["von"] - totals["vop"]))
+
+
+def test_sigma_is_the_root_sum_of_the_terms(at_reset):
+    squares = sum(value ** 2 for terms in at_reset.terms.values() for value in terms.values())
+    assert at_reset.sigma_mv == pytest.approx(math.sqrt(squares + at_reset.unpaired_mv ** 2))
+
+
+# the range the model serves
+
+def test_smallest_size_point_is_predicted(tmp_path):
+    prediction = offset.predict(netlist_for(tmp_path, CASES / "sizes_smallest.toml"), "tt", "reset")
+    assert 0 < prediction.sigma_mv < 100
+    assert abs(prediction.referral["M3/M4"]) == pytest.approx(1, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["sizes_largest", "sizes_mixed"])
+def test_latch_enabled_ahead_of_integration_is_refused(tmp_path, case):
+    # at these size points the input pair or the evaluation switches are so slow that clk2 enables the latch
+    # PMOS while the latch nodes are still near ground (checked in ngspice at the largest point: von at -8 mV
+    # when clk2 crosses half supply), so the latch PMOS decide and the model does not serve them
+    with pytest.raises(integration.ModelError, match="outside the range of the model"):
+        offset.predict(netlist_for(tmp_path, CASES / f"{case}.toml"), "tt", "reset")
+
+
+@pytest.mark.parametrize("length, refused", [("1.0u", False), ("1.005u", True), ("0.13u", False)])
+def test_lengths_outside_the_tables_are_refused(tmp_path, comparator_netlist, length, refused):
+    text = re.sub(r"(?m)^(XM1 .* l=)\S+", rf"\g<1>{length}", Path(comparator_netlist).read_text())
+    text = re.sub(r"(?m)^(XM2 .* l=)\S+", rf"\g<1>{length}", text)
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    if refused:
+        with pytest.raises(mosfet.FitError, match="outside the tables"):
+            integration.Circuit(netlist.read(path), "tt")
+    else:
+        circuit = integration.Circuit(netlist.read(path), "tt")
+        assert circuit.size > 0
+
+
+def test_hv_devices_are_refused(tmp_path, comparator_netlist):
+    text = re.sub(r"(?m)^(XM7 .*)sg13_lv_nmos", r"\1sg13_hv_nmos", Path(comparator_netlist).read_text())
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    with pytest.raises(integration.ModelError, match="sg13_hv_nmos"):
+        integration.Circuit(netlist.read(path), "tt")
+
+
+def test_other_ports_are_refused(tmp_path, comparator_netlist):
+    text = Path(comparator_netlist).read_text().replace("outp outn rdy", "outn outp rdy", 1)
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    with pytest.raises(integration.ModelError, match="ports"):
+        integration.Circuit(netlist.read(path), "tt")
+
+
+def test_unknown_scenario_is_refused(schematic):
+    with pytest.raises(integration.ModelError, match="scenario"):
+        integration.trajectory(integration.Circuit(schematic, "tt"), "nokit")
+
+
+# the device expression against the tables and a fresh simulation
+
+@pytest.mark.parametrize("model", mosfet.MODELS)
+def test_fitted_current_follows_the_table(model):
+    device = mosfet.Mosfet(model, "tt")
+    table = {name: np.array(values) for name, values in devices.load(model, "tt").columns.items()}
+    strong = (table["vgs"] >= 0.6) & (table["vds"] >= 0.4)
+    vgs, vds, vsb, length = (table[name][strong] for name in ("vgs", "vds", "vsb", "l_um"))
+    current = np.abs(device.current(vds + vsb, vgs + vsb, vsb, 0 * vsb, np.ones_like(vgs), length)
+                     if model.endswith("nmos") else
+                     device.current(-(vds + vsb), -(vgs + vsb), -vsb, 0 * vsb, np.ones_like(vgs), length))
+    error = current / table["id"][strong] - 1
+    assert np.sqrt(np.mean(error ** 2)) < 0.08
+    assert np.max(np.abs(error)) < 0.25
+
+
+@pytest.mark.parametrize("model, polarity", [("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)])
+def test_current_between_tabulated_lengths(tmp_path, model, polarity):
+    # l = 0.2 um lies between the table's 0.18 and 0.25 um, and is simulated afresh here; the fit leaves up to
+    # 15 % in moderate inversion at the short lengths
+    deck = "\n".join(["current between lengths", f"Vg g 0 {polarity * 0.9}", f"Vd d 0 {polarity * 0.6}",
+                      f"X1 d g 0 0 {model} w=2u l=0.2u ng=1", ".control", "op",
+                      f"let id = abs(@n.x1.n{model}[ids])", "print id", ".endc"])
+    fresh = spice.values(spice.run(tmp_path, deck))["id"][0]
+    device = mosfet.Mosfet(model, "tt")
+    found = abs(device.current(polarity * 0.6, polarity * 0.9, 0.0, 0.0, np.array([2.0]), np.array([0.2]))[0])
+    assert found == pytest.approx(fresh, rel=0.15)
+
+
+def test_bench_stimulus_matches_the_offset_bench():
+    text = (ROOT / "benches" / "comparator" / "offset.sp").read_text()
+    parameters = dict(re.findall(r"(\w+)=([\d.]+[a-z]?)\b", " ".join(re.findall(r"(?m)^\.param (.*)$", text))))
+    assert netlist.value(parameters["vcm"]) == integration.COMMON_MODE
+    assert netlist.value(parameters["large"]) == integration.LARGE
+    assert netlist.value(parameters["treset"]) == integration.RESET
+    clock = re.search(r"(?m)^Vclock .*pulse\(0 \{vdd\} \{treset\} (\S+) (\S+)", text)
+    assert netlist.value(clock[1]) == netlist.value(clock[2]) == integration.EDGE
+    for name, (w, l) in (("Xclockp", integration.CLOCK_PMOS), ("Xclockn", integration.CLOCK_NMOS)):
+        card = re.search(rf"(?m)^{name} .* w=(\S+) l=(\S+)", text)
+        assert (netlist.value(card[1]) * 1e6, netlist.value(card[2]) * 1e6) == pytest.approx((w, l))
