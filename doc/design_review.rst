@@ -57,17 +57,17 @@ Budgets
      - The first-cut offset is about 44 mV by the kit's coefficients (48 mV over 12 samples), led by the latch PMOS, the latch enable and the switches.
      - serious
      - Shared latch enable, switches deep in triode, a latch-enable delay, longer latch and switch channels, and a term-by-term budget in the model chapter.
-     - The row offset_sigma, 8.60 mV over 40 samples at tt after extraction with the first-cut sizes, pending because the sizes are not offset-sized. The model budget is not yet covered (offset model issue, part 3).
+     - The row offset_sigma, 8.60 mV over 40 samples at tt after extraction with the first-cut sizes, pending because the sizes are not offset-sized. The term-by-term budget of every pair, with G from the integration model, is in the model chapter (section Budget at the present sizes) for the schematic and the extracted netlist, and tests/test_model.py, test_model_against_a_200_sample_monte_carlo, is the schematic Monte Carlo before layout (11.09 mV over 200 samples at tt).
    * - B2
      - Three modelled pairs give 31.1 mV against 43.5 mV for all five, so the model would fail its 30% bar in 42% of seed sets.
      - serious
      - Every pair the kit varies, dL from the device tables, and a model error budget of -15% to +5% against 200 samples.
-     - Not yet covered (offset model issue, parts 3 and 5).
+     - wrasp/offset.py finds every mirrored pair in the netlist (tests/test_model.py, test_pairs_are_found_in_the_schematic and test_pairs_are_found_in_the_extracted_netlist) and sums every instance of the netlist. test_model_against_a_200_sample_monte_carlo holds the model within -15% to +5% of 200 samples on the schematic (11.17 against 11.09 mV at tt). After extraction the goal offset_prediction_error holds the bench predict against signoff's 40-sample Monte Carlo (8.45 against 8.60 mV, model chapter, section Agreement with Monte Carlo).
    * - B3
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. The row offset_systematic, judged by the offset bench, reads +0.09 to +0.16 mV at the five corners. wrasp predict will print the node capacitances (offset model issue).
+     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. The row offset_systematic, judged by the offset bench, reads +0.09 to +0.16 mV at the five corners. wrasp predict prints the extracted capacitances of von and vop (10.878 and 10.873 fF) and their difference (5.13 aF), and its node-capacitance term gives +0.19 mV at tt. tests/test_model.py, test_node_capacitance_moves_the_flip_point_as_simulated, holds the term against 1 fF added on von and on vop in simulation (-29.1 and +29.1 mV against -29.0 and +29.0 mV).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
@@ -95,7 +95,7 @@ Limits, errors and mode changes
      - 10 mV in series with one gate moved the flip point by 19.0 mV on M1 and 21.8 mV on M5 at tt, so the latch pairs dominate the offset.
      - serious
      - As B1, with a lower bound on the latch-enable delay.
-     - Not yet covered (offset model issue, the series-gate test of every G).
+     - tests/test_model.py, test_referral_against_a_series_gate_source, holds the G of every pair the model finds against a 10 mV source in series with the gate at tt, test_referral_after_a_decision_against_the_offset_bench four pairs on the offset bench, and test_referral_at_the_extreme_corners three pairs at ff_hot and ss_cold, each within 20% plus two bisection steps. With the latch enabled after integration, G is -0.75 for M1 and -0.004 for M5 at tt in simulation (model chapter, section Referral factor). The model refuses a design whose latch is enabled before the latch nodes reach the NMOS threshold (test_latch_enabled_ahead_of_integration_is_refused).
    * - L2
      - The memory of N1 reached 8.9 mV at ff hot.
      - serious
@@ -138,7 +138,7 @@ Revised clocking
      - The switch pairs M14/M15 and M9/M10 move the flip point by 2.6 mV for 10 mV on a gate.
      - serious
      - The model finds its pairs in the netlist.
-     - Not yet covered (offset model issue, part 3).
+     - tests/test_model.py, test_pairs_are_found_in_the_schematic and test_pairs_are_found_in_the_extracted_netlist, find M14/M15 and M9/M10 with the other pairs, and test_referral_against_a_series_gate_source holds their G against simulation (-0.593 against -0.618 for M14 and -0.302 against -0.322 for M9 at tt). With the present clocking they give 8.2 mV of the schematic's 11.2 mV, summed in squares, most of it from the length spread.
    * - C3
      - A latch-enable delay on both edges kept the latch PMOS fighting the reset devices at the start of reset (14 to 15 fJ a period).
      - serious

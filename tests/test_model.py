@@ -1,5 +1,6 @@
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import flips
 import spice
 from wrasp import devices, integration, mosfet, netlist, offset
 
@@ -247,3 +249,175 @@ def test_bench_stimulus_matches_the_offset_bench():
     for name, (w, l) in (("Xclockp", integration.CLOCK_PMOS), ("Xclockn", integration.CLOCK_NMOS)):
         card = re.search(rf"(?m)^{name} .* w=(\S+) l=(\S+)", text)
         assert (netlist.value(card[1]) * 1e6, netlist.value(card[2]) * 1e6) == pytest.approx((w, l))
+
+
+# second simulations
+
+SOURCE_MV = 10.0
+# one bisection step of flips.flip_point (+-50 mV in 14 steps) and of the offset bench (+-300 mV in 14 steps), in mV
+FLIP_STEP_MV = 100 / 2 ** 14
+BENCH_STEP_MV = 600 / 2 ** 14
+
+
+def agrees(model, simulated, step_mv, within=0.2):
+    """Within a share of the simulated referral, plus the two bisection steps that a difference of flips carries."""
+    return abs(model - simulated) <= within * abs(simulated) + 2 * step_mv / SOURCE_MV
+
+
+@pytest.fixture(scope="module")
+def series_flips(tmp_path_factory, comparator_netlist, at_reset):
+    """Flip points of the schematic with 10 mV in series with the gate of the first device of each pair, and none."""
+    folder = tmp_path_factory.mktemp("series")
+    text = Path(comparator_netlist).read_text()
+    jobs = {"none": text}
+    for pair in at_reset.pairs:
+        jobs[pair.name] = flips.gate_source(text, pair.left[0], SOURCE_MV / 1000)
+    with ThreadPoolExecutor(2) as pool:
+        found = dict(zip(jobs, pool.map(lambda item: flips.flip_point(folder / item[0].replace("/", "_"), None,
+                                                                       text=item[1]), jobs.items())))
+    return {name: (value - found["none"]) / SOURCE_MV for name, value in found.items() if name != "none"}
+
+
+def test_every_pair_is_simulated(series_flips, at_reset):
+    assert set(series_flips) == set(at_reset.referral) and len(series_flips) >= 6
+
+
+@pytest.mark.parametrize("pair", ["M1/M2", "M3/M4", "M5/M6", "M7/M8", "M9/M10", "M14/M15", "M26/M28", "M27/M29",
+                                  "M30/M31", "M32/M36", "M33/M37"])
+def test_referral_against_a_series_gate_source(series_flips, at_reset, pair):
+    # design review L1 and C2: the shift of the flip point over the source is G, with its sign
+    assert agrees(at_reset.referral[pair], series_flips[pair], FLIP_STEP_MV), (at_reset.referral[pair], series_flips[pair])
+
+
+@pytest.fixture(scope="module")
+def at_offset_bench(schematic):
+    return offset.predict(schematic, "tt", "offset")
+
+
+@pytest.fixture(scope="module")
+def plain_offset_bench(tmp_path_factory, comparator_netlist):
+    return flips.offset_bench(tmp_path_factory.mktemp("plain"), Path(comparator_netlist).read_text())
+
+
+@pytest.mark.parametrize("pair", ["M1/M2", "M3/M4", "M9/M10", "M14/M15"])
+def test_referral_after_a_decision_against_the_offset_bench(tmp_path, comparator_netlist, at_offset_bench,
+                                                            plain_offset_bench, pair):
+    text = Path(comparator_netlist).read_text()
+    device = at_offset_bench.pairs[[item.name for item in at_offset_bench.pairs].index(pair)].left[0]
+    shifted = flips.offset_bench(tmp_path / "source", flips.gate_source(text, device, SOURCE_MV / 1000))
+    simulated = (shifted - plain_offset_bench) / SOURCE_MV
+    assert agrees(at_offset_bench.referral[pair], simulated, BENCH_STEP_MV), (at_offset_bench.referral[pair], simulated)
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "ss_cold"])
+def test_referral_at_the_extreme_corners(tmp_path, schematic, comparator_netlist, corner):
+    prediction = offset.predict(schematic, corner, "reset")
+    text = Path(comparator_netlist).read_text()
+    plain = flips.flip_point(tmp_path / "none", None, corner, text=text)
+    for pair in ("M1/M2", "M9/M10", "M14/M15"):
+        device = prediction.pairs[[item.name for item in prediction.pairs].index(pair)].left[0]
+        shifted = flips.flip_point(tmp_path / device, None, corner, text=flips.gate_source(text, device, SOURCE_MV / 1000))
+        simulated = (shifted - plain) / SOURCE_MV
+        assert agrees(prediction.referral[pair], simulated, FLIP_STEP_MV), (pair, prediction.referral[pair], simulated)
+
+
+@pytest.mark.parametrize("net, sign", [("von", -1), ("vop", 1)])
+def test_node_capacitance_moves_the_flip_point_as_simulated(tmp_path, comparator_netlist, net, sign):
+    # 1 fF more on von slows side p, so the input must favour it: the flip point moves down, and up for vop
+    text = flips.added_capacitor(Path(comparator_netlist).read_text(), net, 1e-15)
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    predicted = offset.predict(netlist.read(path), "tt", "reset").offset_mv
+    simulated = flips.flip_point(tmp_path / "flip", None, span=0.3, text=text)
+    assert math.copysign(1, predicted) == math.copysign(1, simulated) == sign
+    assert predicted == pytest.approx(simulated, rel=0.3)
+
+
+# Monte Carlo
+
+MONTE_CARLO_SEEDS = range(1, 201)
+# +-64 mV in 10 steps resolves 0.125 mV, against a sigma of about 10 mV
+MONTE_CARLO_SPAN = 0.064
+
+
+def test_model_against_a_200_sample_monte_carlo(tmp_path, comparator_netlist, at_reset):
+    # design review B2: the model must lie between -15 % and +5 % of a 200-sample Monte Carlo at the design point
+    found = flips.monte_carlo(tmp_path, comparator_netlist, MONTE_CARLO_SEEDS, span=MONTE_CARLO_SPAN, steps=10)
+    assert max(abs(value) for value in found) < 1000 * MONTE_CARLO_SPAN, "a flip point lies at the bracket edge"
+    sigma = float(np.std(found, ddof=1))
+    assert 0.85 <= at_reset.sigma_mv / sigma <= 1.05, (at_reset.sigma_mv, sigma)
+
+
+@pytest.fixture(scope="module")
+def input_pair_flips(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    return [flips.input_pair_offset(folder / f"seed{seed}", seed) for seed in range(1, 201)]
+
+
+def static_input_pair_mv():
+    # the bench holds M3 and M4 at their integration bias (sources 1.07 V, gates 0.3 V, drains 0.3 V)
+    sizes = tomllib.loads((ROOT / "design" / "comparator" / "sizes.toml").read_text())["input_pair"]
+    terms = offset.static_terms("sg13_lv_pmos", "tt", sizes["w"] * 1e-6, sizes["l"] * 1e-6, 1, 0.77, 0.77)
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
+FORTY_SEEDS = ("seeds 1 to 40 of the pair alone draw 2.78 mV, 18 % under the 3.39 mV of seeds 1 to 200")
+
+
+@pytest.mark.xfail(reason=f"{FORTY_SEEDS}; the static terms give 3.63 mV", strict=False)
+def test_static_input_pair_terms_against_40_samples_of_the_pair_alone(input_pair_flips):
+    assert static_input_pair_mv() == pytest.approx(float(np.std(input_pair_flips[:40], ddof=1)), rel=0.3)
+
+
+@pytest.mark.xfail(reason=f"{FORTY_SEEDS}; the comparator's terms give 4.21 mV, because its integration weighs the "
+                          "length spread more than a pair held at one bias", strict=False)
+def test_input_pair_terms_against_40_samples_of_the_pair_alone(input_pair_flips, at_reset):
+    predicted = math.sqrt(sum(value ** 2 for value in at_reset.terms["M3/M4"].values()))
+    assert predicted == pytest.approx(float(np.std(input_pair_flips[:40], ddof=1)), rel=0.3)
+
+
+def test_static_input_pair_terms_against_200_samples_of_the_pair_alone(input_pair_flips):
+    assert static_input_pair_mv() == pytest.approx(float(np.std(input_pair_flips, ddof=1)), rel=0.3)
+
+
+def test_input_pair_terms_against_200_samples_of_the_pair_alone(input_pair_flips, at_reset):
+    predicted = math.sqrt(sum(value ** 2 for value in at_reset.terms["M3/M4"].values()))
+    assert predicted == pytest.approx(float(np.std(input_pair_flips, ddof=1)), rel=0.3)
+
+
+# the command
+
+def predict(arguments=(), **environment):
+    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    settings |= {"PYTHONPATH": str(ROOT)}
+    for key, value in environment.items():
+        if value is None:
+            settings.pop(key, None)
+        else:
+            settings[key] = value
+    return subprocess.run([sys.executable, "-m", "wrasp.cli", "predict", *arguments], cwd=ROOT, env=settings,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_predict_prints_the_bench_figures():
+    done = predict(SIGNOFF_NETLIST=str(FIXTURES / "comparator_extracted.spice"), SIGNOFF_CORNER="tt")
+    assert done.returncode == 0, done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines())
+    for name in ("offset_sigma_mv", "offset_mv", "m14_m15_g", "m3_m4_threshold_mv", "von_ff", "vop_ff",
+                 "von_minus_vop_af"):
+        assert math.isfinite(float(found[name])), name
+    assert float(found["von_minus_vop_af"]) == pytest.approx(5.13, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments, environment, message", [
+    ((), {}, "no netlist given and SIGNOFF_NETLIST is not set"),
+    (("--netlist", "tests/cases/missing.spice"), {}, "cannot read"),
+    (("--netlist", "tests/cases/reader_garbled_width.spice"), {}, "reader_garbled_width.spice:"),
+    (("--netlist", "tests/fixtures/comparator_schematic.spice", "--corner", "nokit"), {}, "unknown corner nokit"),
+    (("--netlist", "tests/fixtures/comparator_schematic.spice"), {"PDK_ROOT": None}, "PDK_ROOT"),
+])
+def test_predict_refuses_bad_input(arguments, environment, message):
+    done = predict(arguments, **environment)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert done.stdout == ""

@@ -12,7 +12,9 @@ import functools
 import math
 from dataclasses import dataclass, field
 
-from wrasp import integration, kit, topology
+import numpy as np
+
+from wrasp import integration, kit, mosfet, topology
 
 TERMS = ("threshold", "mobility", "width", "length")
 
@@ -145,6 +147,36 @@ def referral(sensitivity, instances):
     """Shift of the flip point per volt in series with the gates of the given instances."""
     referred = sensitivity.referred("gate")
     return sum(referred[sensitivity.instances.index(name)] for name in instances)
+
+
+def static_terms(model, corner, w, l, m, vgs, vds, vsb=0.0):
+    """The terms (mV) of a pair of equal devices held at one bias, each error over the device's transconductance
+    (paper, equations 5 to 9 with G = 1); w and l in m, voltages as magnitudes."""
+    device = mosfet.mosfet(model, corner)
+    width, length = np.array([m * w * 1e6]), np.array([l * 1e6])
+    volts = (np.array([vds + vsb]), np.array([vgs + vsb]), np.array([vsb]), np.array([0.0]))
+    if device.sign < 0:
+        volts = tuple(-value for value in volts)
+
+    def current(**change):
+        moved = list(volts)
+        moved[1] = moved[1] + device.sign * change.pop("gate", 0.0)
+        return abs(device.current(*moved, change.pop("width", width), change.pop("length", length), **change)[0])
+
+    base = current()
+    slope = (current(gate=1e-5) - base) / 1e-5
+    errors = {"threshold": (base - current(threshold=1e-5)) / 1e-5, "mobility": (current(mobility=1e-5) - base) / 1e-5,
+              "width": (current(width=width + 1e-5) - base) / 1e-5, "length": (current(length=length + 1e-5) - base) / 1e-5}
+    spread = spreads(_Device(model, w, l, m))
+    return {name: 1000 * math.sqrt(2) * abs(error / slope) * spread[name] for name, error in errors.items()}
+
+
+@dataclass(frozen=True)
+class _Device:
+    model: str
+    w: float
+    l: float
+    m: int
 
 
 def predict(netlist, corner="tt", scenario="offset"):
