@@ -509,108 +509,20 @@ The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy
 
 The higher output stays above 93.4% of vdd in every evaluation of the transient bench and above 93.1% within 40 nV of the flip point, against the project's rows of 50%.
 
-The offset and ripple figures below are from the `signoff run signoff/comparator.toml` of `.ci/run` on a fresh clone of commit fcd3e90, extracted and without mismatch. Its layout is that of commit 920f529, whose GDS the generator of commit f0c3914 writes unchanged, and its transient and wiring figures are those of the table above. Flip points are in mV of inp minus inn, and one bisection step is 37 uV for the flip points and 39 uV for the ripple shifts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Flip after +300 mV (mV)
-     - Flip after -300 mV (mV)
-     - offset_mv
-     - hysteresis_mv
-     - Worst shift_mv, references on the sine
-     - Worst shift_mv, references clean
-   * - tt, 1.2 V, 27 C
-     - +0.165
-     - +0.165
-     - +0.165
-     - 0
-     - 0.020
-     - 0.059
-   * - ss, 1.14 V, 85 C
-     - +0.165
-     - +0.128
-     - +0.146
-     - 0.037
-     - 0.020
-     - 0.059
-   * - ss, 1.14 V, -40 C
-     - +0.165
-     - +0.165
-     - +0.165
-     - 0
-     - 0.020
-     - 0.059
-   * - ff, 1.26 V, -40 C
-     - +0.128
-     - +0.165
-     - +0.146
-     - 0.037
-     - 0.020
-     - 0.059
-   * - ff, 1.26 V, 85 C
-     - +0.092
-     - +0.092
-     - +0.092
-     - 0
-     - 0.020
-     - 0.059
-
-offset_systematic (within 2 mV), hysteresis (1 mV) and ripple_shift_corners (2 mV) are met at every corner, each by a wide margin. Without mismatch the ripple moves the flip point by one or two bisection steps at most.
-
-Over the 40 mismatch samples at tt of the same run, offset_mv has a sigma of 8.60 mV against the 5 mV row (mean +1.21 mV, from -17.7 to +19.8 mV), so offset_sigma is missed with the first-cut sizes, which were not chosen for offset. The hysteresis of the samples is at most 37 uV. The worst ripple shift is 1.70 mV, at 90 degrees with the references on the sine, in sample 12, whose offset is -17.7 mV, so ripple_shift (2 mV) is met with 0.3 mV to spare. The shift grows with the sample's offset (a correlation of 0.72 between the worst shift with the references on the sine and the magnitude of offset_mv), because the sine on vrefp and vrefn moves the common mode of the source nodes and the mismatched pair turns part of it into a difference. With the references clean the worst shift is 0.49 mV. At 0 and 180 degrees the sine crosses its mean at the clock edge and the worst shift is 0.25 mV.
-
-Faults
-------
-
-Each fault is a patch in tests/faults that signoff applies to a copy of the project. The copy is built as its [[fault]] entry says and the named check must then fail, while it passes on the clean design.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fault
-     - Patch
-     - Caught by
-     - Figure with the fault
-   * - guard_ring_removed
-     - the layout generator draws no guard ring around the comparator
-     - drc (LU.b)
-     - 16 LU.b violations
-   * - hold_gate_short
-     - M9's drain tied to its source, in the schematic generator (xp written as sp) and in the layout generator (a Metal1 bar across M9's strips, on the left only)
-     - offset_systematic
-     - offset_mv from +58.0 to +97.0 mV over the five corners (+97.0 mV at ff_hot)
-   * - half_width_input
-     - M3 at half the width of M4 in the device sizes from which both the schematic and the layout are built
-     - offset_systematic
-     - offset_mv from -77.5 mV (ss_cold) to -125.4 mV (ff_hot)
-   * - hold_gate_pair_short
-     - M9 and M10 both shorted in the connection table
-     - energy
-     - not counted yet, because energy fails on the clean design too (pending)
-
-With M9 shorted, side p integrates without the hold-gating switch's resistance and wins the decisions near zero input, so the flip point moves positive. A narrower M3 carries less current at the same gate voltage, so inp must be lower for side p to keep up and the flip point moves negative. The figures are from the faults check of the run above, which builds each copy with `make schematic netlist layout`, extracts it and runs the offset bench at the five corners. In the patched layout M3's four fingers are 0.5 um wide and M4's 1 um, and the copy passes DRC and LVS (`signoff run --only drc,lvs` and `signoff extract` on a patched copy of commit f0c3914's tree).
-
-The layout generator plans each run of a mirrored pair at the wider finger of the two devices and draws each PCell at its own device's finger, against its gate bars, with Metal1 over its strips up to the planned height. A latch run holds fingers of both devices of its pair and is refused when their sizes differ. With equal sizes the GDS is the same as before this was added (KLayout's strmcmp on the committed sizes and the three size points).
-
-CI time
--------
-
-`.ci/run` on a fresh clone of commit fcd3e90, restricted to two cores with taskset and with an empty HOME, took 25 minutes 53 seconds (42 minutes 15 seconds of user time) against the budget of 45 minutes. The offset and ripple benches took it from 6 minutes 6 seconds on commit 6b7732a. The same command took 5 minutes 37 seconds on commit 6c40e57 and 5 minutes 55 seconds on commit 894b434.
+The offset and ripple figures below are from the `signoff run signoff/comparator.toml` of `.ci/run` on a fresh clone of commit 1446497, restricted to two cores with taskset and with an empty HOME, took 35 minutes 11 seconds against the budget of 45 minutes. The offset model's tests and the bench predict took it from 25 minutes 53 seconds on commit fcd3e90, and the offset and ripple benches from 6 minutes 6 seconds on commit 6b7732a.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (196 tests, 3 of them listed misses)
-     - 447 s
+   * - pytest (445 tests, 5 of them listed misses), of which the offset model's 200-sample Monte Carlo takes about 215 s and its other simulations about 180 s
+     - 909 s
    * - kit DRC deck, LVS and extraction
-     - about 26 s
-   * - offset and ripple benches (5 corners and 40 samples each), transient and metastable benches at five corners and the wiring bench, extracted
-     - 925 s
+     - about 27 s
+   * - offset and ripple benches (5 corners and 40 samples each), transient and metastable benches at five corners, the wiring bench and the bench predict at tt, extracted
+     - 1012 s
    * - faults guard_ring_removed, hold_gate_pair_short, hold_gate_short and half_width_input, each built and run in a copy
-     - 171 s
+     - 174 s
 
 One run of the offset bench (28 steps of 16 ns) took about 17 s on one core on the extracted layout, and one of the ripple bench (78 steps of 6 ns) about 20 s, in `signoff sim` at tt and ff_hot, or about 0.6 s and 0.25 s a step.

@@ -300,7 +300,7 @@ Agreement with Monte Carlo
      - -1.7%
      - 30% (goal offset_prediction_error)
 
-The schematic Monte Carlo is that of test_model_against_a_200_sample_monte_carlo (ten steps over +-64 mV a sample), which gave 11.09 mV when run with the test's settings at commit ca80504. Its seeds 1 to 40 alone give 8.92 mV, which shows how far a 40-sample sigma can stray. The extracted figures are from the signoff run of |signoff-run|.
+The schematic Monte Carlo is that of test_model_against_a_200_sample_monte_carlo (ten steps over +-64 mV a sample), which gave 11.09 mV when run with the test's settings at commit ca80504. Its seeds 1 to 40 alone give 8.92 mV, which shows how far a 40-sample sigma can stray. The extracted figures are from the signoff run inside .ci/run on a fresh clone of commit 1446497, which read offset_prediction_error = 0.0175.
 
 The input pair alone, held at its integration bias (tests/cases/input_pair.sp), gives 3.39 mV over seeds 1 to 200, against 3.63 mV from its static terms and 4.21 mV from its terms in the comparator. The comparator's integration weighs the input pair's length spread more than a pair at one bias, through the charge that a longer channel takes. Seeds 1 to 40 alone give 2.78 mV, so the two 40-sample comparisons that the offset model issue asks for are listed misses in tests/test_model.py, and the same comparisons against the 200 seeds pass.
 

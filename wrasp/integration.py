@@ -9,7 +9,7 @@ capacitances' dependence on bias is in it. An error referred to the input is its
 
 The model serves flat netlists of the gated-hold comparator (the ports of wrasp.topology) built of sg13_lv_nmos
 and sg13_lv_pmos with lengths of 0.13 to 1 um and fingers of at least 0.15 um, at the corners of the locked
-specification.
+specification, where the latch nodes reach the latch NMOS threshold before clk2 enables the latch.
 """
 
 from dataclasses import dataclass, field
@@ -37,7 +37,6 @@ TOLERANCE = 1e-9
 ITERATIONS = 60
 FIXED = ("vdd", "vss", "vrefp", "vrefn", "inp", "inn", "clock")
 PARAMETERS = ("threshold", "mobility", "width", "length")
-PERTURBATION = {"threshold": 1e-5, "mobility": 1e-5, "width": 1e-5, "length": 1e-5}
 SCENARIOS = ("offset", "reset")
 
 
