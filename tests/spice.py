@@ -6,6 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from wrasp.ngspice import ERROR
 from wrasp.topology import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,8 +15,6 @@ BENCHES = ROOT / "benches" / "comparator"
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|no such (vector|command)|"
-                   r"undefined parameter|could not find|warning from checkvalid|is not a valid .* line", re.I)
 
 
 class SpiceError(RuntimeError):

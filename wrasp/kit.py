@@ -156,6 +156,10 @@ def spread(model, w, l, m=1, kit=KIT):
             raise ValueError(f"{name} = {size!r} is not a positive length in m")
     if isinstance(m, bool) or not isinstance(m, numbers.Integral) or m < 1:
         raise ValueError(f"m = {m!r} is not a positive whole number")
-    coefficients = mismatch(model, kit)
+    return scaled(mismatch(model, kit), w, l, m)
+
+
+def scaled(coefficients, w, l, m=1):
+    """The spreads of one instance from coefficients already read."""
     root_area = math.sqrt(m * w * l * 1e12)
     return Spread(coefficients.delvto / root_area, coefficients.factuo / root_area, coefficients.dw, coefficients.dl)

@@ -96,19 +96,17 @@ def _coefficients(model):
     return kit.mismatch(model)
 
 
-def spreads(device):
+def spreads(model, w, l, m=1):
     """One-sigma spreads of one instance, in the units of the sensitivities: V, a fraction, um and um."""
-    coefficients = _coefficients(device.model)
-    root_area = math.sqrt(device.m * device.w * device.l * 1e12)
-    return {"threshold": coefficients.delvto / root_area, "mobility": coefficients.factuo / root_area,
-            "width": coefficients.dw * 1e6 * device.m, "length": coefficients.dl * 1e6}
+    spread = kit.scaled(_coefficients(model), w, l, m)
+    return {"threshold": spread.delvto, "mobility": spread.factuo, "width": spread.w * 1e6 * m, "length": spread.l * 1e6}
 
 
 def _term(sensitivity, devices, instances, parameter):
     referred = sensitivity.referred(parameter)
     total = 0.0
     for name in instances:
-        total += (referred[sensitivity.instances.index(name)] * spreads(devices[name])[parameter]) ** 2
+        total += (referred[sensitivity.instances.index(name)] * spreads(devices[name].model, devices[name].w, devices[name].l, devices[name].m)[parameter]) ** 2
     return 1000 * math.sqrt(total)
 
 
@@ -167,16 +165,8 @@ def static_terms(model, corner, w, l, m, vgs, vds, vsb=0.0):
     slope = (current(gate=1e-5) - base) / 1e-5
     errors = {"threshold": (base - current(threshold=1e-5)) / 1e-5, "mobility": (current(mobility=1e-5) - base) / 1e-5,
               "width": (current(width=width + 1e-5) - base) / 1e-5, "length": (current(length=length + 1e-5) - base) / 1e-5}
-    spread = spreads(_Device(model, w, l, m))
+    spread = spreads(model, w, l, m)
     return {name: 1000 * math.sqrt(2) * abs(error / slope) * spread[name] for name, error in errors.items()}
-
-
-@dataclass(frozen=True)
-class _Device:
-    model: str
-    w: float
-    l: float
-    m: int
 
 
 def predict(netlist, corner="tt", scenario="offset"):
