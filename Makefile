@@ -14,7 +14,7 @@ WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 # the command benches run python3 from the PATH, which must be the one with the package's dependencies
 SIGNOFF := PATH=$(CURDIR)/$(BIN):$$PATH signoff
 
-.PHONY: all install schematic netlist layout views rebuilt transient wiring test signoff pending check lock clean
+.PHONY: all install schematic netlist layout views rebuilt transient wiring datasheet test signoff pending check lock clean
 
 all: install views transient
 
@@ -57,8 +57,31 @@ wiring: layout
 	$(SIGNOFF) extract $(CONFIG) comparator
 	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
 
+# the long form of the noise bench on the extracted layout at every corner of the limits, a run folder a corner and
+# CORES runs at a time
+DECISIONS ?= 1000
+datasheet: install layout
+	$(SIGNOFF) extract $(CONFIG) comparator
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	$(BIN)/python -c 'from wrasp import ngspice; print(*ngspice.corners(), sep="\n")' | \
+	  xargs -P $(CORES) -I CORNER sh -c '$(BIN)/python -m wrasp.noise --netlist build/extracted/comparator.spice \
+	    --corner CORNER --decisions $(DECISIONS) --folder build/datasheet/noise/CORNER > build/datasheet/noise_CORNER.txt'
+	@for file in build/datasheet/noise_*.txt; do echo "$$file: $$(grep -E '^noise_(mv|error_mv|decisions) ' $$file | tr '\n' ' ')"; done
+
+# two pytest processes, one a core, since most tests wait on ngspice; the files are split so that the two take about
+# as long (doc/comparator.rst, section CI time), and each process has its own temporary folder
+TESTS_A := tests/test_model.py tests/test_layout.py tests/test_devices.py tests/test_flips.py tests/test_kit.py \
+	tests/test_netlist.py tests/test_netlist_reader.py tests/test_schematic.py tests/test_topology.py
+TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
+PYTEST := $(BIN)/python -m pytest -q -rx -p no:cacheprovider
+
 test: install
-	$(BIN)/python -m pytest -q -rx
+	@mkdir -p build
+	@$(PYTEST) --basetemp=build/pytest_a $(TESTS_A) > build/pytest_a.log 2>&1 & first=$$!; \
+	$(PYTEST) --basetemp=build/pytest_b $(TESTS_B) > build/pytest_b.log 2>&1; second=$$?; \
+	wait $$first; first=$$?; \
+	echo "pytest $(TESTS_A):"; cat build/pytest_a.log; echo "pytest $(TESTS_B):"; cat build/pytest_b.log; \
+	test $$first -eq 0 && test $$second -eq 0
 
 signoff: install
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)

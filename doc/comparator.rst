@@ -179,8 +179,23 @@ Every testbench drives clk through an inverter of its own (1/0.5 um, from an ide
    * - ripple
      - shift_mv
      - the absolute difference of each ripple_flip_mv from flip_mv
+   * - noise
+     - noise_mv
+     - sigma of a probit fit to the share of high decisions against the input, over 400 decisions around the run's own flip point, with channel noise in the transient (below)
+   * - noise
+     - noise_error_mv, noise_flip_mv
+     - the standard error of that sigma and the fitted flip point
+   * - noise
+     - noise_step_ps, noise_integration_ps, noise_retries
+     - the noise step, the integration time it is set from, and the transients run again with a finer step
 
 Each step of the offset bench is one transient of 16 ns: 1 ns of reset, the evaluation of the history decision, a reset half period in the middle of which the input moves to the value under test, and the evaluation under test. Each step of the ripple bench is one evaluation after 1 ns of reset. Both benches run their searches in one .control block, so one run is one mismatch sample. A step reads the outputs at the end of its evaluation. Where exactly one has fallen it gives the decision, and otherwise the decision counts for the side to which von and vop lean. A search whose decisions all fall on one side prints the edge of its bracket (300 mV, or 5 mV from flip_mv), and offset_mv then prints that edge too, so that a flip point outside the bracket fails every offset row. The searches step time by at most 20 ps. On the extracted layout at tt, with 4 mismatch samples and at the five corners without mismatch, every flip point of the offset bench agreed with that of a 5 ps step within one bisection step (37 uV), and a run took a third of the time. For the ripple bench with 4 samples at tt, flip_mv agreed within one step and every shift_mv within 78 uV, two steps of its window (signoff sim of each bench as committed in commit 32cce84 and of a copy with a 5 ps step, on the layout of commit 920f529).
+
+The noise bench is a command bench (`python3 -m wrasp.noise`, wrasp/noise.py), because ngspice simulates device noise only in a noise analysis and never in a transient. It reads the netlist and adds across the channel of every MOSFET a current of one-sided density 4 k T gamma g(t), whose noise conductance gamma g is the fitted charge-based expression of wrasp/mosfet.py (the model chapter, section Noise) at the device's terminal voltages. Each current is the product of a white trrandom source of its own, held over one noise step, and an amplitude sqrt(4 k T gamma g / (2 h)) for the step h. ngspice draws the sources from one generator seeded by the run's seed (the header's, or signoff's sample seed), so a run repeats; trnoise would not (design review B5). The amplitude is a piecewise linear function of time, taken from the noiseless evaluation at the run's flip point after a large decision of each sign: a generator that evaluated the expression at each time point took about 6 s a decision on one core against 0.5 s for a generator of fixed amplitude, in a trial deck of the same evaluation, and the noise that decides comes before the latch leaves its balance, where the two trajectories agree. The noise step is a sixth of the integration time (the clock edge to the latch nodes' mean at the latch NMOS threshold, in the noiseless evaluation), at most 20 ps, and the noise runs from 300 ps ahead of the edge to the end of the decision (design review N3).
+
+Each decision is one short transient. The bench first drives the comparator as the offset bench does, through 1 ns of reset and a decision of +300 mV or -300 mV into the reset that follows, and keeps the state of every node 100 ps before the input moves. Each decision starts from that state with an .ic on every node, so it starts in reset after a large decision, the even decisions after a positive one and the odd after a negative, and runs to 1 ns after the evaluating edge. It reads the outputs, or the lean of the latch nodes where neither or both have fallen, as the offset bench does. The flip point of each sign is found first by a bisection of 14 steps over plus and minus 300 mV without noise. A quarter of the decisions then step the input over plus and minus 3 mV around the mean of the two flip points on 10 levels, a probit fit of those sets the range of the rest to plus and minus three fitted sigmas on 15 levels, and a maximum-likelihood probit fit of all 400 gives noise_mv and its standard error from the Fisher information. A transient that stops short is run once more with a step of at most 5 ps and counted in noise_retries. The bench exits non-zero when a simulation fails or stops short twice, when a flip point lies outside the bracket, when the decisions fall all on one side or are cleanly separated, or when the fit does not converge. It refuses a netlist it cannot read, one without a MOSFET, one with devices other than sg13_lv_nmos and sg13_lv_pmos or lengths outside the device tables, fewer than 40 or more than 5,000 decisions, and an input noise outside 0 to 0.1 V. ``--decisions 1000`` is the long form that `make datasheet` runs, and ``--no-channels --input-noise V`` leaves the generators out and adds white noise of V rms to inp minus inn, one value a decision, which is how the bench is checked against a known answer. The bench leaves out flicker noise and the noise of leakage.
+
+The bench is checked three ways in tests/test_noise.py, each tolerance set from the statistics of its own sample (design review B5). The same generator across a 10 kOhm resistor and across the channel of a common-source stage of sg13_lv_nmos (4/0.25 um in fingers of 1 um, 5 kOhm noiseless load, 10 fF) gives in a 400 ns transient the output noise that ngspice's noise analysis gives between 2 and 8 GHz, where the stage's flicker noise is under 1%: 0.98 and 0.96 of it, with standard errors of 2.2 and 2.0% from 16 blocks of the record, against a tolerance of four. With the channel generators left out and 0.5 mV rms at the input, 1000 decisions through the extracted comparator at tt gave 0.541 +- 0.031 mV (seed 5), against a tolerance of three standard errors. The probit fit recovers a known sigma of 0.2 and 2 mV from 400 synthetic decisions stepped in either order within three of its standard errors, and its standard error agrees within 20% with the spread of 200 repeated fits of 400 decisions, which is the ground for the other tolerances. Decisions all high, all low or cleanly separated fail.
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
 

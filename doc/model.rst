@@ -1,9 +1,11 @@
-Offset model
-============
+Offset and noise model
+======================
 
 The offset model predicts the input-referred offset of the gated-hold comparator from its netlist, schematic or extracted. Every MOSFET instance carries the four parameters that the kit varies (threshold, mobility, width and length). The error of each is referred to the input through the integration model, which drives the comparator as the offset bench does and measures how strongly a change of each parameter moves the decision against a change of the input. The offset sigma is the root sum of squares over every instance and parameter. The terms are kept for each matched pair, which is found in the netlist by the mirror of the topology, so the switch pairs M9/M10 and M14/M15 are in the budget without being listed in the code (design review C2). The node-capacitance term is the systematic offset of the netlist's capacitors and is kept out of the sigma.
 
 The equations follow "Power Reduction of the Low Offset Dynamic Comparator with Novel Techniques", section 4, whose static forms are the limit of the model for a pair held at one bias (section Terms).
+
+The noise model takes the same integration model and the same adjoint, and sums the channel noise of every device onto the decision (section Noise).
 
 Device data
 -----------
@@ -24,7 +26,7 @@ Device data
    * - vsb
      - 0 and 0.4 V
 
-That is 896 rows a table at w = 1 um and one finger. The command refuses a grid of more than 1,000 rows. The columns are PSP's operating point: id, gm, gds, gmb, the gate row of the intrinsic capacitances (cgs, cgd, cgb), the drain and source rows (cdd, cdg, cds, css, csg, csd), the overlaps (cgsol, cgdol) and vth. The junction table gives the drain junction of one finger as an area, a perimeter and a gate-edge coefficient at reverse biases of 0 to 1.2 V, fitted to runs of eight geometries and held within 2% of a ninth.
+That is 896 rows a table at w = 1 um and one finger. The command refuses a grid of more than 1,000 rows. The columns are PSP's operating point: id, gm, gds, gmb, the gate row of the intrinsic capacitances (cgs, cgd, cgb), the drain and source rows (cdd, cdg, cds, css, csg, csd), the overlaps (cgsol, cgdol) and vth, and sid, the drain current noise density in A2/Hz from an ngspice noise analysis at 1 GHz, far above the flicker corner, with the drain current read through a unit transresistance. tests/test_devices.py holds a row of each column against a fresh run, sid at two points (test_noise_column_matches_a_fresh_noise_analysis). The junction table gives the drain junction of one finger as an area, a perimeter and a gate-edge coefficient at reverse biases of 0 to 1.2 V, fitted to runs of eight geometries and held within 2% of a ninth.
 
 The integration model reads the current from a charge-based EKV expression in the inversion charges at source and drain, with threshold, slope factor, body effect, mobility degradation, velocity saturation, drain-induced barrier lowering and channel-length modulation fitted to each tabulated length at load. Between two tabulated lengths the current is interpolated in 1/L. Above 0.6 V of gate voltage and 0.4 V of drain voltage the fit follows the tables within 8% rms at every length (tests/test_model.py, test_fitted_current_follows_the_table). At l = 0.2 um, between two tabulated lengths, it lies within 15% of a fresh ngspice point (test_current_between_tabulated_lengths), because the fit leaves up to 15% in moderate inversion at the short lengths. The capacitance matrix of each device, dQx/dVy over drain, gate, source and bulk, comes from the tables' capacitances by linear interpolation in length and bias, with the overlaps and the junctions added. The matrix is not symmetric, so the channel charge that a switch draws from its drain as it turns on is in it.
 
@@ -58,7 +60,7 @@ The decision is the difference of von and vop at the end of the window. One adjo
 
 The balanced latch sits at its metastable point, where the difference of von and vop grows at one rate whatever started it, so the ratio of two sensitivities stops changing once the window has reached that point. On the committed schematic at tt, windows of 400, 700 and 1,000 ps gave the same G within 0.1%.
 
-A predict run takes 5 to 7 s on one core on the schematic and about 20 s on the extracted netlist in the offset scenario.
+The offset terms take 5 to 7 s on one core on the schematic and about 20 s on the extracted netlist in the offset scenario, and a whole predict run, with the noise term (section Noise), took 32 s on the extracted netlist at tt.
 
 Terms
 -----
@@ -313,3 +315,77 @@ Range
 -----
 
 The model serves flat netlists of the gated-hold comparator, schematic or extracted, built of sg13_lv_nmos and sg13_lv_pmos with lengths of 0.13 to 1 um and fingers of at least 0.15 um, at the corners of the locked specification, where the latch nodes have reached the latch NMOS threshold by the time clk2 enables the latch. A netlist outside that range is refused with a message that names the cause. At the largest and mixed size points of tests/cases the input pair or the evaluation switches are so slow that clk2 enables the latch PMOS with the latch nodes near ground (checked in ngspice at the largest point, von at -8 mV when clk2 crosses half supply). The latch PMOS then decide, with simulated G of 11 for M1/M2 and 94 for M5/M6, and the model refuses them. The architecture's lower bound on the latch-enable delay keeps the sizer out of that region. The smallest size point lies inside the range, and its G agree with simulation within 24% (M7/M8) and otherwise within 10%.
+
+Noise
+-----
+
+The channel's thermal noise is a current of one-sided density 4 k T gamma g across the channel. wrasp/mosfet.py writes gamma g as the charge-based form of the whole inversion charge, mu Q_inv / L^2, in the same normalised charges qs and qd at source and drain as the current:
+
+   gamma g = 2 n beta U_T [(2/3)(qs^2 + qs qd + qd^2) + (qs + qd)/2] / (qs + qd + 1) / (1 + theta n U_T (qs + qd)),
+
+with beta = K W/L and theta the fitted mobility degradation. It equals gms at vds = 0, 2/3 n gm in strong inversion saturation and 2 q I in weak inversion saturation. PSP gives more: the kit's pmos carries a thermal noise factor of 1.85, and PSP's noise of both types grows with the field along the channel. So the form is multiplied by exp(a + b u + c vds + d ln(1 + qs + qd)), u = (qs - qd)/(qs + qd + 1), with a to d fitted by least squares to the logarithm of the tables' sid at each tabulated length, over the rows that carry at least 10 nA, and interpolated in 1/L like the current. A fit that leaves more than 25% rms in the logarithm, or that has fewer than eight such rows, is refused. Over those rows the fit follows the tables within 7 to 9% rms at every corner, and within 4.6 to 7.0% above 0.6 V of gate and 0.2 V of drain voltage (largest single errors 30 to 42%, at the longest pmos). tests/test_model.py, test_fitted_noise_follows_the_table, holds the short lengths at tt to 12% rms. Flicker noise, the shot noise of gate and junction leakage and induced gate noise are left out.
+
+The tables are drawn at fingers of 1 um. A single finger of 4 um carried 21% more current and 16% more noise per um than the tables' finger in ngspice at tt (l = 0.25 um, vgs = 0.55 V, vds = 0.63 V), so the model reads wider fingers low; the present layout's fingers are 0.2 to 1.5 um.
+
+The noise term follows the offset terms' path. The balanced trajectory of the evaluation under test is solved from 300 ps ahead of the clock edge, the window in which the noise bench injects noise, and the adjoint of the decision is solved back along it. A white current held over one step of length h has the variance 4 k T gamma g / (2 h), and it moves the decision by h times the difference of the adjoint between the channel's ends, so each step adds h (difference)^2 2 k T gamma g to the decision's variance. The input pair's noise, integrated on the latch nodes, and the latch's, referred back through the integration gain, are both in that sum, with the reset devices, the switches and the logic. The input-referred noise is the root of the summed variance over the decision's sensitivity to the input. The bench's clock inverter carries no noise. ``wrasp predict`` prints noise_mv, each pair's share and the unpaired devices' share, and ``--table`` lists them. On the extracted netlist at tt (tests/fixtures/comparator_extracted.spice, the netlist signoff extracts from the present layout), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Noise
+   * - M3/M4 (input pair)
+     - 0.574
+   * - M14/M15 (evaluation switches)
+     - 0.508
+   * - M9/M10 (hold switches)
+     - 0.412
+   * - M1/M2 (latch NMOS)
+     - 0.395
+   * - M7/M8 (reset)
+     - 0.393
+   * - M5/M6 (latch PMOS)
+     - 0.043
+   * - every other pair
+     - 0.013
+   * - unpaired devices (M11, M12, M13)
+     - 0.196
+   * - in all
+     - 1.053
+
+The switches in series with the input pair give as much as the input pair, because their channel noise enters the input pair's source and reaches the latch node through the pair's transconductance, and the reset devices' noise is the latch nodes' kT/C as the reset releases them.
+
+Agreement with the noise bench
+------------------------------
+
+The noise bench (the comparator chapter, section Testbenches) is the second simulation that the model is held against. Both run on the extracted netlist; the bench figures are its 400 decisions with the standard error of the probit fit, the model's are those of the bench predict, in the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Model
+     - Model over bench
+   * - tt
+     - 1.21 +- 0.11 mV
+     - 1.05 mV
+     - 0.87
+   * - ss_hot
+     - 1.29 +- 0.11 mV
+     - 1.06 mV
+     - 0.82
+   * - ss_cold
+     - 0.81 +- 0.07 mV
+     - 0.80 mV
+     - 0.99
+   * - ff_cold
+     - 1.26 +- 0.10 mV
+     - 1.01 mV
+     - 0.80
+   * - ff_hot
+     - 1.53 +- 0.12 mV
+     - 1.25 mV
+     - 0.82
+
+The model reads 13 to 20% under the bench at four corners, more than the bench's spread, and so is biased low. The same bench with 1000 decisions gave 1.26 +- 0.07 mV at tt (seed 3). The bench's generators take their conductance from the noiseless trajectory at the flip point, as the model does from its balanced trajectory, so the bias lies in what the model linearises: the decision is the latch difference at the end of the window, where the bench reads which output fell, and the trajectory is held balanced, where each noisy decision leaves the balance early. tests/test_noise.py, test_model_noise_against_the_bench_at_tt, holds the model within 35% of the bench's 400 decisions at tt, which catches a factor of two in either. The noise row stays in signoff/pending with the bench's figures.

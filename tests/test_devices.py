@@ -56,6 +56,23 @@ def test_table_matches_a_fresh_operating_point(tmp_path, model, corner, point):
         assert abs(row[column] - value) <= ROUNDING * abs(value) + 1e-24, f"{column}: table {row[column]}, fresh {value}"
 
 
+@pytest.mark.parametrize("model, corner, point", [
+    ("sg13_lv_nmos", "tt", (0.25, 0.6, 0.5, 0.0)),
+    ("sg13_lv_pmos", "ss_hot", (0.13, 0.8, 1.2, 0.4)),
+])
+def test_noise_column_matches_a_fresh_noise_analysis(tmp_path, model, corner, point):
+    # the drain current through a unit transresistance, as the sweep reads it, but one device alone
+    l_um, vgs, vds, vsb = point
+    row = devices.load(model, corner).row(*point)
+    gate = sources(model, vgs, vds, vsb)
+    gate[0] += " ac 1"
+    deck = "\n".join(["fresh noise", *gate, f"X1 d g 0 b {model} w=1u l={l_um}u ng=1 m=1", "H1 o 0 Vd 1",
+                      ".control", f"noise v(o) Vg lin 1 {devices.NOISE_FREQUENCY:g} {devices.NOISE_FREQUENCY:g}",
+                      "setplot noise1", "let density = onoise_spectrum", "print density", ".endc"])
+    fresh = spice.values(spice.run(tmp_path, deck, corner_name=corner))["density"][0] ** 2
+    assert abs(row["sid"] / fresh - 1) <= 2 * ROUNDING, f"table {row['sid']}, fresh {fresh}"
+
+
 def test_junction_fit_reproduces_a_third_geometry(tmp_path):
     # pmos at ff_cold, drain 0.6 V reverse biased: w = 3 um with the kit's own drain (AD = w * z1 = 1.02 pm2,
     # PD = 2 * (w + z1) = 6.68 um), a width outside the fitted 1 and 2 um, within 2 %

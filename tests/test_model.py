@@ -225,6 +225,32 @@ def test_fitted_current_follows_the_table(model):
     assert np.max(np.abs(error)) < 0.25
 
 
+@pytest.mark.parametrize("model", mosfet.MODELS)
+def test_fitted_noise_follows_the_table(model):
+    device = mosfet.Mosfet(model, "tt")
+    table = {name: np.array(values) for name, values in devices.load(model, "tt").columns.items()}
+    strong = (table["vgs"] >= 0.6) & (table["vds"] >= 0.2) & (table["l_um"] <= 0.5)
+    vgs, vds, vsb, length = (table[name][strong] for name in ("vgs", "vds", "vsb", "l_um"))
+    sign = 1 if model.endswith("nmos") else -1
+    found = device.noise(sign * (vds + vsb), sign * (vgs + vsb), sign * vsb, 0 * vsb, np.ones_like(vgs), length)
+    error = found * 4 * mosfet.CHARGE * device.thermal / table["sid"][strong] - 1
+    assert np.sqrt(np.mean(error ** 2)) < 0.12
+    assert np.max(np.abs(error)) < 0.35
+
+
+def test_noise_fit_without_noise_points_is_refused(tmp_path):
+    name = "sg13_lv_nmos_tt.csv"
+    lines = (devices.FOLDER / name).read_text().splitlines()
+    header = lines[1].split(",")
+    column = header.index("sid")
+    rows = [",".join("0" if number == column else value for number, value in enumerate(line.split(",")))
+            for line in lines[2:]]
+    (tmp_path / name).write_text("\n".join(lines[:2] + rows) + "\n")
+    (tmp_path / "sg13_lv_nmos_junction.csv").write_text((devices.FOLDER / "sg13_lv_nmos_junction.csv").read_text())
+    with pytest.raises(mosfet.FitError, match="0 noise points"):
+        mosfet.Mosfet("sg13_lv_nmos", "tt", folder=tmp_path)
+
+
 @pytest.mark.parametrize("model, polarity", [("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)])
 def test_current_between_tabulated_lengths(tmp_path, model, polarity):
     # l = 0.2 um lies between the table's 0.18 and 0.25 um, and is simulated afresh here; the fit leaves up to
@@ -404,7 +430,7 @@ def test_predict_prints_the_bench_figures():
     assert done.returncode == 0, done.stderr
     found = dict(line.split(" = ") for line in done.stdout.splitlines())
     for name in ("offset_sigma_mv", "offset_mv", "m14_m15_g", "m3_m4_threshold_mv", "von_ff", "vop_ff",
-                 "von_minus_vop_af"):
+                 "von_minus_vop_af", "noise_mv", "m3_m4_noise_mv", "unpaired_noise_mv"):
         assert math.isfinite(float(found[name])), name
     assert float(found["von_minus_vop_af"]) == pytest.approx(5.13, abs=0.01)
 

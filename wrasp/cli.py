@@ -24,7 +24,7 @@ def _devices(args):
 
 
 def _predict(args):
-    from wrasp import netlist, ngspice, offset
+    from wrasp import netlist, ngspice, noise, offset
     path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
     if not path:
         raise Error("no netlist given and SIGNOFF_NETLIST is not set")
@@ -32,10 +32,12 @@ def _predict(args):
     known = ngspice.corners()
     if corner not in known:
         raise Error(f"unknown corner {corner} (the limits have {', '.join(known)})")
-    prediction = offset.predict(netlist.read(path), corner, args.scenario)
-    print("\n".join(offset.figures(prediction)))
+    read = netlist.read(path)
+    prediction = offset.predict(read, corner, args.scenario)
+    noisy = noise.predict(read, corner, args.scenario)
+    print("\n".join(offset.figures(prediction) + noise.predicted_figures(noisy)))
     if args.table:
-        print("\n".join(offset.table(prediction)))
+        print("\n".join(offset.table(prediction) + noise.predicted_table(noisy)))
 
 
 def parser():
@@ -54,7 +56,7 @@ def parser():
     command.add_argument("--model", nargs="+", action="extend", metavar="NAME", help="models to sweep (default both)")
     command.set_defaults(run=_devices)
 
-    command = commands.add_parser("predict", help="offset sigma, systematic offset and the term of every pair from a netlist")
+    command = commands.add_parser("predict", help="offset sigma, systematic offset, noise and the term of every pair from a netlist")
     command.add_argument("--netlist", help="flat SPICE netlist with subcircuit comparator (default $SIGNOFF_NETLIST)")
     command.add_argument("--corner", help="corner of the limits (default $SIGNOFF_CORNER, else tt)")
     command.add_argument("--scenario", choices=("offset", "reset"), default="offset",

@@ -38,6 +38,10 @@ ITERATIONS = 60
 FIXED = ("vdd", "vss", "vrefp", "vrefn", "inp", "inn", "clock")
 PARAMETERS = ("threshold", "mobility", "width", "length")
 SCENARIOS = ("offset", "reset")
+# the noise is taken from this far ahead of the evaluating edge, as the noise bench takes it
+NOISE_LEAD = 300e-12
+# the bench's own clock inverter, which carries no noise generator
+BENCH_DEVICES = ("clock_pmos", "clock_nmos")
 
 
 class ModelError(Error):
@@ -307,8 +311,8 @@ class Trajectory:
     matrices: list
 
 
-def trajectory(circuit, scenario="offset", history=LARGE):
-    """The evaluation under test with the input at zero, held balanced on the mirror."""
+def trajectory(circuit, scenario="offset", history=LARGE, lead=LEAD):
+    """The evaluation under test with the input at zero, held balanced on the mirror, from lead ahead of its edge."""
     if scenario not in SCENARIOS:
         raise ModelError(f"unknown scenario {scenario} (known: {', '.join(SCENARIOS)})")
     circuit.test = 0.0
@@ -320,12 +324,12 @@ def trajectory(circuit, scenario="offset", history=LARGE):
         circuit.history = history
         state = circuit.settle(balanced=False)
         edge = RESET + circuit.period
-        state = circuit.advance(state, 0.0, edge - LEAD)
+        state = circuit.advance(state, 0.0, edge - lead)
         state = 0.5 * (state + state[circuit.mirror])
 
     # the window runs past the least length until the balanced latch has stopped moving, because the decision's
     # sensitivities keep their ratios only once every node but the growing difference is still
-    time = edge - LEAD
+    time = edge - lead
     found = Trajectory([time], [state], [], [])
     last = edge + circuit.period / 2 - 2 * EDGE
     while True:
@@ -391,9 +395,8 @@ def _charge_derivative(circuit, voltages, change):
     return result
 
 
-def sensitivity(circuit, scenario="offset"):
-    """Sensitivities of the decision to the input, to each instance's parameters and to each capacitor."""
-    path = trajectory(circuit, scenario)
+def _backward(circuit, path):
+    """Node voltages of every step, the charge derivatives, and the adjoint of the decision at every step."""
     size = circuit.size
     decision = np.zeros(size)
     decision[circuit.index["von"]] = 1.0
@@ -410,6 +413,22 @@ def sensitivity(circuit, scenario="offset"):
     for number in range(steps - 2, -1, -1):
         backward = path.capacitances[number + 1][:size, :size] - derivatives[number + 1][:size, :size]
         adjoint[number] = np.linalg.solve(path.matrices[number].T, backward.T @ adjoint[number + 1])
+    return voltages, derivatives, adjoint
+
+
+def _input_share(circuit, weight, after, derivative, interval):
+    """One step's share of the decision's sensitivity to inp minus inn."""
+    inp, inn = circuit.index["inp"], circuit.index["inn"]
+    _, jacobian = circuit.currents(after)
+    return (interval * (0.5 * weight @ jacobian[:, inp] - 0.5 * weight @ jacobian[:, inn])
+            - (0.5 * weight @ derivative[:, inp] - 0.5 * weight @ derivative[:, inn]))
+
+
+def sensitivity(circuit, scenario="offset"):
+    """Sensitivities of the decision to the input, to each instance's parameters and to each capacitor."""
+    path = trajectory(circuit, scenario)
+    steps = len(path.matrices)
+    voltages, derivatives, adjoint = _backward(circuit, path)
 
     names = [name for group in circuit.groups for name in group.names]
     found = Sensitivity(circuit.corner.name, scenario, 0.0, names,
@@ -417,15 +436,12 @@ def sensitivity(circuit, scenario="offset"):
                         list(zip(circuit.capacitor_names, np.zeros(len(circuit.capacitor_names)))),
                         {net: 0.0 for net in circuit.unknown})
     capacitor_totals = np.zeros(len(circuit.capacitor_names))
-    inp, inn = circuit.index["inp"], circuit.index["inn"]
     for number in range(steps):
         interval = path.times[number + 1] - path.times[number]
         weight = np.concatenate([adjoint[number], np.zeros(len(FIXED))])
         after = voltages[number + 1]
         change = voltages[number + 1] - voltages[number]
-        _, jacobian = circuit.currents(after)
-        found.input += interval * (0.5 * weight @ jacobian[:, inp] - 0.5 * weight @ jacobian[:, inn])
-        found.input -= 0.5 * weight @ derivatives[number][:, inp] - 0.5 * weight @ derivatives[number][:, inn]
+        found.input += _input_share(circuit, weight, after, derivatives[number], interval)
 
         offset = 0
         for group in circuit.groups:
@@ -443,6 +459,53 @@ def sensitivity(circuit, scenario="offset"):
             found.grounded[net] -= weight[position] * change[position]
     found.capacitors = list(zip(circuit.capacitor_names, capacitor_totals))
     return found
+
+
+@dataclass
+class Noise:
+    """Variance (V2) of the decision from each instance's channel noise, and the decision's sensitivity to the
+    input."""
+    corner: str
+    scenario: str
+    input: float
+    instances: list
+    variances: np.ndarray
+
+    def referred(self):
+        """Input-referred rms (V) of each instance's channel noise."""
+        return np.sqrt(self.variances) / abs(self.input)
+
+
+def noise(circuit, scenario="offset", lead=NOISE_LEAD):
+    """The decision's variance from the channel noise of every instance of the netlist, the bench's clock inverter
+    left out, from lead ahead of the evaluating edge.
+
+    A white current of one-sided density 4 k T gamma g across a channel, held over one step of length h, has the
+    variance 4 k T gamma g / (2 h); the step moves the decision by h times the adjoint's difference between the
+    channel's ends, so each step adds h (difference)^2 2 k T gamma g."""
+    path = trajectory(circuit, scenario, lead=lead)
+    steps = len(path.matrices)
+    voltages, derivatives, adjoint = _backward(circuit, path)
+    names = [name for group in circuit.groups for name in group.names]
+    variances = np.zeros(len(names))
+    total_input = 0.0
+    for number in range(steps):
+        interval = path.times[number + 1] - path.times[number]
+        weight = np.concatenate([adjoint[number], np.zeros(len(FIXED))])
+        after = voltages[number + 1]
+        total_input += _input_share(circuit, weight, after, derivatives[number], interval)
+        offset = 0
+        for group in circuit.groups:
+            count = len(group.names)
+            conductance = group.mosfet.noise(*(after[terminal] for terminal in group.terminals()), group.width,
+                                             group.length)
+            reach = weight[group.source] - weight[group.drain]
+            variances[offset:offset + count] += (interval * reach ** 2 * 2 * mosfet.CHARGE * group.mosfet.thermal
+                                                 * conductance)
+            offset += count
+    bench = [position for position, name in enumerate(names) if name in BENCH_DEVICES]
+    variances[bench] = 0.0
+    return Noise(circuit.corner.name, scenario, total_input, names, variances)
 
 
 def _group_sensitivities(circuit, group, before, after, change, weight, interval):

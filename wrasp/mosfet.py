@@ -1,10 +1,16 @@
-"""Charge-based MOSFET expression fitted to the device tables, for the integration model.
+"""Charge-based MOSFET expression fitted to the device tables, for the integration model and the noise bench.
 
 The drain current is the EKV form in the inversion charges at source and drain, with the threshold, slope
 factor, body effect, mobility degradation, velocity saturation, drain-induced barrier lowering and channel-length
 modulation fitted to the table's currents at each tabulated length. Between two tabulated lengths the current is
 interpolated in 1/L. The gate capacitances are the table's own, interpolated in length and bias, and the junctions
 come from the junction table.
+
+The channel's thermal noise is 4 k T times a noise conductance: the charge-based form of the whole inversion charge,
+mu Q_inv / L^2 in the same charges, which is gms at vds = 0 and 2/3 n gm in strong inversion saturation, times a
+factor exp(a + b u + c vds + d ln(1 + qs + qd)) with u = (qs - qd) / (qs + qd + 1), fitted at each tabulated length
+to PSP's drain current noise in the table's sid column (the kit's pmos carries a thermal noise factor of 1.85, and
+PSP's noise grows with the field along the channel). Flicker noise is left out.
 """
 
 import functools
@@ -26,6 +32,11 @@ UPPER = (1.0, 3.0, 2.0, 5e-3, 20.0, 0.5, 2.0, 5.0)
 SCALE = (0.1, 0.1, 0.1, 1e-4, 0.5, 0.01, 0.1, 0.05)
 # currents below this are leakage that the expression is not fitted to
 FLOOR = 1e-11
+# the noise factor is fitted where the channel carries at least this current (A, at w = 1 um), above the gate and
+# junction leakage whose shot noise PSP adds
+NOISE_FLOOR = 1e-8
+# fits that leave more than this rms error in the logarithm are refused
+NOISE_ERROR = 0.25
 # the kit's default diffusion lengths of a schematic device (z1, z2) and least finger width
 END_DIFFUSION = 0.34e-6
 SHARED_DIFFUSION = 0.38e-6
@@ -45,6 +56,16 @@ def _softplus(x):
     return np.logaddexp(0.0, x)
 
 
+def _inversion(parameters, vgs, vds, vsb, thermal):
+    """Forward and reverse normalised currents and the normalised inversion charges at source and drain."""
+    threshold, slope, body, factor, degradation, barrier, modulation, saturation = parameters
+    vt = threshold + body * (np.sqrt(SURFACE + np.maximum(vsb, -0.5 * SURFACE)) - math.sqrt(SURFACE)) - barrier * vds
+    x = (vgs - vt) / (slope * thermal)
+    forward = _softplus(x / 2) ** 2
+    reverse = _softplus((x - vds / thermal) / 2) ** 2
+    return forward, reverse, np.sqrt(0.25 + forward) - 0.5, np.sqrt(0.25 + reverse) - 0.5
+
+
 def channel(parameters, vgs, vds, vsb, thermal, aspect, mobility=0.0):
     """Drain current of an nmos-like device with vds >= 0, for source-referred magnitudes.
 
@@ -54,16 +75,30 @@ def channel(parameters, vgs, vds, vsb, thermal, aspect, mobility=0.0):
     threshold, slope, body, factor, degradation, barrier, modulation, saturation = parameters
     factor = factor * (1 + mobility)
     saturation = saturation * (1 + mobility)
-    vt = threshold + body * (np.sqrt(SURFACE + np.maximum(vsb, -0.5 * SURFACE)) - math.sqrt(SURFACE)) - barrier * vds
-    x = (vgs - vt) / (slope * thermal)
-    forward = _softplus(x / 2) ** 2
-    reverse = _softplus((x - vds / thermal) / 2) ** 2
-    source_charge = np.sqrt(0.25 + forward) - 0.5
-    drain_charge = np.sqrt(0.25 + reverse) - 0.5
+    forward, reverse, source_charge, drain_charge = _inversion(parameters, vgs, vds, vsb, thermal)
     specific = 2 * slope * factor * aspect * thermal ** 2
     return (specific * (forward - reverse) * (1 + modulation * vds)
             / ((1 + degradation * slope * thermal * (source_charge + drain_charge))
                * (1 + saturation * (source_charge - drain_charge))))
+
+
+def _noise_parts(parameters, vgs, vds, vsb, thermal, aspect):
+    """The charge-based noise conductance (S) and the fitted factor's variables."""
+    threshold, slope, body, factor, degradation, barrier, modulation, saturation = parameters
+    _, _, source_charge, drain_charge = _inversion(parameters, vgs, vds, vsb, thermal)
+    total = source_charge + drain_charge
+    conductance = (2 * slope * factor * aspect * thermal
+                   * ((2 / 3) * (source_charge ** 2 + source_charge * drain_charge + drain_charge ** 2) + 0.5 * total)
+                   / (total + 1) / (1 + degradation * slope * thermal * total))
+    variables = np.stack([np.ones_like(total), (source_charge - drain_charge) / (total + 1), np.broadcast_to(vds, total.shape),
+                          np.log1p(total)], axis=-1)
+    return conductance, variables
+
+
+def noise_conductance(parameters, coefficients, vgs, vds, vsb, thermal, aspect):
+    """Channel thermal noise over 4 k T (S) of an nmos-like device with vds >= 0, for source-referred magnitudes."""
+    conductance, variables = _noise_parts(parameters, vgs, vds, vsb, thermal, aspect)
+    return conductance * np.exp(np.sum(variables * np.asarray(coefficients), axis=-1))
 
 
 class Mosfet:
@@ -80,6 +115,8 @@ class Mosfet:
         self.lengths = np.array(table.grid.lengths)
         columns = {name: np.array(values) for name, values in table.columns.items()}
         self.parameters = np.array([self._fit(columns, length) for length in self.lengths])
+        self.noise_coefficients = np.array([self._fit_noise(columns, length, parameters)
+                                            for length, parameters in zip(self.lengths, self.parameters)])
 
         grid = table.grid
         self.vgs, self.vds, self.vsb = (np.array(values) for values in (grid.vgs, grid.vds, grid.vsb))
@@ -106,6 +143,31 @@ class Mosfet:
         if error > 0.25:
             raise FitError(f"{self.model} at {self.corner}: the fit at l = {length} um leaves {error:.0%} rms error")
         return result.x
+
+    def _fit_noise(self, columns, length, parameters):
+        chosen = (np.isclose(columns["l_um"], length)) & (columns["id"] > NOISE_FLOOR) & (columns["sid"] > 0)
+        vgs, vds, vsb, density = (columns[name][chosen] for name in ("vgs", "vds", "vsb", "sid"))
+        if len(density) < 8:
+            raise FitError(f"{self.model} at {self.corner}: {len(density)} noise points above {NOISE_FLOOR} A at "
+                           f"l = {length} um")
+        conductance, variables = _noise_parts(parameters, vgs, vds, vsb, self.thermal, 1 / length)
+        target = np.log(density / (4 * CHARGE * self.thermal) / conductance)
+        coefficients, *_ = np.linalg.lstsq(variables, target, rcond=None)
+        error = np.sqrt(np.mean((target - variables @ coefficients) ** 2))
+        if not np.isfinite(error) or error > NOISE_ERROR:
+            raise FitError(f"{self.model} at {self.corner}: the noise fit at l = {length} um leaves {error:.0%} rms "
+                           f"error in the logarithm")
+        return coefficients
+
+    def noise(self, drain, gate, source, bulk, width, length):
+        """Channel thermal noise over 4 k T (S) of each device, between tabulated lengths in 1/L."""
+        _, vgs, vds, vsb = self._oriented(drain, gate, source, bulk)
+        index, weight = self._interval(length)
+        total = 0.0
+        for position, share in ((index, 1 - weight), (index + 1, weight)):
+            total = total + share * noise_conductance(self.parameters[position].T, self.noise_coefficients[position],
+                                                      vgs, vds, vsb, self.thermal, width / length)
+        return total
 
     def check(self, length):
         """Refuse a length outside the tables."""

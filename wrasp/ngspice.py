@@ -68,8 +68,10 @@ def environment():
     return os.environ | {"PDK": KIT, "PDK_ROOT": root, "OMP_NUM_THREADS": "1"}
 
 
-def run(folder, deck, corner):
-    """Run a deck (title line first) at a corner in folder and return its log."""
+def run(folder, deck, corner, head=None, name="deck", tolerated=None):
+    """Run a deck (title line first) at a corner in folder as NAME.sp and return its log; head, when given, stands
+    in for the corner's own header (models, temperature and supply). Error lines that match tolerated are left to
+    the caller, which must account for each."""
     env = environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,13 +80,14 @@ def run(folder, deck, corner):
     kit = Path(env["PDK_ROOT"], KIT, "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(kit + "\nset num_threads=1\n")
     title, *lines = deck.strip().splitlines()
-    path = folder / "deck.sp"
-    path.write_text("\n".join([title, header(corner), *lines, ".end", ""]))
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([title, header(corner) if head is None else head, *lines, ".end", ""]))
 
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines()
+              if ERROR.search(line) and not (tolerated and tolerated.search(line))]
     if done.returncode or errors:
         raise NgspiceError(f"ngspice failed on {path} (exit {done.returncode}): {'; '.join(errors[:2]) or 'no error line'}")
     return log
