@@ -53,14 +53,14 @@ transient:
 	@cat build/sim/transient/spec/table.md
 
 # per-net wiring of the layout as it stands, extracted as signoff extracts it
-wiring: layout
+wiring: netlist layout
 	$(SIGNOFF) extract $(CONFIG) comparator
 	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
 
 # the long form of the noise bench on the extracted layout at every corner of the limits, a run folder a corner and
 # CORES runs at a time
 DECISIONS ?= 1000
-datasheet: install layout
+datasheet: install netlist layout
 	$(SIGNOFF) extract $(CONFIG) comparator
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	$(BIN)/python -c 'from wrasp import ngspice; print(*ngspice.corners(), sep="\n")' | \

@@ -193,9 +193,9 @@ Each step of the offset bench is one transient of 16 ns: 1 ns of reset, the eval
 
 The noise bench is a command bench (`python3 -m wrasp.noise`, wrasp/noise.py), because ngspice simulates device noise only in a noise analysis and never in a transient. It reads the netlist and adds across the channel of every MOSFET a current of one-sided density 4 k T gamma g(t), whose noise conductance gamma g is the fitted charge-based expression of wrasp/mosfet.py (the model chapter, section Noise) at the device's terminal voltages. Each current is the product of a white trrandom source of its own, held over one noise step, and an amplitude sqrt(4 k T gamma g / (2 h)) for the step h. ngspice draws the sources from one generator seeded by the run's seed (the header's, or signoff's sample seed), so a run repeats; trnoise would not (design review B5). The amplitude is a piecewise linear function of time, taken from the noiseless evaluation at the run's flip point after a large decision of each sign: a generator that evaluated the expression at each time point took about 6 s a decision on one core against 0.5 s for a generator of fixed amplitude, in a trial deck of the same evaluation, and the noise that decides comes before the latch leaves its balance, where the two trajectories agree. The noise step is a sixth of the integration time (the clock edge to the latch nodes' mean at the latch NMOS threshold, in the noiseless evaluation), at most 20 ps, and the noise runs from 300 ps ahead of the edge to the end of the decision (design review N3).
 
-Each decision is one short transient. The bench first drives the comparator as the offset bench does, through 1 ns of reset and a decision of +300 mV or -300 mV into the reset that follows, and keeps the state of every node 100 ps before the input moves. Each decision starts from that state with an .ic on every node, so it starts in reset after a large decision, the even decisions after a positive one and the odd after a negative, and runs to 1 ns after the evaluating edge. It reads the outputs, or the lean of the latch nodes where neither or both have fallen, as the offset bench does. The flip point of each sign is found first by a bisection of 14 steps over plus and minus 300 mV without noise. A quarter of the decisions then step the input over plus and minus 3 mV around the mean of the two flip points on 10 levels, a probit fit of those sets the range of the rest to plus and minus three fitted sigmas on 15 levels, and a maximum-likelihood probit fit of all 400 gives noise_mv and its standard error from the Fisher information. A transient that stops short is run once more with a step of at most 5 ps and counted in noise_retries. The bench exits non-zero when a simulation fails or stops short twice, when a flip point lies outside the bracket, when the decisions fall all on one side or are cleanly separated, or when the fit does not converge. It refuses a netlist it cannot read, one without a MOSFET, one with devices other than sg13_lv_nmos and sg13_lv_pmos or lengths outside the device tables, fewer than 40 or more than 5,000 decisions, and an input noise outside 0 to 0.1 V. ``--decisions 1000`` is the long form that `make datasheet` runs, and ``--no-channels --input-noise V`` leaves the generators out and adds white noise of V rms to inp minus inn, one value a decision, which is how the bench is checked against a known answer. The bench leaves out flicker noise and the noise of leakage.
+Each decision is one short transient. The bench first drives the comparator as the offset bench does, through 1 ns of reset and a decision of +300 mV or -300 mV into the reset that follows, and keeps the state of every node 100 ps before the input moves. Each decision starts from that state with an .ic on every node, so it starts in reset after a large decision, the even decisions after a positive one and the odd after a negative, and runs to 1 ns after the evaluating edge. It reads the outputs, or the lean of the latch nodes where neither or both have fallen, as the offset bench does. The flip point of each sign is found first by a bisection of 14 steps over plus and minus 300 mV without noise. A quarter of the decisions then step the input over plus and minus 3 mV around the mean of the two flip points on 10 levels, a probit fit of those sets the range of the rest to plus and minus three fitted sigmas on 15 levels, and a maximum-likelihood probit fit of all 400 gives noise_mv and its standard error from the Fisher information. A transient that stops short is run once more with a step of at most 5 ps and counted in noise_retries. The bench exits non-zero when a simulation fails or stops short twice, when a flip point lies outside the bracket, when the decisions fall all on one side or are cleanly separated, or when the fit does not converge. It refuses a netlist it cannot read, one without a MOSFET, one with devices other than sg13_lv_nmos and sg13_lv_pmos or lengths outside the device tables, and one whose latch is enabled before the latch nodes reach the latch NMOS threshold or whose latch nodes do not reach it within 1 ns of the edge, which is the range of the integration model (doc/model.rst, section Range). It refuses fewer than 40 or more than 5,000 decisions and an input noise outside 0 to 0.1 V. Of the size points in tests/cases, the smallest is measured and the largest and the mixed one are refused as the model refuses them (tests/test_noise.py). ``--decisions 1000`` is the long form that `make datasheet` runs, and ``--no-channels --input-noise V`` leaves the generators out and adds white noise of V rms to inp minus inn, one value a decision, which is how the bench is checked against a known answer. The bench leaves out flicker noise and the noise of leakage.
 
-The bench is checked three ways in tests/test_noise.py, each tolerance set from the statistics of its own sample (design review B5). The same generator across a 10 kOhm resistor and across the channel of a common-source stage of sg13_lv_nmos (4/0.25 um in fingers of 1 um, 5 kOhm noiseless load, 10 fF) gives in a 400 ns transient the output noise that ngspice's noise analysis gives between 2 and 8 GHz, where the stage's flicker noise is under 1%: 0.98 and 0.96 of it, with standard errors of 2.2 and 2.0% from 16 blocks of the record, against a tolerance of four. With the channel generators left out and 0.5 mV rms at the input, 1000 decisions through the extracted comparator at tt gave 0.541 +- 0.031 mV (seed 5), against a tolerance of three standard errors. The probit fit recovers a known sigma of 0.2 and 2 mV from 400 synthetic decisions stepped in either order within three of its standard errors, and its standard error agrees within 20% with the spread of 200 repeated fits of 400 decisions, which is the ground for the other tolerances. Decisions all high, all low or cleanly separated fail.
+The bench is checked three ways in tests/test_noise.py, each tolerance set from the statistics of its own sample (design review B5). The same generator across a 10 kOhm resistor and across the channel of a common-source stage of sg13_lv_nmos (4/0.25 um in fingers of 1 um, 5 kOhm noiseless load, 10 fF) gives in a 400 ns transient the output noise that ngspice's noise analysis gives between 2 and 8 GHz, where the stage's flicker noise is under 0.6% of its thermal noise (its flicker corner lies near 11 MHz, from a noise analysis of the same stage at 10 and 20 MHz): 0.98 and 0.96 of it, with standard errors of 2.2 and 2.0% from 16 blocks of the record, against a tolerance of four. With the channel generators left out and 0.5 mV rms at the input, 1000 decisions through the extracted comparator at tt gave 0.541 +- 0.031 mV (seed 5), against a tolerance of three standard errors. The probit fit recovers a known sigma of 0.2 and 2 mV from 400 synthetic decisions stepped in either order within three of its standard errors, and its standard error agrees within 20% with the spread of 200 repeated fits of 400 decisions, which is the ground for the other tolerances. Decisions all high, all low or cleanly separated fail.
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
 
@@ -524,20 +524,61 @@ The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy
 
 The higher output stays above 93.4% of vdd in every evaluation of the transient bench and above 93.1% within 40 nV of the flip point, against the project's rows of 50%.
 
-The offset and ripple figures below are from the `signoff run signoff/comparator.toml` of `.ci/run` on a fresh clone of commit 1446497, restricted to two cores with taskset and with an empty HOME, took 35 minutes 11 seconds against the budget of 45 minutes. The offset model's tests and the bench predict took it from 25 minutes 53 seconds on commit fcd3e90, and the offset and ripple benches from 6 minutes 6 seconds on commit 6b7732a.
+The noise row (1 mV rms at most) is judged by the noise bench after extraction at every corner. The figures below are the bench's 400 decisions in the signoff run of `.ci/run` on a fresh clone of commit d6cc785 and its long form, 1000 decisions, from ``make netlist datasheet CORES=3`` on a clone of the same commit, each with the standard error of its fit, and the model's figure from the bench predict of the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise_mv, 400 decisions
+     - noise_mv, 1000 decisions
+     - Model
+   * - tt, 1.2 V, 27 C
+     - 1.21 +- 0.11
+     - 1.19 +- 0.07
+     - 1.05
+   * - ss, 1.14 V, 85 C
+     - 1.29 +- 0.11
+     - 1.24 +- 0.07
+     - 1.06
+   * - ss, 1.14 V, -40 C
+     - 0.81 +- 0.07
+     - 0.88 +- 0.05
+     - 0.80
+   * - ff, 1.26 V, -40 C
+     - 1.26 +- 0.10
+     - 1.11 +- 0.06
+     - 1.01
+   * - ff, 1.26 V, 85 C
+     - 1.53 +- 0.12
+     - 1.41 +- 0.07
+     - 1.25
+
+The first-cut sizes miss the noise row at four corners and meet it at ss_cold, where the integration is slowest (210 ps against 80 ps at the fast corners) and averages the noise longest. The input pair gives the largest share, and the two switch pairs in series with it together give more (doc/model.rst, section Noise), so the switch pairs that lead the offset budget also lead the noise. The row stands in signoff/pending with these figures. No transient was run again (noise_retries = 0). At tt and the fast corners an output fell in every decision. At ss_hot no output had fallen 1 ns after the edge in 110 of the 400 decisions and 280 of the 1000, and at ss_cold in 23 and 52, and those were read from the latch nodes' lean.
+
+Three choices of the bench were tried on copies of commit d6cc785 on the extracted netlist, 1000 decisions each. At tt with seed 3 it gave 1.26 +- 0.07 mV as committed, 1.12 +- 0.06 mV with the noise starting 1 ns ahead of the edge instead of 300 ps, and 1.26 +- 0.07 mV with a noise step of at most 10 ps instead of 20 ps. At ss_hot with seed 1, decisions read 2 ns after the edge instead of 1 ns gave 1.13 +- 0.06 mV with an output fallen in every one, against 1.24 +- 0.07 mV as committed. None moves the figure by more than two standard errors, so the reset's noise lies within the 300 ps ahead of the edge, the 20 ps step resolves the integration, and reading a decision from the latch nodes' lean 1 ns after the edge moves the figure by less than its spread.
+
+CI time
+-------
+
+`.ci/run` on a fresh clone of commit d6cc785, restricted to two cores with taskset and with an empty HOME, took 38 minutes 35 seconds against the budget of 45 minutes. The offset model's issue left it at 35 minutes 11 seconds on commit 1446497. The noise bench added about 7 minutes to the specification's part and its tests about 4 minutes of one core to pytest, which now runs its test files in two processes, one a core (Makefile, target test), so that pytest takes 11.6 minutes against 15.2 on commit 1446497.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time
-   * - pytest (445 tests, 5 of them listed misses), of which the offset model's 200-sample Monte Carlo takes about 215 s and its other simulations about 180 s
-     - 909 s
+   * - pytest, tests/test_model.py, test_layout.py, test_devices.py, test_flips.py, test_kit.py, test_netlist.py, test_netlist_reader.py, test_schematic.py and test_topology.py (341 tests, 2 of them listed misses), of which the offset model's 200-sample Monte Carlo takes about 215 s
+     - 684 s
+   * - pytest, tests/test_noise.py, test_offset.py, test_benches.py, test_faults.py and test_wiring.py beside it (156 tests, 3 of them listed misses), of which the noise bench's known input noise takes about 80 s and its comparison with the model about 140 s
+     - 696 s
    * - kit DRC deck, LVS and extraction
-     - about 27 s
-   * - offset and ripple benches (5 corners and 40 samples each), transient and metastable benches at five corners, the wiring bench and the bench predict at tt, extracted
-     - 1012 s
+     - about 10 s
+   * - offset and ripple benches (5 corners and 40 samples each), noise, transient and metastable benches at five corners, the wiring bench, and the bench predict at five corners, extracted
+     - 1414 s
    * - faults guard_ring_removed, hold_gate_pair_short, hold_gate_short and half_width_input, each built and run in a copy
-     - 174 s
+     - 188 s
+
+One run of the noise bench (400 decisions) took 120 to 129 s on one core at tt, ss_hot and ss_cold and 170 to 174 s at ff_cold and ff_hot, where an integration time of 80 ps sets a noise step of 13 ps (from the files of each run in that signoff run). About 0.28 s of it is one decision with the generators, against about 0.1 s for the same transient without them, because each noise step is a breakpoint of the transient.
 
 One run of the offset bench (28 steps of 16 ns) took about 17 s on one core on the extracted layout, and one of the ripple bench (78 steps of 6 ns) about 20 s, in `signoff sim` at tt and ff_hot, or about 0.6 s and 0.25 s a step.

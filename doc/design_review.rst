@@ -29,7 +29,7 @@ Ordinary operation
      - Bisections of two full periods, the ripple cases and 2,000 noise decisions exceed 45 minutes on two cores.
      - serious
      - Short transients from reset for each search step, ripple in its own bench, a noise bench whose decisions start from a kept state in reset with a noise step set from the integration time, and a measured time table.
-     - The CI time of each issue, measured on two cores and kept in the comparator chapter (section CI time). A noise run of 400 decisions took 120 s on one core at tt, ss_hot and ss_cold and 170 s at ff_cold and ff_hot, where the integration time of 80 ps sets a noise step of 13 ps (the comparator chapter, section Datasheet).
+     - The CI time of each issue, measured on two cores and kept in the comparator chapter (section CI time). A noise run of 400 decisions took 120 to 129 s on one core at tt, ss_hot and ss_cold and 170 to 174 s at ff_cold and ff_hot, where the integration time of 80 ps sets a noise step of 13 ps, in the signoff run of .ci/run on commit d6cc785, which took 38 minutes 35 seconds on two cores with pytest in two processes.
    * - N4
      - With M9 shorted, no output falls, the delay measure fails and the run is void, which is no catch.
      - serious

@@ -323,7 +323,7 @@ The channel's thermal noise is a current of one-sided density 4 k T gamma g acro
 
    gamma g = 2 n beta U_T [(2/3)(qs^2 + qs qd + qd^2) + (qs + qd)/2] / (qs + qd + 1) / (1 + theta n U_T (qs + qd)),
 
-with beta = K W/L and theta the fitted mobility degradation. It equals gms at vds = 0, 2/3 n gm in strong inversion saturation and 2 q I in weak inversion saturation. PSP gives more: the kit's pmos carries a thermal noise factor of 1.85, and PSP's noise of both types grows with the field along the channel. So the form is multiplied by exp(a + b u + c vds + d ln(1 + qs + qd)), u = (qs - qd)/(qs + qd + 1), with a to d fitted by least squares to the logarithm of the tables' sid at each tabulated length, over the rows that carry at least 10 nA, and interpolated in 1/L like the current. A fit that leaves more than 25% rms in the logarithm, or that has fewer than eight such rows, is refused. Over those rows the fit follows the tables within 7 to 9% rms at every corner, and within 4.6 to 7.0% above 0.6 V of gate and 0.2 V of drain voltage (largest single errors 30 to 42%, at the longest pmos). tests/test_model.py, test_fitted_noise_follows_the_table, holds the short lengths at tt to 12% rms. Flicker noise, the shot noise of gate and junction leakage and induced gate noise are left out.
+with beta = K W/L and theta the fitted mobility degradation. It equals gms at vds = 0, 2/3 n gm in strong inversion saturation and 2 q I in weak inversion saturation. PSP gives more: the kit's pmos carries a thermal noise factor of 1.85, and PSP's noise of both types grows with the field along the channel. So the form is multiplied by exp(a + b u + c vds + d ln(1 + qs + qd)), u = (qs - qd)/(qs + qd + 1), with a to d fitted by least squares to the logarithm of the tables' sid at each tabulated length, over the rows that carry at least 10 nA, and interpolated in 1/L like the current. A fit that leaves more than 25% rms in the logarithm, or that has fewer than eight such rows, is refused. Over those rows the fit follows the committed tables (commit d6cc785) within 7 to 9% rms at every corner and for both types, and within 4.6 to 7.0% above 0.6 V of gate and 0.2 V of drain voltage, with largest single errors of 30 to 42%. tests/test_model.py, test_fitted_noise_follows_the_table, holds the short lengths at tt to 12% rms. Flicker noise, the shot noise of gate and junction leakage and induced gate noise are left out.
 
 The tables are drawn at fingers of 1 um. A single finger of 4 um carried 21% more current and 16% more noise per um than the tables' finger in ngspice at tt (l = 0.25 um, vgs = 0.55 V, vds = 0.63 V), so the model reads wider fingers low; the present layout's fingers are 0.2 to 1.5 um.
 
@@ -358,34 +358,40 @@ The switches in series with the input pair give as much as the input pair, becau
 Agreement with the noise bench
 ------------------------------
 
-The noise bench (the comparator chapter, section Testbenches) is the second simulation that the model is held against. Both run on the extracted netlist; the bench figures are its 400 decisions with the standard error of the probit fit, the model's are those of the bench predict, in the same signoff run.
+The noise bench (the comparator chapter, section Testbenches) is the second simulation that the model is held against, on the same extracted netlist. The bench's figures are its 400 decisions in the signoff run of `.ci/run` on a fresh clone of commit d6cc785 and its 1000 decisions from ``make netlist datasheet`` on the same commit, each with the standard error of its fit. The model's are those of the bench predict in the same signoff run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bench
+     - Bench, 400 decisions
+     - Bench, 1000 decisions
      - Model
-     - Model over bench
+     - Model over the 1000 decisions
    * - tt
      - 1.21 +- 0.11 mV
+     - 1.19 +- 0.07 mV
      - 1.05 mV
-     - 0.87
+     - 0.88
    * - ss_hot
      - 1.29 +- 0.11 mV
+     - 1.24 +- 0.07 mV
      - 1.06 mV
-     - 0.82
+     - 0.85
    * - ss_cold
      - 0.81 +- 0.07 mV
+     - 0.88 +- 0.05 mV
      - 0.80 mV
-     - 0.99
+     - 0.90
    * - ff_cold
      - 1.26 +- 0.10 mV
+     - 1.11 +- 0.06 mV
      - 1.01 mV
-     - 0.80
+     - 0.91
    * - ff_hot
      - 1.53 +- 0.12 mV
+     - 1.41 +- 0.07 mV
      - 1.25 mV
-     - 0.82
+     - 0.89
 
-The model reads 13 to 20% under the bench at four corners, more than the bench's spread, and so is biased low. The same bench with 1000 decisions gave 1.26 +- 0.07 mV at tt (seed 3). The bench's generators take their conductance from the noiseless trajectory at the flip point, as the model does from its balanced trajectory, so the bias lies in what the model linearises: the decision is the latch difference at the end of the window, where the bench reads which output fell, and the trajectory is held balanced, where each noisy decision leaves the balance early. tests/test_noise.py, test_model_noise_against_the_bench_at_tt, holds the model within 35% of the bench's 400 decisions at tt, which catches a factor of two in either. The noise row stays in signoff/pending with the bench's figures.
+The model reads 9 to 15% under the long form at every corner, more than the long form's spread of 5 to 6%, so it is biased low by about a tenth. The bench's generators take their conductance from the noiseless trajectory at the flip point, as the model does from its balanced trajectory, so the bias lies in what the model linearises: its decision is the latch difference at the end of the window, where the bench reads which output fell, and its trajectory is held balanced, where each noisy decision leaves the balance early. tests/test_noise.py, test_model_noise_against_the_bench_at_tt, holds the model within 35% of the bench's 400 decisions at tt, which catches a factor of two in either. The noise row stays in signoff/pending with the bench's figures.

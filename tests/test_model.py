@@ -238,6 +238,18 @@ def test_fitted_noise_follows_the_table(model):
     assert np.max(np.abs(error)) < 0.35
 
 
+def test_noise_fit_error_just_past_its_limit_is_refused(monkeypatch):
+    # the largest error of the pmos fits at tt, with the limit lifted, then the limit set on either side of it
+    monkeypatch.setattr(mosfet, "NOISE_ERROR", 10.0)
+    largest = max(mosfet.Mosfet("sg13_lv_pmos", "tt").noise_errors)
+    assert 0.01 < largest < 0.25
+    monkeypatch.setattr(mosfet, "NOISE_ERROR", largest + 1e-6)
+    mosfet.Mosfet("sg13_lv_pmos", "tt")
+    monkeypatch.setattr(mosfet, "NOISE_ERROR", largest - 1e-6)
+    with pytest.raises(mosfet.FitError, match="the noise fit at l = .* over the limit"):
+        mosfet.Mosfet("sg13_lv_pmos", "tt")
+
+
 def test_noise_fit_without_noise_points_is_refused(tmp_path):
     name = "sg13_lv_nmos_tt.csv"
     lines = (devices.FOLDER / name).read_text().splitlines()

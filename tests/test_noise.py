@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import trapezoid
 from scipy.signal import welch
 
 import spice
@@ -266,10 +267,10 @@ def band_power(folder):
     def power(samples):
         frequencies, density = welch(samples, fs=rate, nperseg=2000)
         chosen = (frequencies >= BAND[0]) & (frequencies <= BAND[1])
-        return np.trapezoid(density[chosen], frequencies[chosen])
+        return trapezoid(density[chosen], frequencies[chosen])
 
     blocks = [power(block) for block in np.array_split(values, 16)]
-    return power(values), np.std(blocks, ddof=1) / math.sqrt(len(blocks)), np.trapezoid(spectrum[:, 1] ** 2,
+    return power(values), np.std(blocks, ddof=1) / math.sqrt(len(blocks)), trapezoid(spectrum[:, 1] ** 2,
                                                                                        spectrum[:, 0])
 
 

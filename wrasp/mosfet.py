@@ -115,8 +115,10 @@ class Mosfet:
         self.lengths = np.array(table.grid.lengths)
         columns = {name: np.array(values) for name, values in table.columns.items()}
         self.parameters = np.array([self._fit(columns, length) for length in self.lengths])
-        self.noise_coefficients = np.array([self._fit_noise(columns, length, parameters)
-                                            for length, parameters in zip(self.lengths, self.parameters)])
+        fits = [self._fit_noise(columns, length, parameters) for length, parameters in zip(self.lengths, self.parameters)]
+        self.noise_coefficients = np.array([coefficients for coefficients, _ in fits])
+        # rms error in the logarithm of each length's noise fit
+        self.noise_errors = np.array([error for _, error in fits])
 
         grid = table.grid
         self.vgs, self.vds, self.vsb = (np.array(values) for values in (grid.vgs, grid.vds, grid.vsb))
@@ -155,9 +157,9 @@ class Mosfet:
         coefficients, *_ = np.linalg.lstsq(variables, target, rcond=None)
         error = np.sqrt(np.mean((target - variables @ coefficients) ** 2))
         if not np.isfinite(error) or error > NOISE_ERROR:
-            raise FitError(f"{self.model} at {self.corner}: the noise fit at l = {length} um leaves {error:.0%} rms "
-                           f"error in the logarithm")
-        return coefficients
+            raise FitError(f"{self.model} at {self.corner}: the noise fit at l = {length} um leaves {error:.1%} rms "
+                           f"error in the logarithm, over the limit of {NOISE_ERROR:.1%}")
+        return coefficients, error
 
     def noise(self, drain, gate, source, bulk, width, length):
         """Channel thermal noise over 4 k T (S) of each device, between tabulated lengths in 1/L."""
