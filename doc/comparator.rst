@@ -195,7 +195,7 @@ The noise bench is a command bench (`python3 -m wrasp.noise`, wrasp/noise.py), b
 
 Each decision is one short transient. The bench first drives the comparator as the offset bench does, through 1 ns of reset and a decision of +300 mV or -300 mV into the reset that follows, and keeps the state of every node 100 ps before the input moves. Each decision starts from that state with an .ic on every node, so it starts in reset after a large decision, the even decisions after a positive one and the odd after a negative, and runs to 1 ns after the evaluating edge. It reads the outputs, or the lean of the latch nodes where neither or both have fallen, as the offset bench does. The flip point of each sign is found first by a bisection of 14 steps over plus and minus 300 mV without noise. A quarter of the decisions then step the input over plus and minus 3 mV around the mean of the two flip points on 10 levels, a probit fit of those sets the range of the rest to plus and minus three fitted sigmas on 15 levels, and a maximum-likelihood probit fit of all 400 gives noise_mv and its standard error from the Fisher information. A transient that stops short is run once more with a step of at most 5 ps and counted in noise_retries. The bench exits non-zero when a simulation fails or stops short twice, when a flip point lies outside the bracket, when the decisions fall all on one side or are cleanly separated, or when the fit does not converge. It refuses a netlist it cannot read, one without a MOSFET, one with devices other than sg13_lv_nmos and sg13_lv_pmos or lengths outside the device tables, and one whose latch is enabled before the latch nodes reach the latch NMOS threshold or whose latch nodes do not reach it within 1 ns of the edge, which is the range of the integration model (doc/model.rst, section Range). It refuses fewer than 40 or more than 5,000 decisions and an input noise outside 0 to 0.1 V. Of the size points in tests/cases, the smallest is measured and the largest and the mixed one are refused as the model refuses them (tests/test_noise.py). ``--decisions 1000`` is the long form that `make datasheet` runs, and ``--no-channels --input-noise V`` leaves the generators out and adds white noise of V rms to inp minus inn, one value a decision, which is how the bench is checked against a known answer. The bench leaves out flicker noise and the noise of leakage.
 
-The bench is checked three ways in tests/test_noise.py, each tolerance set from the statistics of its own sample (design review B5). The same generator across a 10 kOhm resistor and across the channel of a common-source stage of sg13_lv_nmos (4/0.25 um in fingers of 1 um, 5 kOhm noiseless load, 10 fF) gives in a 400 ns transient the output noise that ngspice's noise analysis gives between 2 and 8 GHz, where the stage's flicker noise is under 0.6% of its thermal noise (its flicker corner lies near 11 MHz, from a noise analysis of the same stage at 10 and 20 MHz): 0.98 and 0.96 of it, with standard errors of 2.2 and 2.0% from 16 blocks of the record, against a tolerance of four. With the channel generators left out and 0.5 mV rms at the input, 1000 decisions through the extracted comparator at tt gave 0.541 +- 0.031 mV (seed 5), against a tolerance of three standard errors. The probit fit recovers a known sigma of 0.2 and 2 mV from 400 synthetic decisions stepped in either order within three of its standard errors, and its standard error agrees within 20% with the spread of 200 repeated fits of 400 decisions, which is the ground for the other tolerances. Decisions all high, all low or cleanly separated fail.
+The bench is checked three ways in tests/test_noise.py, each tolerance set from the statistics of its own sample (design review B5). The same generator across a 10 kOhm resistor and across the channel of a common-source stage of sg13_lv_nmos (4/0.25 um in fingers of 1 um, 5 kOhm noiseless load, 10 fF) gives in a 400 ns transient the output noise that ngspice's noise analysis gives between 2 and 8 GHz, where the stage's flicker noise is under 0.6% of its thermal noise (its flicker corner lies near 11 MHz, from a noise analysis of the same stage at 10 and 20 MHz): 0.98 and 0.96 of it, with standard errors of 2.2 and 2.0% from 16 blocks of the record, against a tolerance of four. With the channel generators left out and 0.5 mV rms at the input, 2500 decisions through the extracted comparator at tt gave 0.515 +- 0.019 mV (seed 5, the bench of commit 65660f1), against a tolerance of three standard errors; 1000 decisions had given 0.541 +- 0.031 mV. The probit fit recovers a known sigma of 0.2 and 2 mV from 400 synthetic decisions stepped in either order within three of its standard errors, and its standard error agrees within 20% with the spread of 200 repeated fits of 400 decisions, which is the ground for the other tolerances. Decisions all high, all low or cleanly separated fail.
 
 The delay measures are the bench's may_fail, so a comparator that never decides still prints its energy. The rows held_output and held_output_near_flip (at least 50%) are the project's own, in signoff/comparator.toml.
 
@@ -561,7 +561,7 @@ Three choices of the bench were tried on copies of commit d6cc785 on the extract
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit d6cc785, restricted to two cores with taskset and with an empty HOME, took 38 minutes 35 seconds against the budget of 45 minutes. The offset model's issue left it at 35 minutes 11 seconds on commit 1446497. The noise bench added about 7 minutes to the specification's part and its tests about 4 minutes of one core to pytest, which now runs its test files in two processes, one a core (Makefile, target test), so that pytest takes 11.6 minutes against 15.2 on commit 1446497.
+`.ci/run` on a fresh clone of commit d6cc785, restricted to two cores with taskset and with an empty HOME, took 38 minutes 35 seconds against the budget of 45 minutes. The offset model's issue left it at 35 minutes 11 seconds on commit 1446497. The noise bench added about 7 minutes to the specification's part and its tests about 4 minutes of one core to pytest, which now runs its test files in two processes, one a core (Makefile, target test), so that pytest takes 11.6 minutes against 15.2 on commit 1446497. Since then the known input noise test runs 2500 decisions (about 200 s on one core), and test_faults.py and test_wiring.py run in the first process.
 
 .. list-table::
    :header-rows: 1
@@ -570,7 +570,7 @@ CI time
      - Time
    * - pytest, tests/test_model.py, test_layout.py, test_devices.py, test_flips.py, test_kit.py, test_netlist.py, test_netlist_reader.py, test_schematic.py and test_topology.py (341 tests, 2 of them listed misses), of which the offset model's 200-sample Monte Carlo takes about 215 s
      - 684 s
-   * - pytest, tests/test_noise.py, test_offset.py, test_benches.py, test_faults.py and test_wiring.py beside it (156 tests, 3 of them listed misses), of which the noise bench's known input noise takes about 80 s and its comparison with the model about 140 s
+   * - pytest, tests/test_noise.py, test_offset.py, test_benches.py, test_faults.py and test_wiring.py beside it (156 tests, 3 of them listed misses), of which the noise bench's known input noise (1000 decisions at that commit) takes about 80 s and its comparison with the model about 140 s
      - 696 s
    * - kit DRC deck, LVS and extraction
      - about 10 s

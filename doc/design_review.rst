@@ -77,7 +77,7 @@ Budgets
      - The probit fit spreads by 8.8% at 400 decisions, and trnoise does not repeat.
      - serious
      - trrandom seeded from the run, and test tolerances from the fit statistics.
-     - tests/test_noise.py. Every generator is a trrandom source, seeded by the run's seed through setseed, and every test fixes its seed. test_probit_standard_error_matches_the_spread_of_repeated_runs finds the fit's standard error within 20% of the spread of 200 fits of 400 synthetic decisions, and the other tests take their tolerance from it or from their own sample: test_probit_recovers_a_known_sigma (0.2 and 2 mV, both orders of the input steps, three standard errors), test_bench_recovers_a_known_input_noise (0.5 mV through the extracted comparator at tt, 1000 decisions, three standard errors), test_generator_on_a_resistor_gives_its_noise and test_generator_on_a_common_source_stage_gives_its_noise (four standard errors of 16 blocks of the record). The bench prints the standard error beside noise_mv (about 9% of it at 400 decisions).
+     - tests/test_noise.py. Every generator is a trrandom source, seeded by the run's seed through setseed, and every test fixes its seed. test_probit_standard_error_matches_the_spread_of_repeated_runs finds the fit's standard error within 20% of the spread of 200 fits of 400 synthetic decisions, and the other tests take their tolerance from it or from their own sample: test_probit_recovers_a_known_sigma (0.2 and 2 mV, both orders of the input steps, three standard errors), test_bench_recovers_a_known_input_noise (0.5 mV through the extracted comparator at tt, 2500 decisions, three standard errors), test_generator_on_a_resistor_gives_its_noise and test_generator_on_a_common_source_stage_gives_its_noise (four standard errors of 16 blocks of the record). The bench prints the standard error beside noise_mv (about 9% of it at 400 decisions).
 
 Limits, errors and mode changes
 -------------------------------

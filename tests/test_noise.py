@@ -226,9 +226,9 @@ def netlist_of(folder, sizes):
     """The schematic netlist of a size point, written and netlisted as the flow does."""
     environment = os.environ | {"PYTHONPATH": str(ROOT)}
     subprocess.run([sys.executable, "-m", "wrasp.cli", "schematic", "--sizes", str(sizes), "--out", str(folder)],
-                   cwd=ROOT, check=True, timeout=60, env=environment)
+                   cwd=ROOT, check=True, env=environment)
     subprocess.run([str(ROOT / "scripts" / "netlist.sh"), str(folder / "comparator.sch"), str(folder)],
-                   cwd=ROOT, check=True, timeout=120, capture_output=True)
+                   cwd=ROOT, check=True, capture_output=True)
     return folder / "comparator.spice"
 
 
@@ -314,14 +314,14 @@ def test_generator_on_a_common_source_stage_gives_its_noise(tmp_path):
 
 def test_bench_recovers_a_known_input_noise(tmp_path, capsys):
     # channel generators off, 0.5 mV rms at inp minus inn, one value a decision
-    assert bench("--folder", str(tmp_path), "--no-channels", "--input-noise", "0.5e-3", "--decisions", "1000",
+    assert bench("--folder", str(tmp_path), "--no-channels", "--input-noise", "0.5e-3", "--decisions", "2500",
                  "--seed", "5") == 0
     found = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
     sigma, error = float(found["noise_mv"]), float(found["noise_error_mv"])
-    # 1000 decisions leave a standard error of about 5.5 %; the tolerance is three of them
-    assert error < 0.04
+    # 2500 decisions leave a standard error of about 3.5 %; the tolerance is three of them
+    assert error < 0.025
     assert abs(sigma - 0.5) < 3 * error, found
-    assert found["noise_decisions"] == "1000"
+    assert found["noise_decisions"] == "2500"
 
 
 def test_model_noise_against_the_bench_at_tt(tmp_path, capsys):
