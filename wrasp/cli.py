@@ -1,7 +1,6 @@
 """The wrasp command."""
 
 import argparse
-import os
 import sys
 
 from wrasp import Error
@@ -25,13 +24,8 @@ def _devices(args):
 
 def _predict(args):
     from wrasp import netlist, ngspice, noise, offset
-    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        raise Error("no netlist given and SIGNOFF_NETLIST is not set")
-    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
-    known = ngspice.corners()
-    if corner not in known:
-        raise Error(f"unknown corner {corner} (the limits have {', '.join(known)})")
+    path, found = ngspice.command_inputs(args.netlist, args.corner)
+    corner = found.name
     read = netlist.read(path)
     prediction = offset.predict(read, corner, args.scenario)
     noisy = noise.predict(read, corner, args.scenario)

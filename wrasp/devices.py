@@ -180,11 +180,12 @@ def _noise(log, grid):
             continue
         try:
             vds, vsb, vgs, number, density = (float(text) for text in fields[1:])
-        except ValueError:
+            length = grid.lengths[int(number)]
+        except (ValueError, IndexError):
             raise ngspice.NgspiceError(f"ngspice echoed an unreadable noise line: {line.strip()!r}") from None
-        if len(fields) != 6 or not math.isfinite(density) or density < 0:
+        if not math.isfinite(density) or density < 0:
             raise ngspice.NgspiceError(f"ngspice echoed an unreadable noise line: {line.strip()!r}")
-        found[_key(grid.lengths[int(number)], vgs, vds, vsb)] = density ** 2
+        found[_key(length, vgs, vds, vsb)] = density ** 2
     return found
 
 

@@ -56,7 +56,23 @@ def corners(path=LIMITS):
 
 
 def header(corner):
-    return "\n".join([f".lib {MODELS_LIB} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"])
+    """Models, temperature, supply and the corner's other parameters, as signoff's header gives them."""
+    parameters = [f".param {key}={value:g}" for key, value in corner.params]
+    return "\n".join([f".lib {MODELS_LIB} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+                      *parameters])
+
+
+def command_inputs(netlist=None, corner=None):
+    """The netlist path and the Corner of a command bench: those given, else signoff's SIGNOFF_NETLIST and
+    SIGNOFF_CORNER, and tt for the corner when neither names one."""
+    path = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise NgspiceError("no netlist given and SIGNOFF_NETLIST is not set")
+    name = corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+    known = corners()
+    if name not in known:
+        raise NgspiceError(f"unknown corner {name} (the limits have {', '.join(known)})")
+    return path, known[name]
 
 
 def environment():

@@ -330,7 +330,7 @@ def _prefix_deck(run, net, timing, history, names):
     return "\n".join(lines)
 
 
-def _flip_deck(run, timing, history, state, probes):
+def _flip_deck(run, timing, history, state, probes, trajectory):
     half = run.corner.vdd / 2
     lines = ["noise bench: flip point without noise", ".include netlist.spice",
              *_stimulus(run.corner, history, timing, state), ".control", "set num_threads=1", "set numdgt=12",
@@ -348,14 +348,14 @@ def _flip_deck(run, timing, history, state, probes):
              "alter vtest dc = flip",
              f"tran 5p {timing.end:.6g} 0 {MAX_STEP / 2:g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "wrdata trajectory.txt " + " ".join(_probe(name) for name in probes),
+             f"wrdata {trajectory} " + " ".join(_probe(name) for name in probes),
              "quit", ".endc"]
     return "\n".join(lines)
 
 
-def _decision_deck(run, timing, history, state, inputs, seed):
+def _decision_deck(run, timing, history, state, inputs, seed, noisy):
     half = run.corner.vdd / 2
-    lines = ["noise bench: decisions with noise", ".include noisy.spice",
+    lines = ["noise bench: decisions with noise", f".include {noisy}",
              *_stimulus(run.corner, history, timing, state, run.input_noise), ".control", "set num_threads=1",
              f"setseed {seed}", "setplot const", f"let inputs = vector({len(inputs)})",
              *(f"let inputs[{number}] = {value:.9g}" for number, value in enumerate(inputs)), "let step = 0",
@@ -538,11 +538,10 @@ def measure(run):
     # flip points and noiseless trajectories
     flips, trajectories, retries = {}, {}, []
     for number, history in enumerate(histories):
-        log = _simulate(run, folder, _flip_deck(run, timing, history, states[history], probes), f"flip{number}",
-                        retries)
+        deck = _flip_deck(run, timing, history, states[history], probes, f"trajectory{number}.txt")
+        log = _simulate(run, folder, deck, f"flip{number}", retries)
         (fields,) = _values(log, "flip", 1)
-        trajectories[history] = _trajectory(folder / "trajectory.txt", probes)
-        (folder / "trajectory.txt").rename(folder / f"trajectory{number}.txt")
+        trajectories[history] = _trajectory(folder / f"trajectory{number}.txt", probes)
         # the range first, because outside it the decisions and so the flip point mean nothing
         least_integration([trajectories[history]], timing, threshold, run.corner.vdd)
         flip, moved_low, moved_high = (_number(text, "the flip point") for text in fields)
@@ -599,8 +598,8 @@ def _decide(run, folder, timing, histories, states, inputs, stage, retries, unre
         if not chosen:
             continue
         seed = (run.seed * 10 + stage) * 2 + number
-        deck = _decision_deck(run, timing, history, states[history], [inputs[k] for k in chosen], seed)
-        (folder / "noisy.spice").write_text((folder / f"noisy{number}.spice").read_text())
+        deck = _decision_deck(run, timing, history, states[history], [inputs[k] for k in chosen], seed,
+                              f"noisy{number}.spice")
         log = _simulate(run, folder, deck, f"decisions{stage}_{number}", retries)
         lines = _values(log, "decision", len(chosen))
         for position, fields in zip(chosen, lines):
@@ -694,12 +693,6 @@ def predicted_table(prediction):
 
 # the command
 
-def _header(corner):
-    """Models, temperature and the corner's parameters, as signoff's header gives them."""
-    parameters = " ".join(f"{key}={value:g}" for key, value in corner.params)
-    return "\n".join([ngspice.header(corner), f".param {parameters}" if parameters else ""])
-
-
 def _header_seed(head):
     """The seed that a header sets, or 1."""
     found = re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=\s*(\S+)", head)
@@ -727,16 +720,9 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-        if not path:
-            raise NoiseError("no netlist given and SIGNOFF_NETLIST is not set")
-        name = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
-        known = ngspice.corners()
-        if name not in known:
-            raise NoiseError(f"unknown corner {name} (the limits have {', '.join(known)})")
-        corner = known[name]
+        path, corner = ngspice.command_inputs(args.netlist, args.corner)
         header = args.header or os.environ.get("SIGNOFF_HEADER")
-        head = Path(header).read_text() if header else _header(corner)
+        head = Path(header).read_text() if header else ngspice.header(corner)
         # a run without a mismatch sample has an empty SIGNOFF_SEED, and its header carries the run's seed
         seed_text = args.seed if args.seed is not None else os.environ.get("SIGNOFF_SEED") or _header_seed(head)
         try:
