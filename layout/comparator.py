@@ -165,9 +165,9 @@ class Core:
         self.latch_n = self.latch("M1", "M2", DOWN)
         self.latch_p = self.latch("M5", "M6", UP)
         self.reset = self.device("M7", "vss", DOWN, 1)
-        self.out_n = self.device("M27", "outp", UP, 1)
-        self.out_p = self.device("M26", "outp", UP, 1)
-        self.enable = self.device("M11", "vdd", UP, -1)
+        self.out_n = self.device("M27", "vop", UP, -1)
+        self.out_p = self.device("M26", "vdd", UP, -1)
+        self.enable = self.device("M11", "vl", UP, -1)
         # an odd finger count puts the extra finger of each device in the upper row; a single finger has no lower
         # row, and its gate contact stands at the inner end of the row instead of on the web
         upper, lower = pair.ng - pair.ng // 2, pair.ng // 2
@@ -182,22 +182,15 @@ class Core:
         self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
             ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
             ("upper", "pmos", self.upper)) if like}
-        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"]]))
-        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"]]))
+        # the output devices and the enable switch stand beside the latch rows, inside the outer spines
+        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"], self.out_n]))
+        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.enable, self.out_p]))
         self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]])) if self.lower else None
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
         self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
-        # the outer spines stand outside the latch pairs and the input pair; the output devices, which touch both
-        # latch nodes, stand outside them, then outp on its way up, then the enable switch
-        self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower) if row
-                         for run in row.runs)
+        self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower, self.row_upper)
+                         if row for run in row.runs)
         self.outer -= SPINE_CLEAR
-        for row, run in ((self.row_n, self.out_n), (self.row_p, self.out_p)):
-            run.x = self.outer - SPINE_CLEAR - run.reach()[2]
-            row.runs.append(run)
-        self.outp = min(run.x + run.reach()[0] for run in (self.out_n, self.out_p)) - SPINE_CLEAR
-        self.enable.x = self.outp - SPINE_CLEAR - self.enable.reach()[2]
-        self.row_p.runs.append(self.enable)
 
     def outward(self, runs):
         """Runs of the left half from the centre line outward, the first with its reach at the inner spines."""
@@ -228,13 +221,13 @@ class Core:
         self.row_p.place(snap(self.well_bottom + RING // 2 + below))
         if self.lower:
             below = max(-self.row_lower.low(), comb_offset(self.lower) + COMB_HALF)
-            self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + below))
+            self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + PITCH + below))
             # the input pair's bars face each other across the web
             self.web_low = self.lower.bar_y("inn")
             self.web_high = self.web_low + WEB_GAP
             self.row_upper.place(snap(self.web_high - (self.upper.bar_y("inp") - self.upper.y)))
         else:
-            self.row_upper.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP - self.row_upper.low()))
+            self.row_upper.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + PITCH - self.row_upper.low()))
         above = self.row_upper.y + self.upper.height + comb_offset(self.upper) + ROW_GAP
         if self.lower:
             self.twist_sources = tuple(above + CROSSING_PITCH * step for step in range(3))
@@ -259,7 +252,7 @@ class Core:
         half = max(max(abs(run.x + run.reach()[0]), abs(run.x + run.reach()[2])) for run in runs) + SPINE_CLEAR + RING
         self.well = (-half, self.well_bottom, half, top_pmos)
         well_ring(self.canvas, self.drawing, self.well)
-        outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2 + 200
+        outer = half + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS + RING // 2
         self.ring = (-outer, self.ring_bottom, outer, top)
         guard_ring(self.canvas, self.drawing, self.ring)
 
@@ -373,9 +366,9 @@ class Wiring:
         self.gate_up("von", core.out_n, run.y + run.height + BAR_LEVEL + PITCH, inner)
         out = core.out_n
         self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
-        self.outp = core.outp
-        self.tab("outp", out, level, self.outp)
-        self.outp_low = level
+        self.outp = out.strip_x(out.columns("outp")[0])
+        self.outp_low = out.y + out.height + PITCH
+        self.extend(out, out.columns("outp")[0], self.outp_low + COMB_HALF)
         x, y = core.reset.pad("clk")
         self.lift("clk", x, y, pad=False)
         self.h("metal3", "clk", y, x, 0)
@@ -391,10 +384,12 @@ class Wiring:
         self.vop_top = run.pad("vop")[1]
         if "von" in run.sides:
             self.stub("von", *run.pad("von"), inner, pad=False)
-        self.gate_up("von", core.out_p, run.y + run.height + BAR_LEVEL + PITCH, inner)
+        self.gate_up("von", core.out_p, core.row_p.y + core.row_p.high() + PITCH, inner)
         out = core.out_p
         self.outp_high = self.mid(out)
-        self.tab("outp", out, self.outp_high, self.outp)
+        x = out.strip_x(out.columns("outp")[0])
+        self.lift("outp", x, self.outp_high)
+        self.h("metal3", "outp", self.outp_high, x, self.outp)
         self.extend(out, out.columns("vdd")[0], well_top)
         dummy = core.dummies["p"]
         self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
@@ -407,8 +402,11 @@ class Wiring:
         self.m1("vl", (enable.strip_x(column) - END, y - COMB_HALF, enable.strip_x(column) + END, y + COMB_HALF))
         self.lift("vl", enable.strip_x(column), y, pad=False)
         self.h("metal3", "vl", y, enable.strip_x(column), left)
-        self.rail_tab(enable)
-        self.v("metal2", "outp", self.outp, self.outp_low, self.outp_high)
+        self.extend(enable, enable.columns("vdd")[0], well_top)
+
+    def outp_x(self):
+        out = self.core.out_n
+        return out.strip_x(out.columns("outp")[0])
 
     def rail_tab(self, run):
         """The outer strip of a run on the side of the n-well ring, joined to it in Metal1 at mid-height."""
@@ -535,8 +533,9 @@ class Wiring:
         self.v("metal4", "clk2", x, y, band["clk2"])
         self.via("via3", "clk2", x, band["clk2"])
         for net, sign in (("outp", 1), ("outn", -1)):
-            self.lift(net, sign * self.outp, self.outp_high, top=4, bottom=2, mirrored=False)
-            self.v("metal4", net, sign * self.outp, self.outp_high, band[net], mirrored=False)
+            self.lift(net, sign * self.outp, self.outp_low, top=4, mirrored=False)
+            self.via("via3", net, sign * self.outp, self.outp_high, False)
+            self.v("metal4", net, sign * self.outp, self.outp_low, band[net], mirrored=False)
             self.via("via3", net, sign * self.outp, band[net], False)
         x, y = core.equaliser.pad("clkb")
         self.via("via1", "clkb", 0, y, False, pad=False)
@@ -648,12 +647,12 @@ def draw(size_path):
     core.stack()
     wiring = Wiring(core)
     risers = {"clk": (0,), "clkb": (0,), "clk3": (core.hold.pad("clk3")[0],), "clk2": (core.enable.pad("clk2")[0],),
-              "outp": (core.outp,)}
+              "outp": (wiring.outp_x(),)}
     logic, rail, ring, y_track, spans = logic_rows(core, risers)
     core.draw_devices()
     for run in logic.runs():
         run.draw(canvas, core.drawing)
-    top = max(run.y + run.reach()[3] for run in logic.runs()) + 600
+    top = max(run.y + run.reach()[3] for run in logic.runs()) + 450
     core.rings(ring, top, logic)
     wiring.latch_rows()
     wiring.pair_rows()

@@ -154,6 +154,7 @@ class Run:
         self.gates, self.strips = list(gates), list(strips)
         self.sides, self.ends = dict(sides), dict(ends)
         self.x = self.y = 0
+        self.beside = PAD_BESIDE
         self.flipped = False
         self.cell = self.shape = self.layout = None
         self.rise = 0
@@ -226,7 +227,7 @@ class Run:
             left, right = self.shape.fingers[self.gates.index(net)]
             x = (left + right) // 2
         else:
-            x = -PAD_BESIDE if end < 0 else self.width + PAD_BESIDE
+            x = -self.beside if end < 0 else self.width + self.beside
         return self.x + x, self.bar_y(net)
 
     def reach(self):

@@ -3,22 +3,25 @@ nets between gates on Metal3 tracks over the well ring that separates the rows."
 
 from layout.devices import LayoutError, nm
 from layout.devices import DOWN, PSD_APART, PSD_MERGE, UP, Run
+
+PAD_APART = 420
 from wrasp import topology
 
 # gates left to right; each entry holds the nmos and the pmos of one column, a tuple where two devices share a run
 COLUMNS = (
-    ("M41", "M40"), ("M39", "M38"),
+    (("M25", "M24"), ("M22", "M23")),
+    (("M19", "M21"), ("M18", "M20")),
     (("M32", "M33"), ("M30", "M31")),
     (("M37", "M36"), ("M35", "M34")),
-    ("M17", "M16"), ("M19", "M18"), ("M21", "M20"),
-    (("M25", "M24"), ("M22", "M23")),
+    ("M17", "M16"),
+    (("M39", "M41"), ("M38", "M40")),
 )
 # the first column right of the free middle: the decision gate's two halves stand either side of it
 RIGHT = "M37_M36"
 # the centre line is left free for the clocks that come up from the core
-CENTRE = 700
+CENTRE = 500
 TRACK = 410
-GAP = 400
+GAP = 300
 
 
 def single(sizes, layout, name, side):
@@ -50,6 +53,8 @@ def double(sizes, layout, names, side):
     right = [shared if index % 2 == 0 else far for index in range(count + 1)]
     run = Run("_".join(names), first.kind, nm(size.w) // count, nm(size.l), [first.gate] * count + [second.gate] * count,
               left + right[1:], {first.gate: side, second.gate: side}, {first.gate: -1, second.gate: 1})
+    # the end strips of a double leave the run beside the gate contacts, so the contacts stand a Metal2 space further out
+    run.beside = PAD_APART
     return run.prepare(layout)
 
 
