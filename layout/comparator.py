@@ -42,7 +42,7 @@ NEAR_JOG = 300
 CROSSING_PITCH = 420
 # the crossing of the latch nodes below the latch nmos row
 LOW_TRACK = 200
-ABOVE_CROSSING = 300
+ABOVE_CROSSING = 700
 # the input pair's bars face each other this far apart
 WEB_GAP = 500
 # height of a bar that passes the fingers of another gate, above its run
@@ -212,8 +212,8 @@ class Core:
 
     def stack(self):
         self.ring_bottom = 0
-        self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in range(4))
-        self.row_n.place(snap(self.twist_low[3] + ABOVE_CROSSING - self.row_n.low()))
+        self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in range(8))
+        self.row_n.place(snap(self.twist_low[-1] + ABOVE_CROSSING - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
                                     self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
@@ -546,7 +546,9 @@ class Wiring:
         core = self.core
         self.v("metal2", "von", -INNER, core.twist_low[3], self.von_top)
         self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
-        self.cross(core.twist_low, "von", "vop", -INNER, core.outer)
+        # the second crossing puts the other net on top, so that the two cancel
+        self.cross(core.twist_low[:4], "von", "vop", -INNER, core.outer)
+        self.cross(core.twist_low[4:], "vop", "von", core.outer, -INNER)
 
 
 def logic_rows(core, risers):
