@@ -6,7 +6,7 @@ import pya
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from layout.devices import (DOWN, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP, Canvas,  # noqa: E402
+from layout.devices import (DOWN, MIDDLE, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP, Canvas,  # noqa: E402
                             LayoutError, Run, check_finger, contact, dummy, guard_ring, image, nm, snap, tie, well_ring)
 from layout.logic import Logic  # noqa: E402
 from layout.routing import END, WIDE_SPACE, Drawing  # noqa: E402
@@ -42,7 +42,7 @@ NEAR_JOG = 300
 CROSSING_PITCH = 420
 # the crossing of the latch nodes below the latch nmos row
 LOW_TRACK = 200
-ABOVE_CROSSING = 700
+ABOVE_CROSSING = 300
 # the input pair's bars face each other this far apart
 WEB_GAP = 500
 # height of a bar that passes the fingers of another gate, above its run
@@ -156,6 +156,21 @@ class Core:
         run = Run(f"{inner}_{outer}", first.kind, nm(size.w) // size.ng, nm(size.l), gates, strips, sides, ends)
         return run.prepare(self.layout)
 
+    def resets(self):
+        """M7 and M8 as one run on the centre line, their sources shared in the middle, with one gate contact above
+        the middle strip where clk comes down."""
+        size = self.size["M7"]
+        if self.size["M8"] != size:
+            raise LayoutError("M7 and M8 are drawn as one run on the centre line, so they must have one size")
+        check_finger("M7", nm(size.w), size.ng)
+        left = ["vss" if (size.ng - index) % 2 == 0 else "von" for index in range(size.ng + 1)]
+        strips = left + [topology.mirror(net) for net in left[::-1]][1:]
+        run = Run("M7_M8", "nmos", nm(size.w) // size.ng, nm(size.l), ["clk"] * (2 * size.ng), strips, {"clk": UP},
+                  {"clk": MIDDLE})
+        run.prepare(self.layout)
+        run.x = -run.width // 2
+        return run
+
     def filler(self, name, kind, like):
         run = dummy(name, kind, like.finger, like.length, "vss" if kind == "nmos" else "vdd")
         return run.prepare(self.layout)
@@ -164,7 +179,7 @@ class Core:
         pair = self.size["M3"]
         self.latch_n = self.latch("M1", "M2", DOWN)
         self.latch_p = self.latch("M5", "M6", UP)
-        self.reset = self.device("M7", "vss", DOWN, 1)
+        self.reset = self.resets()
         self.out_n = self.device("M27", "vop", UP, -1)
         self.out_p = self.device("M26", "vdd", UP, -1)
         self.enable = self.device("M11", "vl", UP, -1)
@@ -183,7 +198,7 @@ class Core:
             ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
             ("upper", "pmos", self.upper)) if like}
         # the output devices and the enable switch stand beside the latch rows, inside the outer spines
-        self.row_n = Row("latch_n", self.outward([self.reset, self.latch_n, self.dummies["n"], self.out_n]))
+        self.row_n = Row("latch_n", self.outward([self.latch_n, self.dummies["n"], self.out_n]))
         self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.enable, self.out_p]))
         self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]])) if self.lower else None
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
@@ -234,6 +249,7 @@ class Core:
             above = self.twist_sources[2] + ROW_GAP
         self.row_switch.place(snap(above + comb_offset(*self.row_switch.runs) + COMB_HALF - min(self.row_switch.low(), 0)))
         self.equaliser.y = self.row_switch.y
+        self.reset.y = self.row_n.y
         self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch) if row]
 
     def draw_devices(self):
@@ -242,6 +258,7 @@ class Core:
                 run.draw(self.canvas, self.drawing)
                 image(run, topology.mirror).draw(self.canvas, self.drawing)
         self.equaliser.draw(self.canvas, self.drawing)
+        self.reset.draw(self.canvas, self.drawing)
         for run in self.dummies.values():
             tie(run, self.drawing)
             tie(image(run, topology.mirror), self.drawing)
@@ -351,13 +368,16 @@ class Wiring:
         run = core.latch_n
         for column in run.columns("vss"):
             self.extend(run, column, ring_top)
-        self.extend(core.reset, core.reset.columns("vss")[0], ring_top)
+        reset = core.reset
+        for column in reset.columns("vss"):
+            self.extend(reset, column, ring_top, net="vss")
         dummy = core.dummies["n"]
         self.m1("vss", (dummy.strip_x(0) - 80, ring_top, dummy.strip_x(1) + 80, dummy.y))
-        level = self.mid(run, core.reset, core.out_n)
+        level = self.mid(run, core.out_n)
         for column in run.columns("von"):
             self.stub("von", run.strip_x(column), level, inner)
-        self.stub("von", core.reset.strip_x(core.reset.columns("von")[0]), level, inner)
+        for column in reset.columns("von"):
+            self.stub("von", reset.strip_x(column), self.mid(reset), inner)
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), level, outer)
         self.stub("vop", *run.pad("vop"), outer, pad=False)
@@ -366,12 +386,14 @@ class Wiring:
         self.gate_up("von", core.out_n, run.y + run.height + BAR_LEVEL + PITCH, inner)
         out = core.out_n
         self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
-        self.outp = out.strip_x(out.columns("outp")[0])
+        self.outp = self.outp_x()
         self.outp_low = out.y + out.height + PITCH
+        x = out.strip_x(out.columns("outp")[0])
         self.extend(out, out.columns("outp")[0], self.outp_low + COMB_HALF)
-        x, y = core.reset.pad("clk")
-        self.lift("clk", x, y, pad=False)
-        self.h("metal3", "clk", y, x, 0)
+        self.lift("outp", x, self.outp_low)
+        self.h("metal3", "outp", self.outp_low, x, self.outp)
+        x, y = reset.pad("clk")
+        self.lift("clk", x, y, pad=False, mirrored=False)
         self.clk_low = y
 
         # latch pmos row: vl joined below the row and carried out to the enable switch
@@ -387,9 +409,6 @@ class Wiring:
         self.gate_up("von", core.out_p, core.row_p.y + core.row_p.high() + PITCH, inner)
         out = core.out_p
         self.outp_high = self.mid(out)
-        x = out.strip_x(out.columns("outp")[0])
-        self.lift("outp", x, self.outp_high)
-        self.h("metal3", "outp", self.outp_high, x, self.outp)
         self.extend(out, out.columns("vdd")[0], well_top)
         dummy = core.dummies["p"]
         self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
@@ -405,7 +424,7 @@ class Wiring:
         self.extend(enable, enable.columns("vdd")[0], well_top)
 
     def outp_x(self):
-        out = self.core.out_n
+        out = self.core.out_p
         return out.strip_x(out.columns("outp")[0])
 
     def rail_tab(self, run):
@@ -533,8 +552,8 @@ class Wiring:
         self.v("metal4", "clk2", x, y, band["clk2"])
         self.via("via3", "clk2", x, band["clk2"])
         for net, sign in (("outp", 1), ("outn", -1)):
-            self.lift(net, sign * self.outp, self.outp_low, top=4, mirrored=False)
-            self.via("via3", net, sign * self.outp, self.outp_high, False)
+            self.via("via3", net, sign * self.outp, self.outp_low, False)
+            self.lift(net, sign * self.outp, self.outp_high, top=4, mirrored=False)
             self.v("metal4", net, sign * self.outp, self.outp_low, band[net], mirrored=False)
             self.via("via3", net, sign * self.outp, band[net], False)
         x, y = core.equaliser.pad("clkb")

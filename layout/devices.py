@@ -48,6 +48,8 @@ PAD_BESIDE = 300
 POLY_PAD = CONT + 2 * CONT_IN_POLY
 
 UP, DOWN = 1, -1
+# a gate contact over the middle of its run, for a run that is its own mirror
+MIDDLE = 2
 
 
 def nm(microns):
@@ -202,7 +204,7 @@ class Run:
         for other in others:
             if self.sides[other] == self.sides[net] and (self.ends[other] == self.ends[net] or not self._apart(net, other)):
                 raise LayoutError(f"{self.name}: the bars of {net} and {other} would meet")
-        if self.ends[net] == 0 or any(self.sides[other] != self.sides[net] for other in others):
+        if self.ends[net] in (0, MIDDLE) or any(self.sides[other] != self.sides[net] for other in others):
             return BAR_FAR
         return FINGER_END
 
@@ -226,6 +228,9 @@ class Run:
         if end == 0:
             left, right = self.shape.fingers[self.gates.index(net)]
             x = (left + right) // 2
+        elif end == MIDDLE:
+            # the contact sits on top of the bar, clear of the fingers that are carried up to it
+            return self.x + self.width // 2, self.bar_y(net) + POLY_PAD // 2
         else:
             x = -self.beside if end < 0 else self.width + self.beside
         return self.x + x, self.bar_y(net)
