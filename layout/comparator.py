@@ -48,7 +48,7 @@ WEB_GAP = 500
 # height of a bar that passes the fingers of another gate, above its run
 BAR_LEVEL = 460
 # Metal3 tracks of the logic over the well ring
-TRACK_PITCH = 520
+TRACK_PITCH = 420
 
 
 def check_range(sizes):
@@ -571,12 +571,11 @@ class Wiring:
 
 
 def logic_rows(core, risers):
-    """The logic above the switch row: its pmos inside the top of the n-well on a vdd rail of their own, its nmos above
-    the well's top ring, and every net between gates on a Metal3 track over the ring."""
+    """The logic above the switch row: its pmos inside the top of the n-well, its nmos above the well's top ring, and
+    every net between gates on a Metal3 track across both rows."""
     logic = Logic(core.size, core.layout)
-    pins = logic.pins()
     spans = {}
-    for net, x, *_ in pins:
+    for net, x, *_ in logic.pins():
         spans.setdefault(net, []).append(x)
     for net, xs in risers.items():
         for x in xs:
@@ -584,19 +583,19 @@ def logic_rows(core, risers):
             spans.setdefault(topology.mirror(net), []).append(-x)
     tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
     switch_top = core.row_switch.y + max(core.row_switch.high(), core.evaluation.height + comb_offset(core.evaluation) + COMB_HALF)
-    rail = switch_top + WIDE_SPACE + COMB_HALF
     low = min(run.reach()[1] for _, run in logic.columns)
-    y_pmos = snap(rail + COMB_HALF + WIDE_SPACE - min(low, -COMB - COMB_HALF))
+    # the gate contacts under the pmos row clear the Metal2 that lifts clk3 from the hold switches
+    y_pmos = snap(max(switch_top + WIDE_SPACE, core.hold.pad("clk3")[1] + PITCH + 500) - low)
     pmos_top = max(y_pmos + run.reach()[3] for _, run in logic.columns)
-    band = pmos_top + 300
-    y_track = {net: band + TRACK_PITCH * index for net, index in tracks.items()}
-    band_top = band + TRACK_PITCH * max(tracks.values())
-    ring = snap(max(pmos_top + WIDE_SPACE + RING // 2, (band + band_top) // 2))
+    ring = snap(pmos_top + WIDE_SPACE + RING // 2)
     below = min(run.reach()[1] for run, _ in logic.columns)
-    y_nmos = snap(max(ring + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS, band_top + 300 - below,
-                      ring + RING // 2 + WIDE_SPACE - below))
+    y_nmos = snap(max(ring + RING // 2 + NWELL_OVER_RING + WELL_TO_NMOS, ring + RING // 2 + WIDE_SPACE - below))
     logic.stand(y_pmos, y_nmos)
-    return logic, rail, ring, y_track, {net: (min(xs), max(xs)) for net, xs in spans.items()}
+    # the tracks are spread over both rows about the ring, where only the pins' own vias stand on Metal3
+    count = max(tracks.values()) + 1
+    first = ring - TRACK_PITCH * (count - 1) // 2
+    y_track = {net: snap(first + TRACK_PITCH * index) for net, index in tracks.items()}
+    return logic, ring, y_track, {net: (min(xs), max(xs)) for net, xs in spans.items()}
 
 
 def assign_tracks(spans):
@@ -614,7 +613,7 @@ def assign_tracks(spans):
     return tracks
 
 
-def logic_wiring(core, wiring, logic, rail, y_track, spans):
+def logic_wiring(core, wiring, logic, ring, y_track, spans):
     d = wiring
     for net, x, y, gate in logic.pins():
         d.via("via1", net, x, y, pad=not gate)
@@ -632,8 +631,7 @@ def logic_wiring(core, wiring, logic, rail, y_track, spans):
         for column in nmos.columns("vss"):
             d.extend(nmos, column, guard_top)
         for column in pmos.columns("vdd"):
-            d.extend(pmos, column, rail - COMB_HALF)
-    d.m1("vdd", (core.well[0], rail - COMB_HALF, core.well[2], rail + COMB_HALF))
+            d.extend(pmos, column, ring)
 
 
 def label_ports(core, wiring):
@@ -669,7 +667,7 @@ def draw(size_path):
     wiring = Wiring(core)
     risers = {"clk": (0,), "clkb": (0,), "clk3": (core.hold.pad("clk3")[0],), "clk2": (core.enable.pad("clk2")[0],),
               "outp": (wiring.outp_x(),)}
-    logic, rail, ring, y_track, spans = logic_rows(core, risers)
+    logic, ring, y_track, spans = logic_rows(core, risers)
     core.draw_devices()
     for run in logic.runs():
         run.draw(canvas, core.drawing)
@@ -683,7 +681,7 @@ def draw(size_path):
     wiring.sources()
     wiring.clocks(y_track)
     core.drawing.mirror()
-    logic_wiring(core, wiring, logic, rail, y_track, spans)
+    logic_wiring(core, wiring, logic, ring, y_track, spans)
     core.drawing.fill_areas(mirrored=False)
     label_ports(core, wiring)
     core.drawing.paint(canvas)

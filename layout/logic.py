@@ -1,27 +1,26 @@
 """The clock, enable, decision and ready logic above the core: an nmos row over a pmos row, gate by gate, with the
-nets between gates on Metal3 tracks over the well ring that separates the rows."""
+decision gate on the centre line and the nets between gates on Metal3 tracks across both rows."""
 
-from layout.devices import LayoutError, nm
-from layout.devices import DOWN, PSD_APART, PSD_MERGE, UP, Run
-
-PAD_APART = 420
+from layout.devices import DOWN, UP, LayoutError, Run, nm
 from wrasp import topology
 
-# gates left to right; each entry holds the nmos and the pmos of one column, a tuple where two devices share a run
-COLUMNS = (
-    (("M25", "M24"), ("M22", "M23")),
+# columns from the centre line outward, each the nmos and the pmos of one gate, a tuple where two devices share a run
+LEFT = (
     (("M19", "M21"), ("M18", "M20")),
-    (("M32", "M33"), ("M30", "M31")),
-    (("M37", "M36"), ("M35", "M34")),
+    (("M25", "M24"), ("M22", "M23")),
+)
+RIGHT = (
     ("M17", "M16"),
     (("M39", "M41"), ("M38", "M40")),
 )
-# the first column right of the free middle: the decision gate's two halves stand either side of it
-RIGHT = "M37_M36"
-# the centre line is left free for the clocks that come up from the core
-CENTRE = 500
-TRACK = 410
+# the decision gate's two halves as one run of each kind, a mirror image of itself
+DECISION = (("M32", "M33", "M37", "M36"), ("M30", "M31", "M35", "M34"))
 GAP = 300
+# the end strips of a double and of the decision gate leave the run beside the gate contacts, so the contacts stand
+# a Metal2 space further out
+PAD_APART = 420
+# rails and the nodes inside a stack stay in their run
+INTERNAL = ("vdd", "vss", "en1", "dna", "dnb")
 
 
 def single(sizes, layout, name, side):
@@ -53,47 +52,75 @@ def double(sizes, layout, names, side):
     right = [shared if index % 2 == 0 else far for index in range(count + 1)]
     run = Run("_".join(names), first.kind, nm(size.w) // count, nm(size.l), [first.gate] * count + [second.gate] * count,
               left + right[1:], {first.gate: side, second.gate: side}, {first.gate: -1, second.gate: 1})
-    # the end strips of a double leave the run beside the gate contacts, so the contacts stand a Metal2 space further out
     run.beside = PAD_APART
     return run.prepare(layout)
 
 
+def decision(sizes, layout, names, side):
+    """The decision gate's four devices of one kind on one diffusion across the centre line: the left half's two, then
+    their mirrors. The gates alternate, so outp has its bar on side and its contact at the left end, outn the other
+    side and the right end."""
+    devices = [topology.device(name) for name in names]
+    size = sizes[names[0]]
+    if any(sizes[name] != size for name in names):
+        raise LayoutError(f"{', '.join(names)} share a diffusion, so they must have one size")
+    if size.ng != 1:
+        raise LayoutError(f"{names[0]}: the decision gate is drawn with one finger a device, not {size.ng}")
+    first, second = devices[0], devices[1]
+    if first.drain == second.drain:
+        shared = first.drain
+    elif first.source in (second.drain, second.source):
+        shared = first.source
+    else:
+        shared = first.drain
+    outer = first.drain if shared == first.source else first.source
+    far = second.source if shared == second.drain else second.drain
+    left = [outer, shared, far]
+    strips = left + [topology.mirror(net) for net in left[::-1]][1:]
+    gates = [first.gate, second.gate, topology.mirror(second.gate), topology.mirror(first.gate)]
+    if [device.gate for device in devices] != gates or strips[1:4:2] != [shared, topology.mirror(shared)]:
+        raise LayoutError(f"{', '.join(names)} are not two halves that mirror each other")
+    run = Run("_".join(names), first.kind, nm(size.w), nm(size.l), gates, strips,
+              {first.gate: side, second.gate: -side}, {first.gate: -1, second.gate: 1})
+    run.beside = PAD_APART
+    return run.prepare(layout)
+
+
+def make(sizes, layout, names, side):
+    if isinstance(names, str):
+        return single(sizes, layout, names, side)
+    return double(sizes, layout, names, side)
+
+
 class Logic:
     def __init__(self, sizes, layout):
-        self.columns = []
-        for nmos, pmos in COLUMNS:
-            make = double if isinstance(nmos, tuple) else single
-            self.columns.append((make(sizes, layout, nmos, DOWN), make(sizes, layout, pmos, UP)))
+        self.centre = (decision(sizes, layout, DECISION[0], DOWN), decision(sizes, layout, DECISION[1], UP))
+        self.left = [(make(sizes, layout, nmos, DOWN), make(sizes, layout, pmos, UP)) for nmos, pmos in LEFT]
+        self.right = [(make(sizes, layout, nmos, DOWN), make(sizes, layout, pmos, UP)) for nmos, pmos in RIGHT]
+        self.columns = [self.centre, *self.left, *self.right]
         self._place()
 
     def _place(self):
-        """Columns from the left, each nmos above its pmos with their left gate contacts on one line, leaving the
-        centre line free."""
-        x = None
-        placed = []
-        for nmos, pmos in self.columns:
-            shift = pmos.pad(pmos.gates[0])[0] - pmos.x - (nmos.pad(nmos.gates[0])[0] - nmos.x)
-            left = min(pmos.reach()[0], nmos.reach()[0] - shift)
-            start = 0 if x is None else x + GAP - left
-            pmos.x, nmos.x = start, start + shift
-            if placed:
-                before = placed[-1][1]
-                space = pmos.x - (before.x + before.width)
-                if PSD_MERGE <= space < PSD_APART:
-                    pmos.x += PSD_APART - space
-                    nmos.x += PSD_APART - space
-            x = max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2])
-            placed.append((nmos, pmos))
-        # split at the centre: the columns from RIGHT on move right of the free middle
-        middle = next(index for index, (nmos, _) in enumerate(self.columns) if nmos.name == RIGHT)
-        left_width = max(max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2]) for nmos, pmos in self.columns[:middle])
-        shift_left = -CENTRE - left_width
-        right_start = min(min(pmos.x + pmos.reach()[0], nmos.x + nmos.reach()[0]) for nmos, pmos in self.columns[middle:])
-        shift_right = CENTRE - right_start
-        for index, (nmos, pmos) in enumerate(self.columns):
-            offset = shift_left if index < middle else shift_right
-            nmos.x += offset
-            pmos.x += offset
+        """The decision gate centred on the centre line, the other columns outward from it, each nmos above its pmos
+        with their left gate contacts on one line."""
+        for run in self.centre:
+            run.x = -run.width // 2
+        low = min(run.x + run.reach()[0] for run in self.centre) - GAP
+        high = max(run.x + run.reach()[2] for run in self.centre) + GAP
+        for nmos, pmos in self.left:
+            shift = self._shift(nmos, pmos)
+            pmos.x = low - max(pmos.reach()[2], shift + nmos.reach()[2])
+            nmos.x = pmos.x + shift
+            low = min(pmos.x + pmos.reach()[0], nmos.x + nmos.reach()[0]) - GAP
+        for nmos, pmos in self.right:
+            shift = self._shift(nmos, pmos)
+            pmos.x = high - min(pmos.reach()[0], shift + nmos.reach()[0])
+            nmos.x = pmos.x + shift
+            high = max(pmos.x + pmos.reach()[2], nmos.x + nmos.reach()[2]) + GAP
+
+    @staticmethod
+    def _shift(nmos, pmos):
+        return pmos.pad(pmos.gates[0])[0] - pmos.x - (nmos.pad(nmos.gates[0])[0] - nmos.x)
 
     def stand(self, y_pmos, y_nmos):
         for nmos, pmos in self.columns:
@@ -112,7 +139,3 @@ class Logic:
                 if net not in INTERNAL:
                     found.append((net, run.strip_x(column), run.y + run.height // 2, False))
         return found
-
-
-# rails and the nodes inside a stack stay in their run
-INTERNAL = ("vdd", "vss", "en1", "dna", "dnb")
