@@ -6,7 +6,7 @@ import pya
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from layout.devices import (DOWN, MIDDLE, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP, Canvas,  # noqa: E402
+from layout.devices import (BOTH, DOWN, MIDDLE, NWELL_OVER_RING, PSD_APART, PSD_MERGE, RING, STRIP_PAD, UP, Canvas,  # noqa: E402
                             LayoutError, Run, check_finger, contact, dummy, guard_ring, image, nm, snap, tie, well_ring)
 from layout.logic import Logic  # noqa: E402
 from layout.routing import END, WIDE_SPACE, Drawing  # noqa: E402
@@ -33,7 +33,7 @@ ROW_GAP = 500
 WELL_TO_NMOS = 350
 WELL_INSIDE = 400
 # the inner spines stand this far from the centre line; the crossings use the middle
-INNER = 1300
+INNER = 1500
 # a crossing's jogs beside the centre line
 JOG = 750
 NEAR_JOG = 300
@@ -171,6 +171,21 @@ class Core:
         run.x = -run.width // 2
         return run
 
+    def enables(self):
+        """M11 and M12, which are in parallel, as one run on the centre line under the latch pmos's vl comb: vl on
+        the middle strip, the gate bar below with a contact at each end."""
+        size = self.size["M11"]
+        if self.size["M12"] != size:
+            raise LayoutError("M11 and M12 are drawn as one run on the centre line, so they must have one size")
+        check_finger("M11", nm(size.w), size.ng)
+        count = 2 * size.ng
+        strips = ["vl" if (index - size.ng) % 2 == 0 else "vdd" for index in range(count + 1)]
+        run = Run("M11_M12", "pmos", nm(size.w) // size.ng, nm(size.l), ["clk2"] * count, strips, {"clk2": DOWN},
+                  {"clk2": BOTH})
+        run.prepare(self.layout)
+        run.x = -run.width // 2
+        return run
+
     def filler(self, name, kind, like):
         run = dummy(name, kind, like.finger, like.length, "vss" if kind == "nmos" else "vdd")
         return run.prepare(self.layout)
@@ -182,7 +197,7 @@ class Core:
         self.reset = self.resets()
         self.out_n = self.device("M27", "vop", UP, -1)
         self.out_p = self.device("M26", "vdd", UP, -1)
-        self.enable = self.device("M11", "vl", UP, -1)
+        self.enable = self.enables()
         # an odd finger count puts the extra finger of each device in the upper row; a single finger has no lower
         # row, and its gate contact stands at the inner end of the row instead of on the web
         upper, lower = pair.ng - pair.ng // 2, pair.ng // 2
@@ -199,7 +214,7 @@ class Core:
             ("upper", "pmos", self.upper)) if like}
         # the output devices and the enable switch stand beside the latch rows, inside the outer spines
         self.row_n = Row("latch_n", self.outward([self.latch_n, self.dummies["n"], self.out_n]))
-        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.enable, self.out_p]))
+        self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.out_p]))
         self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]])) if self.lower else None
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
         self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
@@ -232,8 +247,10 @@ class Core:
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
                                     self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
-        below = max(WELL_INSIDE - self.row_p.low(), WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)
+        below = max(WELL_INSIDE - min(self.row_p.low(), self.enable.reach()[1]),
+                    WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)
         self.row_p.place(snap(self.well_bottom + RING // 2 + below))
+        self.enable.y = self.row_p.y
         if self.lower:
             below = max(-self.row_lower.low(), comb_offset(self.lower) + COMB_HALF)
             self.row_lower.place(snap(self.row_p.y + self.row_p.high() + ROW_GAP + PITCH + below))
@@ -259,6 +276,7 @@ class Core:
                 image(run, topology.mirror).draw(self.canvas, self.drawing)
         self.equaliser.draw(self.canvas, self.drawing)
         self.reset.draw(self.canvas, self.drawing)
+        self.enable.draw(self.canvas, self.drawing)
         for run in self.dummies.values():
             tie(run, self.drawing)
             tie(image(run, topology.mirror), self.drawing)
@@ -292,11 +310,13 @@ class Wiring:
         top = run.y + run.height
         self.m1(net or run.strips[column], (x - 80, min(y, run.y), x + 80, max(y, top)))
 
-    def comb(self, run, net, side, reach=None, via=None):
-        """The strips of one net joined by Metal1 beside the run; returns the comb's height and its x span."""
+    def comb(self, run, net, side, reach=None, via=None, beside=None):
+        """The strips of one net joined by Metal1 beside the run, and beside the run beside too where given; returns
+        the comb's height and its x span."""
         columns = run.columns(net)
-        offset = comb_offset(run)
-        y = run.y + run.height + offset if side == UP else run.y - offset
+        runs = [run] + ([beside] if beside else [])
+        offset = comb_offset(*runs)
+        y = max(other.y + other.height for other in runs) + offset if side == UP else min(other.y for other in runs) - offset
         xs = [run.strip_x(column) for column in columns] + ([reach] if reach is not None else [])
         left, right = min(xs), max(xs)
         if right - left < 600:
@@ -412,16 +432,12 @@ class Wiring:
         self.extend(out, out.columns("vdd")[0], well_top)
         dummy = core.dummies["p"]
         self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
-        self.comb(run, "vl", UP, reach=0)
-        y, left, _ = self.comb(run, "vl", DOWN, via="left")
+        y, _, _ = self.comb(run, "vl", UP, reach=0, beside=core.enable)
         enable = core.enable
-        column = enable.columns("vl")[0]
-        self.extend(enable, column, y - COMB_HALF)
-        self.lift("vl", left, y, pad=False)
-        self.m1("vl", (enable.strip_x(column) - END, y - COMB_HALF, enable.strip_x(column) + END, y + COMB_HALF))
-        self.lift("vl", enable.strip_x(column), y, pad=False)
-        self.h("metal3", "vl", y, enable.strip_x(column), left)
-        self.extend(enable, enable.columns("vdd")[0], well_top)
+        for column in enable.columns("vl"):
+            self.extend(enable, column, y + COMB_HALF)
+        for column in enable.columns("vdd"):
+            self.extend(enable, column, well_top)
 
     def outp_x(self):
         out = self.core.out_p
@@ -549,6 +565,7 @@ class Wiring:
         self.via("via3", "clk3", x, band["clk3"])
         x, y = core.enable.pad("clk2")
         self.lift("clk2", x, y, top=4, pad=False)
+        # the contact at the other end is drawn with the mirror
         self.v("metal4", "clk2", x, y, band["clk2"])
         self.via("via3", "clk2", x, band["clk2"])
         for net, sign in (("outp", 1), ("outn", -1)):

@@ -48,8 +48,9 @@ PAD_BESIDE = 300
 POLY_PAD = CONT + 2 * CONT_IN_POLY
 
 UP, DOWN = 1, -1
-# a gate contact over the middle of its run, for a run that is its own mirror
+# a gate contact over the middle of its run, or one at each end, for a run that is its own mirror
 MIDDLE = 2
+BOTH = 3
 
 
 def nm(microns):
@@ -204,7 +205,7 @@ class Run:
         for other in others:
             if self.sides[other] == self.sides[net] and (self.ends[other] == self.ends[net] or not self._apart(net, other)):
                 raise LayoutError(f"{self.name}: the bars of {net} and {other} would meet")
-        if self.ends[net] in (0, MIDDLE) or any(self.sides[other] != self.sides[net] for other in others):
+        if self.ends[net] in (0, MIDDLE, BOTH) or any(self.sides[other] != self.sides[net] for other in others):
             return BAR_FAR
         return FINGER_END
 
@@ -231,9 +232,20 @@ class Run:
         elif end == MIDDLE:
             # the contact sits on top of the bar, clear of the fingers that are carried up to it
             return self.x + self.width // 2, self.bar_y(net) + POLY_PAD // 2
+        elif end == BOTH:
+            x = -self.beside
         else:
             x = -self.beside if end < 0 else self.width + self.beside
         return self.x + x, self.bar_y(net)
+
+    def pads(self, net):
+        """Every gate contact of one gate net."""
+        pad = self.pad(net)
+        if pad is None:
+            return []
+        if self.ends[net] == BOTH:
+            return [pad, (self.x + self.width + self.beside, pad[1])]
+        return [pad]
 
     def reach(self):
         """Lowest and highest x and y that the run draws, relative to the Activ's lower left corner."""
@@ -242,8 +254,8 @@ class Run:
         for net in self.sides:
             y = self.bar_y(net) - self.y
             low, high = min(low, y - GATE_PAD[1] // 2), max(high, y + GATE_PAD[1] // 2)
-            if self.pad(net):
-                x = self.pad(net)[0] - self.x
+            for pad in self.pads(net):
+                x = pad[0] - self.x
                 left, right = min(left, x - GATE_PAD[0] // 2), max(right, x + GATE_PAD[0] // 2)
         return left, low, right, high
 
@@ -269,9 +281,9 @@ class Run:
         offset = self._offset(net)
         centre = self.bar_y(net)
         fingers = [finger for finger, gate in zip(self.shape.fingers, self.gates) if gate == net]
-        pad = self.pad(net)
+        pads = self.pads(net)
         edges = [self.x + edge for finger in fingers for edge in finger]
-        if pad:
+        for pad in pads:
             edges += [pad[0] - POLY_PAD // 2, pad[0] + POLY_PAD // 2]
         canvas.box("poly", min(edges), centre - BAR // 2, max(edges), centre + BAR // 2)
         if offset > FINGER_END:
@@ -282,7 +294,7 @@ class Run:
                     canvas.box("poly", self.x + finger[0], self.y + high, self.x + finger[1], centre)
                 else:
                     canvas.box("poly", self.x + finger[0], centre, self.x + finger[1], self.y + low)
-        if pad:
+        for pad in pads:
             contact(canvas, drawing, net, *pad)
 
 
