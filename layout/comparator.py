@@ -32,8 +32,10 @@ COMB_HALF = 120
 ROW_GAP = 500
 WELL_TO_NMOS = 350
 WELL_INSIDE = 400
-# the inner spines stand this far from the centre line; the crossings use the middle
+# the inner spines stand at least this far from the centre line; the crossings use the middle
 INNER = 1500
+# a centre run's gate contact and the inner spine keep a Metal2 space apart
+CENTRE_CLEAR = 400
 # a crossing's jogs beside the centre line
 JOG = 750
 NEAR_JOG = 300
@@ -209,6 +211,10 @@ class Core:
         self.evaluation = self.device("M14", evaluation.source if self.size["M14"].ng % 2 else evaluation.drain, UP, -1)
         self.equaliser = self.device("M13", "sp", UP, 0)
         self.equaliser.x = -self.equaliser.width // 2
+        # the inner spines stand clear of the runs on the centre line, each a Metal2 space from their contacts
+        self.inner = max(INNER, *(max(-run.x - run.reach()[0], run.x + run.reach()[2]) + CENTRE_CLEAR
+                                  for run in (self.reset, self.enable)),
+                         max(-self.equaliser.x - self.equaliser.reach()[0], 0) - SPINE_CLEAR + UNIT_GAP)
         self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
             ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
             ("upper", "pmos", self.upper)) if like}
@@ -224,7 +230,7 @@ class Core:
 
     def outward(self, runs):
         """Runs of the left half from the centre line outward, the first with its reach at the inner spines."""
-        edge = -INNER - SPINE_CLEAR
+        edge = -self.inner - SPINE_CLEAR
         for index, run in enumerate(runs):
             left, _, right, _ = run.reach()
             if index:
@@ -246,7 +252,9 @@ class Core:
         self.row_n.place(snap(self.twist_low[-1] + ABOVE_CROSSING - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
-                                    self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2))
+                                    self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2,
+                                    self.reset.y + self.reset.reach()[3] + WIDE_SPACE + RING // 2,
+                                    self.outp_low() + STRIP_PAD[1] // 2 + WIDE_SPACE + RING // 2))
         below = max(WELL_INSIDE - min(self.row_p.low(), self.enable.reach()[1]),
                     WIDE_SPACE + comb_offset(self.latch_p) + COMB_HALF)
         self.row_p.place(snap(self.well_bottom + RING // 2 + below))
@@ -268,6 +276,34 @@ class Core:
         self.equaliser.y = self.row_switch.y
         self.reset.y = self.row_n.y
         self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch) if row]
+
+    def xp_level(self):
+        """Height of the Metal3 that joins the switches' xp strips: the middle of the shorter run, but never so low
+        that a strip pad reaches below the row, where the sp comb runs."""
+        return self.row_switch.y + max(STRIP_PAD[1] // 2, min(self.hold.height, self.evaluation.height) // 2)
+
+    def vrefp_level(self):
+        """Height of the evaluation switch's vrefp comb, clear of the xp strip pads that reach above a short run."""
+        run = self.evaluation
+        return max(run.y + run.height + comb_offset(run), self.xp_level() + STRIP_PAD[1] // 2 + WIDE_SPACE + COMB_HALF)
+
+    def outp_low(self):
+        """Height where outp leaves the output nmos for its riser, a pitch above the run."""
+        return self.out_n.y + self.out_n.height + PITCH
+
+    def out_gate_level(self):
+        """Height of the Metal3 that takes the output nmos's gate to von, above the latch's gate contacts and a pitch
+        above the outp via."""
+        return max(self.latch_n.y + self.latch_n.height + BAR_LEVEL + PITCH, self.outp_low() + PITCH)
+
+    def clk_branch(self):
+        """Height of clk's Metal3 branch from the evaluation switch's contact to the centre line, a pitch clear of
+        the xp Metal3."""
+        return max(self.evaluation.pad("clk")[1], self.xp_level() + PITCH)
+
+    def clk3_turn(self):
+        """Height where clk3 turns from Metal2 to Metal4 above the hold switch, a pitch clear of clk's branch."""
+        return max(self.hold.pad("clk3")[1], self.clk_branch()) + PITCH
 
     def draw_devices(self):
         for row in self.rows_core:
@@ -310,13 +346,14 @@ class Wiring:
         top = run.y + run.height
         self.m1(net or run.strips[column], (x - 80, min(y, run.y), x + 80, max(y, top)))
 
-    def comb(self, run, net, side, reach=None, via=None, beside=None):
-        """The strips of one net joined by Metal1 beside the run, and beside the run beside too where given; returns
-        the comb's height and its x span."""
+    def comb(self, run, net, side, reach=None, via=None, beside=None, at=None):
+        """The strips of one net joined by Metal1 beside the run, and beside the run beside too where given, at height
+        at if given; returns the comb's height and its x span."""
         columns = run.columns(net)
         runs = [run] + ([beside] if beside else [])
         offset = comb_offset(*runs)
         y = max(other.y + other.height for other in runs) + offset if side == UP else min(other.y for other in runs) - offset
+        y = y if at is None else at
         xs = [run.strip_x(column) for column in columns] + ([reach] if reach is not None else [])
         left, right = min(xs), max(xs)
         if right - left < 600:
@@ -380,7 +417,7 @@ class Wiring:
 
     def latch_rows(self):
         core = self.core
-        inner, outer = -INNER, core.outer
+        inner, outer = -core.inner, core.outer
         ring_top = core.ring_bottom + RING // 2
         well_top = core.well_bottom + RING // 2
 
@@ -403,11 +440,11 @@ class Wiring:
         self.stub("vop", *run.pad("vop"), outer, pad=False)
         if "von" in run.sides:
             self.stub("von", *run.pad("von"), inner, pad=False)
-        self.gate_up("von", core.out_n, run.y + run.height + BAR_LEVEL + PITCH, inner)
+        self.gate_up("von", core.out_n, core.out_gate_level(), inner)
         out = core.out_n
         self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
         self.outp = self.outp_x()
-        self.outp_low = out.y + out.height + PITCH
+        self.outp_low = core.outp_low()
         x = out.strip_x(out.columns("outp")[0])
         self.extend(out, out.columns("outp")[0], self.outp_low + COMB_HALF)
         self.lift("outp", x, self.outp_low)
@@ -426,9 +463,17 @@ class Wiring:
         self.vop_top = run.pad("vop")[1]
         if "von" in run.sides:
             self.stub("von", *run.pad("von"), inner, pad=False)
-        self.gate_up("von", core.out_p, core.row_p.y + core.row_p.high() + PITCH, inner)
+        gate = core.row_p.y + core.row_p.high() + PITCH
+        self.gate_up("von", core.out_p, gate, inner)
         out = core.out_p
-        self.outp_high = self.mid(out)
+        # outp leaves the output pmos a pitch clear of the Metal3 of vop and von that passes over it, on its strip
+        # or on a stub of Metal1 below it
+        passing = [run.pad("vop")[1], gate] + ([self.mid(run)] if run.columns("vop") else [])
+        lowest = well_top + RING // 2 + WIDE_SPACE + STRIP_PAD[1] // 2
+        self.outp_high = next(y for y in range(snap(max(lowest, out.y + STRIP_PAD[1] // 2 - 200)), gate + 3 * PITCH, 5)
+                              if all(abs(y - other) >= PITCH for other in passing))
+        column = out.columns("outp")[0]
+        self.extend(out, column, self.outp_high)
         self.extend(out, out.columns("vdd")[0], well_top)
         dummy = core.dummies["p"]
         self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
@@ -465,7 +510,7 @@ class Wiring:
 
     def pair_rows(self):
         core = self.core
-        inner, outer = -INNER, core.outer
+        inner, outer = -core.inner, core.outer
         run = core.lower
         if run:
             self.vop_top = self.mid(run)
@@ -495,18 +540,22 @@ class Wiring:
         self.via("via1", sp, x_sp, y, pad=False)
         self.v("metal2", sp, x_sp, y_sp, y)
         self.via("via1", sp, x_sp, y_sp, pad=False)
-        level = min(hold.y + hold.height // 2, evaluation.y + evaluation.height // 2)
+        level = core.xp_level()
         xs = [hold.strip_x(column) for column in hold.columns(xp)]
         xs += [evaluation.strip_x(column) for column in evaluation.columns(topology.device("M14").drain)]
         for x in xs:
             self.lift(xp, x, level)
         self.h("metal3", xp, level, min(xs), max(xs))
-        y, _, _ = self.comb(evaluation, vrefp, UP)
+        y, _, _ = self.comb(evaluation, vrefp, UP, at=core.vrefp_level())
         self.vrefp = y
         x, y = evaluation.pad("clk")
-        self.lift("clk", x, y, pad=False)
-        self.h("metal3", "clk", y, x, 0)
-        self.clk_high = y
+        branch = core.clk_branch()
+        self.via("via1", "clk", x, y, pad=False)
+        if branch > y:
+            self.v("metal2", "clk", x, y, branch)
+        self.via("via2", "clk", x, branch)
+        self.h("metal3", "clk", branch, x, 0)
+        self.clk_high = branch
 
     def web(self):
         """The gates of the input pair, joined where their bars face each other. M3's bar crosses the centre line
@@ -557,11 +606,14 @@ class Wiring:
         self.v("metal4", "clk", 0, self.clk_low, band["clk"], mirrored=False)
         for y in (self.clk_low, self.clk_high, band["clk"]):
             self.via("via3", "clk", 0, y, False)
+        # clk3 leaves the hold switch's contact on Metal2 and turns up a pitch above clk's branch to the evaluation
+        # switch, which passes over it on Metal3
         x, y = core.hold.pad("clk3")
+        turn = core.clk3_turn()
         self.via("via1", "clk3", x, y, pad=False)
-        self.v("metal2", "clk3", x, y, y + PITCH)
-        self.lift("clk3", x, y + PITCH, top=4, bottom=2)
-        self.v("metal4", "clk3", x, y + PITCH, band["clk3"])
+        self.v("metal2", "clk3", x, y, turn)
+        self.lift("clk3", x, turn, top=4, bottom=2)
+        self.v("metal4", "clk3", x, turn, band["clk3"])
         self.via("via3", "clk3", x, band["clk3"])
         x, y = core.enable.pad("clk2")
         self.lift("clk2", x, y, top=4, pad=False)
@@ -580,11 +632,11 @@ class Wiring:
 
     def spines(self):
         core = self.core
-        self.v("metal2", "von", -INNER, core.twist_low[3], self.von_top)
+        self.v("metal2", "von", -core.inner, core.twist_low[3], self.von_top)
         self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
         # the second crossing puts the other net on top, so that the two cancel
-        self.cross(core.twist_low[:4], "von", "vop", -INNER, core.outer)
-        self.cross(core.twist_low[4:], "vop", "von", core.outer, -INNER)
+        self.cross(core.twist_low[:4], "von", "vop", -core.inner, core.outer)
+        self.cross(core.twist_low[4:], "vop", "von", core.outer, -core.inner)
 
 
 def logic_rows(core, risers):
@@ -599,10 +651,10 @@ def logic_rows(core, risers):
             spans.setdefault(net, []).append(x)
             spans.setdefault(topology.mirror(net), []).append(-x)
     tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
-    switch_top = core.row_switch.y + max(core.row_switch.high(), core.evaluation.height + comb_offset(core.evaluation) + COMB_HALF)
+    switch_top = max(core.row_switch.y + core.row_switch.high(), core.vrefp_level() + COMB_HALF)
     low = min(run.reach()[1] for _, run in logic.columns)
     # the gate contacts under the pmos row clear the Metal2 that lifts clk3 from the hold switches
-    y_pmos = snap(max(switch_top + WIDE_SPACE, core.hold.pad("clk3")[1] + PITCH + 500) - low)
+    y_pmos = snap(max(switch_top + WIDE_SPACE, core.clk3_turn() + 500) - low)
     pmos_top = max(y_pmos + run.reach()[3] for _, run in logic.columns)
     ring = snap(pmos_top + WIDE_SPACE + RING // 2)
     below = min(run.reach()[1] for run, _ in logic.columns)
