@@ -18,7 +18,15 @@ TECHNOLOGY = "sg13g2"
 
 # the sizes that the generator draws (um)
 WIDTHS = {"input_pair": (0.5, 8), "latch_nmos": (0.5, 8), "hold_switch": (0.5, 6), "eval_switch": (0.5, 6)}
-WIDEST = 8
+# the latch pmos, reset, enable, equaliser and logic, which stand on the centre line or beside the latch rows
+OTHER_WIDEST = 2
+OTHER_LENGTHS = (0.13, 0.5)
+OTHER_FINGERS = (1, 4)
+# groups drawn as one run across the centre line, where a second finger would break the mirror
+ONE_FINGER = {
+    "equaliser": "M13 stands alone on the centre line, sp on one side and sn on the other",
+    "decision_nand": "the decision gate's four devices of a kind share one diffusion across the centre line",
+}
 LENGTHS = (0.13, 1)
 FINGERS = (1, 8)
 
@@ -58,14 +66,19 @@ def check_range(sizes):
         if group == "operating":
             continue
         key = group.split(".")[0]
-        low, high = WIDTHS.get(key, (0, WIDEST))
+        if key in ONE_FINGER and size.ng != 1:
+            raise LayoutError(f"{group}: ng = {size.ng}, but the layout draws one finger a device, because "
+                              f"{ONE_FINGER[key]}")
+        low, high = WIDTHS.get(key, (0, OTHER_WIDEST))
+        lengths = LENGTHS if key in WIDTHS else OTHER_LENGTHS
+        fingers = FINGERS if key in WIDTHS else OTHER_FINGERS
         if not low - 1e-9 <= size.w <= high + 1e-9:
             raise LayoutError(f"{group}: w = {size.w:g} um is outside the {low:g} to {high:g} um that the layout draws")
-        if not LENGTHS[0] - 1e-9 <= size.l <= LENGTHS[1] + 1e-9:
-            raise LayoutError(f"{group}: l = {size.l:g} um is outside the {LENGTHS[0]:g} to {LENGTHS[1]:g} um that the "
+        if not lengths[0] - 1e-9 <= size.l <= lengths[1] + 1e-9:
+            raise LayoutError(f"{group}: l = {size.l:g} um is outside the {lengths[0]:g} to {lengths[1]:g} um that the "
                               "layout draws")
-        if not FINGERS[0] <= size.ng <= FINGERS[1]:
-            raise LayoutError(f"{group}: ng = {size.ng} is outside the {FINGERS[0]} to {FINGERS[1]} fingers that the "
+        if not fingers[0] <= size.ng <= fingers[1]:
+            raise LayoutError(f"{group}: ng = {size.ng} is outside the {fingers[0]} to {fingers[1]} fingers that the "
                               "layout draws")
         check_finger(group, nm(size.w), size.ng)
 
@@ -188,8 +201,8 @@ class Core:
         run.x = -run.width // 2
         return run
 
-    def filler(self, name, kind, like):
-        run = dummy(name, kind, like.finger, like.length, "vss" if kind == "nmos" else "vdd")
+    def filler(self, name, kind, like, side=UP):
+        run = dummy(name, kind, like.finger, like.length, "vss" if kind == "nmos" else "vdd", side)
         return run.prepare(self.layout)
 
     def rows(self):
@@ -215,9 +228,10 @@ class Core:
         self.inner = max(INNER, *(max(-run.x - run.reach()[0], run.x + run.reach()[2]) + CENTRE_CLEAR
                                   for run in (self.reset, self.enable)),
                          max(-self.equaliser.x - self.equaliser.reach()[0], 0) - SPINE_CLEAR + UNIT_GAP)
-        self.dummies = {name: self.filler(f"dummy_{name}", kind, like) for name, kind, like in (
-            ("n", "nmos", self.latch_n), ("p", "pmos", self.latch_p), ("lower", "pmos", self.lower),
-            ("upper", "pmos", self.upper)) if like}
+        # the lower row's dummy has its contact below it, clear of the web
+        self.dummies = {name: self.filler(f"dummy_{name}", kind, like, side) for name, kind, like, side in (
+            ("n", "nmos", self.latch_n, UP), ("p", "pmos", self.latch_p, UP), ("lower", "pmos", self.lower, DOWN),
+            ("upper", "pmos", self.upper, UP)) if like}
         # the output devices and the enable switch stand beside the latch rows, inside the outer spines
         self.row_n = Row("latch_n", self.outward([self.latch_n, self.dummies["n"], self.out_n]))
         self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.out_p]))
@@ -360,8 +374,10 @@ class Wiring:
             right = left + 600 if reach is None or reach <= left else right
         for column in columns:
             self.extend(run, column, y + (COMB_HALF if side == UP else -COMB_HALF))
-        self.m1(net, (left - (END if via == "left" else 80), y - COMB_HALF, right + (END if via == "right" else 80),
-                      y + COMB_HALF))
+        # a via at the reach point, which may lie at either end, takes the comb an end cap past it
+        at_left = via == "left" or (via and reach is not None and reach < left + END)
+        at_right = via == "right" or (via and reach is not None and reach > right - END)
+        self.m1(net, (left - (END if at_left else 80), y - COMB_HALF, right + (END if at_right else 80), y + COMB_HALF))
         return y, left, right
 
     def stub(self, net, x, y, spine, pad=True):
@@ -433,8 +449,11 @@ class Wiring:
         level = self.mid(run, core.out_n)
         for column in run.columns("von"):
             self.stub("von", run.strip_x(column), level, inner)
+        # the reset's drains reach the inner spine at the latch's level, so that the stubs on the spine stay a pitch
+        # apart
         for column in reset.columns("von"):
-            self.stub("von", reset.strip_x(column), self.mid(reset), inner)
+            self.extend(reset, column, level + COMB_HALF)
+            self.stub("von", reset.strip_x(column), level, inner)
         for column in run.columns("vop"):
             self.stub("vop", run.strip_x(column), level, outer)
         self.stub("vop", *run.pad("vop"), outer, pad=False)

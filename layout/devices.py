@@ -316,15 +316,16 @@ def image(run, mirror):
     return other
 
 
-def dummy(name, kind, finger, length, rail):
-    """A lone finger with every terminal on its rail; its bar is above it, with the contact over the finger."""
-    return Run(name, kind, finger, length, [rail], [rail, rail], {rail: UP}, {rail: 0})
+def dummy(name, kind, finger, length, rail, side=UP):
+    """A lone finger with every terminal on its rail; its bar is on side, with the contact over the finger."""
+    return Run(name, kind, finger, length, [rail], [rail, rail], {rail: side}, {rail: 0})
 
 
 def tie(run, drawing):
     """Metal1 over both strips of a dummy and its gate contact."""
     x, y = run.pad(run.gates[0])
-    drawing.draw("metal1", (run.strip_x(0) - 80, run.y, run.strip_x(1) + 80, y + GATE_PAD[1] // 2), run.gates[0], False)
+    low, high = min(run.y, y - GATE_PAD[1] // 2), max(run.y + run.height, y + GATE_PAD[1] // 2)
+    drawing.draw("metal1", (run.strip_x(0) - 80, low, run.strip_x(1) + 80, high), run.gates[0], False)
 
 
 # rings
