@@ -237,7 +237,18 @@ class Core:
         self.row_p = Row("latch_p", self.outward([self.latch_p, self.dummies["p"], self.out_p]))
         self.row_lower = Row("pair_lower", self.outward([self.lower, self.dummies["lower"]])) if self.lower else None
         self.row_upper = Row("pair_upper", self.outward([self.upper, self.dummies["upper"]]))
-        self.row_switch = Row("switch", self.outward([self.hold, self.evaluation]))
+        # the switches stand in one row, or the evaluation switch in a row of its own above the hold switch where one
+        # row would be wider than every other core row
+        others = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower, self.row_upper) if row
+                     for run in row.runs)
+        together = self.outward([self.hold, self.evaluation])
+        self.folded = min(run.x + run.reach()[0] for run in together) < others
+        if self.folded:
+            self.row_switch = Row("switch", self.outward([self.hold]))
+            self.row_evaluation = Row("evaluation", self.outward([self.evaluation]))
+        else:
+            self.row_switch = Row("switch", together)
+            self.row_evaluation = None
         self.outer = min(run.x + run.reach()[0] for row in (self.row_n, self.row_p, self.row_lower, self.row_upper)
                          if row for run in row.runs)
         self.outer -= SPINE_CLEAR
@@ -287,19 +298,25 @@ class Core:
             self.twist_sources = tuple(above + CROSSING_PITCH * step for step in range(3))
             above = self.twist_sources[2] + ROW_GAP
         self.row_switch.place(snap(above + comb_offset(*self.row_switch.runs) + COMB_HALF - min(self.row_switch.low(), 0)))
+        if self.folded:
+            self.row_evaluation.place(snap(self.row_switch.y + self.row_switch.high() + ROW_GAP - self.row_evaluation.low()))
         self.equaliser.y = self.row_switch.y
         self.reset.y = self.row_n.y
-        self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch) if row]
+        self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch,
+                                          self.row_evaluation) if row]
 
-    def xp_level(self):
-        """Height of the Metal3 that joins the switches' xp strips: the middle of the shorter run, but never so low
-        that a strip pad reaches below the row, where the sp comb runs."""
-        return self.row_switch.y + max(STRIP_PAD[1] // 2, min(self.hold.height, self.evaluation.height) // 2)
+    def xp_levels(self):
+        """Heights of the Metal3 that joins the xp strips of the hold switch and of the evaluation switch: the middle
+        of the shorter run of a row, but never so low that a strip pad reaches below the row, where the sp comb runs."""
+        if self.folded:
+            return tuple(run.y + max(STRIP_PAD[1] // 2, run.height // 2) for run in (self.hold, self.evaluation))
+        level = self.row_switch.y + max(STRIP_PAD[1] // 2, min(self.hold.height, self.evaluation.height) // 2)
+        return level, level
 
     def vrefp_level(self):
         """Height of the evaluation switch's vrefp comb, clear of the xp strip pads that reach above a short run."""
         run = self.evaluation
-        return max(run.y + run.height + comb_offset(run), self.xp_level() + STRIP_PAD[1] // 2 + WIDE_SPACE + COMB_HALF)
+        return max(run.y + run.height + comb_offset(run), self.xp_levels()[1] + STRIP_PAD[1] // 2 + WIDE_SPACE + COMB_HALF)
 
     def outp_low(self):
         """Height where outp leaves the output nmos for its riser, a pitch above the run."""
@@ -313,10 +330,13 @@ class Core:
     def clk_branch(self):
         """Height of clk's Metal3 branch from the evaluation switch's contact to the centre line, a pitch clear of
         the xp Metal3."""
-        return max(self.evaluation.pad("clk")[1], self.xp_level() + PITCH)
+        return max(self.evaluation.pad("clk")[1], self.xp_levels()[1] + PITCH)
 
     def clk3_turn(self):
-        """Height where clk3 turns from Metal2 to Metal4 above the hold switch, a pitch clear of clk's branch."""
+        """Height where clk3 turns from Metal2 to Metal4 above the hold switch, a pitch clear of clk's branch; at the
+        contact itself where the evaluation switch stands in the row above."""
+        if self.folded:
+            return self.hold.pad("clk3")[1]
         return max(self.hold.pad("clk3")[1], self.clk_branch()) + PITCH
 
     def draw_devices(self):
@@ -559,12 +579,22 @@ class Wiring:
         self.via("via1", sp, x_sp, y, pad=False)
         self.v("metal2", sp, x_sp, y_sp, y)
         self.via("via1", sp, x_sp, y_sp, pad=False)
-        level = core.xp_level()
-        xs = [hold.strip_x(column) for column in hold.columns(xp)]
-        xs += [evaluation.strip_x(column) for column in evaluation.columns(topology.device("M14").drain)]
-        for x in xs:
-            self.lift(xp, x, level)
-        self.h("metal3", xp, level, min(xs), max(xs))
+        low, high = core.xp_levels()
+        below = [hold.strip_x(column) for column in hold.columns(xp)]
+        above = [evaluation.strip_x(column) for column in evaluation.columns(topology.device("M14").drain)]
+        for x in below:
+            self.lift(xp, x, low)
+        for x in above:
+            self.lift(xp, x, high)
+        if low == high:
+            self.h("metal3", xp, low, min(below + above), max(below + above))
+        else:
+            # the two rows' xp joined on Metal2 at the hold switch's outermost xp strip
+            joint = min(below)
+            self.h("metal3", xp, low, joint, max(below))
+            self.h("metal3", xp, high, min(above + [joint]), max(above + [joint]))
+            self.v("metal2", xp, joint, low, high)
+            self.via("via2", xp, joint, high)
         y, _, _ = self.comb(evaluation, vrefp, UP, at=core.vrefp_level())
         self.vrefp = y
         x, y = evaluation.pad("clk")
@@ -670,7 +700,7 @@ def logic_rows(core, risers):
             spans.setdefault(net, []).append(x)
             spans.setdefault(topology.mirror(net), []).append(-x)
     tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
-    switch_top = max(core.row_switch.y + core.row_switch.high(), core.vrefp_level() + COMB_HALF)
+    switch_top = max(max(row.y + row.high() for row in core.rows_core), core.vrefp_level() + COMB_HALF)
     low = min(run.reach()[1] for _, run in logic.columns)
     # the gate contacts under the pmos row clear the Metal2 that lifts clk3 from the hold switches
     y_pmos = snap(max(switch_top + WIDE_SPACE, core.clk3_turn() + 500) - low)

@@ -88,6 +88,15 @@ class Drawing:
         near = [other for other in self.vias if other[:2] == (cut, net) and abs(other[2] - x) < 410
                 and abs(other[3] - y) < 410]
         if near and (cut != "via1" or not pad or (cut, net, x, y) in near):
+            # the via left out is joined to the one kept by metal over both pads, which a notch would otherwise part
+            _, _, kept_x, kept_y = near[0]
+            if (kept_x, kept_y) != (x, y):
+                for layer in CUTS[cut]:
+                    if layer == "metal1" and not pad:
+                        continue
+                    width, height = STRIP_PAD if layer == "metal1" else VIA_PAD[::-1] if layer == "metal3" else VIA_PAD
+                    self.draw(layer, (min(x, kept_x) - width // 2, min(y, kept_y) - height // 2,
+                                      max(x, kept_x) + width // 2, max(y, kept_y) + height // 2), net, mirrored)
             return
         self.vias.append((cut, net, x, y))
         lower, upper = CUTS[cut]
