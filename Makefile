@@ -14,7 +14,8 @@ WRASP := PYTHONPATH=$(CURDIR) $(PYTHON) -m wrasp.cli
 # the command benches run python3 from the PATH, which must be the one with the package's dependencies
 SIGNOFF := PATH=$(CURDIR)/$(BIN):$$PATH signoff
 
-.PHONY: all install schematic netlist layout views rebuilt transient wiring datasheet test signoff pending check lock clean
+.PHONY: all install schematic netlist layout views rebuilt transient wiring floor floor-table grid datasheet test signoff \
+	pending check lock clean
 
 all: install views transient
 
@@ -56,6 +57,18 @@ transient:
 wiring: netlist layout
 	$(SIGNOFF) extract $(CONFIG) comparator
 	$(PYTHON) -m wrasp.wiring --nets build/extracted/comparator.spice
+
+# the wiring floor of every net: each device drawn alone at the committed sizes and extracted as signoff extracts it
+floor: install
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m wrasp.floor --sizes $(SIZES) -j $(CORES)
+
+# the per-finger floor table of data/floor, 128 devices drawn alone
+floor-table: install
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m wrasp.floor --table data/floor/floor.csv -j $(CORES)
+
+# drc and lvs of every point of the size grid, each in its own copy of the tree, CORES at a time
+grid: install
+	JOBS=$(CORES) scripts/grid_signoff.sh
 
 # the long form of the noise bench on the extracted layout at every corner of the limits, a run folder a corner and
 # CORES runs at a time

@@ -69,18 +69,29 @@ def check_range(sizes):
         if key in ONE_FINGER and size.ng != 1:
             raise LayoutError(f"{group}: ng = {size.ng}, but the layout draws one finger a device, because "
                               f"{ONE_FINGER[key]}")
-        low, high = WIDTHS.get(key, (0, OTHER_WIDEST))
-        lengths = LENGTHS if key in WIDTHS else OTHER_LENGTHS
-        fingers = FINGERS if key in WIDTHS else OTHER_FINGERS
-        if not low - 1e-9 <= size.w <= high + 1e-9:
-            raise LayoutError(f"{group}: w = {size.w:g} um is outside the {low:g} to {high:g} um that the layout draws")
-        if not lengths[0] - 1e-9 <= size.l <= lengths[1] + 1e-9:
-            raise LayoutError(f"{group}: l = {size.l:g} um is outside the {lengths[0]:g} to {lengths[1]:g} um that the "
-                              "layout draws")
-        if not fingers[0] <= size.ng <= fingers[1]:
-            raise LayoutError(f"{group}: ng = {size.ng} is outside the {fingers[0]} to {fingers[1]} fingers that the "
-                              "layout draws")
-        check_finger(group, nm(size.w), size.ng)
+        if key in WIDTHS:
+            check_size(group, size, WIDTHS[key], LENGTHS, FINGERS)
+        else:
+            check_size(group, size, (0, OTHER_WIDEST), OTHER_LENGTHS, OTHER_FINGERS)
+
+
+def check_device(name, size):
+    """A device drawn alone, held to the widest range of any group."""
+    check_size(name, size, (min(low for low, _ in WIDTHS.values()), max(high for _, high in WIDTHS.values())), LENGTHS,
+               FINGERS)
+
+
+def check_size(group, size, widths, lengths, fingers):
+    low, high = widths
+    if not low - 1e-9 <= size.w <= high + 1e-9:
+        raise LayoutError(f"{group}: w = {size.w:g} um is outside the {low:g} to {high:g} um that the layout draws")
+    if not lengths[0] - 1e-9 <= size.l <= lengths[1] + 1e-9:
+        raise LayoutError(f"{group}: l = {size.l:g} um is outside the {lengths[0]:g} to {lengths[1]:g} um that the "
+                          "layout draws")
+    if not fingers[0] <= size.ng <= fingers[1]:
+        raise LayoutError(f"{group}: ng = {size.ng} is outside the {fingers[0]} to {fingers[1]} fingers that the "
+                          "layout draws")
+    check_finger(group, nm(size.w), size.ng)
 
 
 def partner(name):

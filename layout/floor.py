@@ -9,7 +9,7 @@ import pya
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from layout.comparator import check_range  # noqa: E402
+from layout.comparator import check_device, check_range  # noqa: E402
 from layout.devices import BAR, CONT, PSD_OVER_RING, STRIP_PAD, UP, Canvas, LayoutError, Run, nm  # noqa: E402
 from wrasp import sizes as sizes_file  # noqa: E402
 from wrasp import topology  # noqa: E402
@@ -194,7 +194,7 @@ def plan_parts(plan_path):
         if not all(isinstance(entry[key], (int, float)) and not isinstance(entry[key], bool) for key in NUMBERS):
             raise LayoutError(f"{plan_path}: cell {entry['name']} needs numbers for w, l and ng")
         size = sizes_file.Size(float(entry["w"]), float(entry["l"]), int(entry["ng"]))
-        check_range({entry["name"]: size})
+        check_device(entry["name"], size)
         parts.append(Part(entry["name"], entry["kind"], size, entry["drain"], entry["gate"], entry["source"],
                           entry["bulk"]))
     if not parts:
