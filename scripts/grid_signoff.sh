@@ -1,6 +1,6 @@
 #!/bin/bash
-# DRC and LVS of the size points of the layout grid (tests/grid.py), or of the points named, each built in its own
-# copy of the working tree under build/grid; JOBS points run at a time (default 2)
+# DRC and LVS of the size points inside the layout generator's range (tests/grid.py --inside), or of the points
+# named, each built in its own copy of the working tree under build/grid; JOBS points run at a time (default 2)
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -33,13 +33,14 @@ export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 # points to run
 known=$(cd "$root" && python3 tests/grid.py)
+inside=$(cd "$root" && python3 tests/grid.py --inside)
 if [ $# -gt 0 ]; then
     for name in "$@"; do
         printf '%s\n' "$known" | grep -qx -- "$name" || { echo "grid_signoff.sh: no grid point '$name'" >&2; exit 2; }
     done
     points=$(printf '%s\n' "$@")
 else
-    points=$known
+    points=$inside
 fi
 
 # one snapshot of the working tree for the whole run, since the tree holds uncommitted work that changes meanwhile

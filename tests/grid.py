@@ -20,6 +20,16 @@ COMMAND = "python3 tests/grid.py"
 
 KINDS = ("pmos", "nmos")
 
+# points whose sizes leave the range that the layout generator states (doc/comparator.rst, section Layout), with the
+# start of its refusal
+OUTSIDE = {
+    "side_wide": "equaliser: ng = 2, but the layout draws one finger a device",
+    "side_narrow": "equaliser: ng = 2, but the layout draws one finger a device",
+    "side_odd": "equaliser: ng = 3, but the layout draws one finger a device",
+    "logic_wide": "decision_nand.pmos: ng = 2, but the layout draws one finger a device",
+    "every_group": "decision_nand.pmos: ng = 2, but the layout draws one finger a device",
+}
+
 # keys of a point that name no group, the last kept from the review's draw
 NAME = "name"
 FILE = "file"
@@ -189,10 +199,13 @@ def main(arguments):
     if not arguments:
         print("\n".join(point.name for point in points))
         return 0
+    if arguments == ["--inside"]:
+        print("\n".join(point.name for point in points if point.name not in OUTSIDE))
+        return 0
     found = {point.name: point for point in points}
     if len(arguments) != 1 or arguments[0] not in found:
         sys.stderr.write(f"tests/grid.py: no grid point {' '.join(arguments)!r} (without a name, the names are "
-                         "listed)\n")
+                         "listed, and with --inside those inside the generator's range)\n")
         return 2
     sys.stdout.write(found[arguments[0]].text)
     return 0

@@ -5,21 +5,12 @@ import sys
 import tomllib
 
 import pytest
-from grid import BASE, GridError, grid, read_points
+from grid import BASE, OUTSIDE, GridError, grid, read_points
 from layouts import ROOT, environment, generate, klayout_path
 
 from wrasp import sizes as sizes_file
 from wrasp import topology
 
-# points whose sizes leave the range that the generator states (doc/comparator.rst, section Layout), with the start
-# of its refusal
-OUTSIDE = {
-    "side_wide": "equaliser: ng = 2, but the layout draws one finger a device",
-    "side_narrow": "equaliser: ng = 2, but the layout draws one finger a device",
-    "side_odd": "equaliser: ng = 3, but the layout draws one finger a device",
-    "logic_wide": "decision_nand.pmos: ng = 2, but the layout draws one finger a device",
-    "every_group": "decision_nand.pmos: ng = 2, but the layout draws one finger a device",
-}
 # points inside the range that the generator cannot draw yet
 REFUSED = {}
 
@@ -135,6 +126,13 @@ def test_draw_lines_are_read_or_refused(text, words):
         return
     with pytest.raises(DrawError, match=words):
         read_draws(text, ["a", "b"])
+
+
+def test_command_lists_the_points_inside_the_range():
+    run = subprocess.run([sys.executable, "tests/grid.py", "--inside"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == [point.name for point in POINTS if point.name not in OUTSIDE]
 
 
 def test_every_point_outside_the_range_is_a_grid_point():
