@@ -492,13 +492,15 @@ class Wiring:
             self.stub("von", *run.pad("von"), inner, pad=False)
         self.gate_up("von", core.out_n, core.out_gate_level(), inner)
         out = core.out_n
-        self.stub("vop", out.strip_x(out.columns("vop")[0]), level, outer)
+        for column in out.columns("vop"):
+            self.stub("vop", out.strip_x(column), level, outer)
         self.outp = self.outp_x()
         self.outp_low = core.outp_low()
-        x = out.strip_x(out.columns("outp")[0])
-        self.extend(out, out.columns("outp")[0], self.outp_low + COMB_HALF)
-        self.lift("outp", x, self.outp_low)
-        self.h("metal3", "outp", self.outp_low, x, self.outp)
+        xs = [out.strip_x(column) for column in out.columns("outp")]
+        for column, x in zip(out.columns("outp"), xs):
+            self.extend(out, column, self.outp_low + COMB_HALF)
+            self.lift("outp", x, self.outp_low)
+        self.h("metal3", "outp", self.outp_low, min(xs + [self.outp]), max(xs + [self.outp]))
         x, y = reset.pad("clk")
         self.lift("clk", x, y, pad=False, mirrored=False)
         self.clk_low = y
@@ -522,9 +524,15 @@ class Wiring:
         lowest = well_top + RING // 2 + WIDE_SPACE + STRIP_PAD[1] // 2
         self.outp_high = next(y for y in range(snap(max(lowest, out.y + STRIP_PAD[1] // 2 - 200)), gate + 3 * PITCH, 5)
                               if all(abs(y - other) >= PITCH for other in passing))
-        column = out.columns("outp")[0]
-        self.extend(out, column, self.outp_high)
-        self.extend(out, out.columns("vdd")[0], well_top)
+        xs = [out.strip_x(column) for column in out.columns("outp")]
+        for column, x in zip(out.columns("outp"), xs):
+            self.extend(out, column, self.outp_high)
+            if x != self.outp:
+                self.lift("outp", x, self.outp_high)
+        if len(xs) > 1:
+            self.h("metal3", "outp", self.outp_high, min(xs), max(xs))
+        for column in out.columns("vdd"):
+            self.extend(out, column, well_top)
         dummy = core.dummies["p"]
         self.m1("vdd", (dummy.strip_x(0) - 80, well_top, dummy.strip_x(1) + 80, dummy.y))
         y, _, _ = self.comb(run, "vl", UP, reach=0, beside=core.enable)
@@ -711,7 +719,8 @@ def logic_rows(core, risers):
             spans.setdefault(net, []).append(x)
             spans.setdefault(topology.mirror(net), []).append(-x)
     tracks = assign_tracks({net: (min(xs), max(xs)) for net, xs in spans.items()})
-    switch_top = max(max(row.y + row.high() for row in core.rows_core), core.vrefp_level() + COMB_HALF)
+    switch_top = max(max(row.y + row.high() for row in core.rows_core), core.vrefp_level() + COMB_HALF,
+                     core.equaliser.y + core.equaliser.reach()[3])
     low = min(run.reach()[1] for _, run in logic.columns)
     # the gate contacts under the pmos row clear the Metal2 that lifts clk3 from the hold switches
     y_pmos = snap(max(switch_top + WIDE_SPACE, core.clk3_turn() + 500) - low)

@@ -168,3 +168,14 @@ enable_nand = { pmos = { w = 0.9, l = 0.13, ng = 3 }, nmos = { w = 0.9, l = 0.13
 output = { pmos = { w = 0.9, l = 0.13, ng = 3 }, nmos = { w = 1.2, l = 0.13, ng = 3 } }
 decision_nand = { pmos = { w = 0.4, l = 0.13, ng = 2 }, nmos = { w = 0.6, l = 0.13, ng = 2 } }
 ready_buffer = { pmos = { w = 0.6, l = 0.25, ng = 2 }, nmos = { w = 0.3, l = 0.25, ng = 1 } }
+
+# the other groups at the top of their range
+[[point]]
+name = "other_limits"
+latch_pmos = { w = 2.0, l = 0.5, ng = 4 }
+reset = { w = 2.0, l = 0.5, ng = 4 }
+latch_enable = { w = 2.0, l = 0.5, ng = 4 }
+equaliser = { w = 2.0, l = 0.5, ng = 1 }
+clock_inverter = { pmos = { w = 2.0, l = 0.5, ng = 4 }, nmos = { w = 2.0, l = 0.5, ng = 4 } }
+decision_nand = { pmos = { w = 2.0, l = 0.5, ng = 1 }, nmos = { w = 2.0, l = 0.5, ng = 1 } }
+output = { pmos = { w = 2.0, l = 0.5, ng = 4 }, nmos = { w = 2.0, l = 0.5, ng = 4 } }
