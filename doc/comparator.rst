@@ -202,33 +202,47 @@ The delay measures are the bench's may_fail, so a comparator that never decides 
 Layout
 ------
 
-layout/comparator.py draws the cell in KLayout from sizes.toml and the connection table in wrasp/topology.py, with every transistor a SG13_dev PCell. The core is drawn for its left half and mirrored about the vertical centre line, with each net of the left half drawn again on its mirror (von and vop, sp and sn, xp and xn, outp and outn exchanged, every other net its own). Only the crossings at the centre line and the clock on it are drawn once. The rows are stacked without routing channels, and Metal3 runs over the devices where a net must leave its row.
+layout/comparator.py draws the cell in KLayout from sizes.toml and the connection table in wrasp/topology.py, with every transistor a SG13_dev PCell. The core is drawn for its left half and mirrored about the vertical centre line, with each net of the left half drawn again on its mirror (von and vop, sp and sn, xp and xn, outp and outn exchanged, every other net its own). The runs that stand on the centre line (the reset devices, the latch enables, the equaliser and the decision gate) are each their own mirror and are drawn once, and so are the crossings and the clocks on the centre line. The rows are stacked without routing channels, and Metal3 runs over the devices where a net must leave its row. The cell is as wide as its widest row, with the output devices beside the latch rows that they read and inside the outer spines, and the logic in one pair of rows above the switches.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (bottom to top)
+     - On the centre line
      - Left half, from the centre line outward
+   * - crossings of von and vop
+     - two crossings on eight Metal3 tracks
+     - the lanes to the spines
    * - latch NMOS
-     - M7, M1 and M2 on one diffusion, dummy, M27 outside the latch pair
+     - M7 and M8 on one diffusion, sources shared in the middle
+     - M1 and M2 on one diffusion, dummy, M27
    * - latch PMOS
-     - M5 and M6 on one diffusion, dummy, M26 outside the latch pair, then M11
+     - M11 and M12 on one diffusion, vl in the middle
+     - M5 and M6 on one diffusion, dummy, M26
    * - input pair, lower
+     -
      - M4, dummy
    * - input pair, upper
+     -
      - M3, dummy
    * - switches
-     - M13 on the centre line, M9, M14
-   * - logic, PMOS and NMOS
-     - a column for each gate (NMOS over PMOS), the decision NAND's two halves either side of the centre line
+     - M13
+     - M9, M14 (or M9 alone, with M14 in a row of its own above it, where one row would be the widest of the core)
+   * - logic PMOS and NMOS
+     - the decision gate, its four devices of each kind on one diffusion
+     - the enable delay (M18 to M21) and the enable NAND (M22 to M25); on the right the clock inverter (M16, M17) and the ready buffer (M38 to M41)
 
-The input pair is a cross quad. M3 takes the upper left and the lower right quarters and M4 the other two, each quarter half of the device's fingers, with a dummy at each end of both rows, so an even finger count is a common centroid. An odd count puts the extra finger of each device in the upper row, which leaves the two devices mirror images of each other but their centroids apart by a fraction of a finger pitch, and a single finger has no lower row at all. The mirror exchanges M3 and M4, so no split of 1 or 5 fingers a device can put both centroids on the centre line, and the sizer is expected to choose even counts. The gates of the pair face each other between its two rows. M3's bar crosses the centre line in poly, and M4's is bridged over it in Metal1. Each latch pair is one diffusion a side, the outer device's fingers beside the inner one's with their sources shared, and each gate has its bar on its own side with its contact at the end nearer its net, with a dummy beyond the outer end.
+The input pair is a cross quad. M3 takes the upper left and the lower right quarters and M4 the other two, each quarter half of the device's fingers, with a dummy at each end of both rows, so an even finger count is a common centroid. An odd count puts the extra finger of each device in the upper row, which leaves the two devices mirror images of each other but their centroids apart by a fraction of a finger pitch, and a single finger has no lower row at all. The mirror exchanges M3 and M4, so no split of 1 or 5 fingers a device can put both centroids on the centre line, and the sizer is expected to choose even counts. The gates of the pair face each other between its two rows. M3's bar crosses the centre line in poly, and M4's is bridged over it in Metal1. The lower row's dummies have their gate contacts below them, clear of that web. Each latch pair is one diffusion a side, the outer device's fingers beside the inner one's with their sources shared, and each gate has its bar on its own side with its contact at the end nearer its net, with a dummy beyond the outer end.
 
-Each latch node has a Metal2 spine in each half. The spine of the node whose drains lie nearer the centre line stands beside it, and the other stands just outside the latch pairs, and every pin reaches its spine on a Metal3 stub. The two halves of von and vop cross once, at the centre line below the latch NMOS, on four Metal3 tracks. von drops from the top track to the second on Metal2 0.3 um left of the centre line, under vop's piece on the third track, and on to the bottom track 0.75 um right of it. vop climbs from the bottom track to the third 0.75 um left of the centre line, and to the top one 0.3 um right of it. Each net has one Metal2 jog of two pitches and one of a pitch, so both have the same Metal2, Metal3 and line ends, and they differ only in the track of the middle piece and in which net lies on top where they cross. Their lanes run side by side only over the 0.55 um between the inner spine and the crossing, three tracks apart, and no vss line is drawn between them. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two. clk runs down the centre line on Metal4 from the logic to the reset devices, with a Metal3 branch to each pair of switches that it drives. clk2, clk3, outp and outn climb to the logic on Metal4 from their devices, and the nets of the logic run on Metal3 tracks over the top of the n-well ring. clk2 and clk3 therefore rise in each half at the device they drive and meet on their track over the ring, rather than being fed from the centre line, which carries clk on Metal4 and clkb on Metal2. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well. Every port is labelled on its metal in the top cell.
+Devices in parallel or with a shared source that meet at the centre line share one diffusion across it: M7 and M8 with vss in the middle and one gate contact on top of their bar where clk comes down the centre line, M11 and M12 with vl in the middle under the latch PMOS's vl comb and a gate contact at each end of their bar, and the decision gate, whose NMOS (M32, M33, M37, M36) and PMOS (M30, M31, M35, M34) each form one run of four fingers with outp and outn alternating. Devices in series keep runs of their own, so no node is left in islands of one strip (design review finding F1). The logic's other gates stand outward from the decision gate, each NMOS above its PMOS, and two devices of a gate share their run where they have one size.
+
+Each latch node has a Metal2 spine in each half. The inner spine stands at least 1.5 um from the centre line and clear of the runs on it, the outer one just outside the latch rows and the input pair, and every pin reaches its spine on a Metal3 stub. The halves of von and vop cross twice at the centre line below the latch NMOS, each crossing on four Metal3 tracks 420 nm apart, and the second crossing puts the other net on top (design review finding F3). In each crossing the net from the top track drops to the second on Metal2 0.3 um left of the centre line, under the other net's piece on the third track, and on to the bottom track 0.75 um right of it, while the other net climbs from the bottom track to the third 0.75 um left of the centre line and to the top one 0.3 um right of it, so both have the same Metal2, Metal3 and line ends. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two.
+
+clk runs down the centre line on Metal4 from the logic to the reset devices' contact, with a Metal3 branch to the contact of each evaluation switch, a pitch clear of the xp Metal3. clk2 climbs from the two contacts of the latch enables on Metal4, clk3 from each hold switch (on Metal2 to a pitch above clk's branch, then Metal4), and outp and outn from their output devices, each to its track in the logic. The nets of the logic run on Metal3 tracks spread over both logic rows about the n-well's upper ring, where the only Metal3 is that of the pins' own vias. clkb climbs from the equaliser on Metal2 on the centre line. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well, which is one rectangle from the latch PMOS row to the logic PMOS row. Every port is labelled on its metal in the top cell.
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
 
-The generator draws the sizes that the delay-energy front sweeps, and refuses others with a message that names the group.
+The generator draws the sizes below and refuses others with a message that names the group.
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +263,18 @@ The generator draws the sizes that the delay-energy front sweeps, and refuses ot
      - 0.5 to 6 um
      - 0.13 to 1 um
      - 1 to 8
+   * - equaliser, decision_nand
+     - up to 2 um
+     - 0.13 to 0.5 um
+     - 1
    * - every other group
-     - up to 8 um
-     - 0.13 to 1 um
-     - 1 to 8
+     - up to 2 um
+     - 0.13 to 0.5 um
+     - 1 to 4
 
-A finger that the width cannot be split into on the 5 nm grid is refused, and so is a finger under 0.3 um that is not a multiple of 10 nm, for which the kit's PCell draws its strips without contacts (tests/test_layout.py).
+The equaliser and the decision gate take one finger a device because each is one run across the centre line: a second finger of M13 would put sp on both sides of it, and the decision gate's devices in series cannot keep a strip of their own for each device and the mirror at once. The other groups outside the core were held to 2 um, 0.5 um and 4 fingers, the range that the size grid covers (below), where the earlier statement of 8 um, 1 um and 8 fingers had never been drawn. A finger that the width cannot be split into on the 5 nm grid is refused, and so is a finger under 0.3 um that is not a multiple of 10 nm, for which the kit's PCell draws its strips without contacts (tests/test_layout.py).
+
+The size grid holds 35 points: the twelve of the review's random draw of the earlier range (tests/fixtures/layout-draw-2026-12-26.toml), the three size points of tests/cases, and twenty of tests/cases/size_grid.toml that span every core group's width, length and finger count (0.5 um and the top of the range, 0.13 and 1 um, 1 to 8 fingers, odd counts included) and touch every other group at three sizes or more, with one point at the top of the other groups' range. tests/test_grid.py draws every point in one KLayout run and asserts that each point inside the range is drawn and that the five points whose equaliser or decision gate has more than one finger are refused with that reason (tests/grid.py, OUTSIDE). ``make grid`` runs ``signoff run signoff/comparator.toml --only drc,lvs`` at every point inside the range, each in a copy of the tree with the point's sizes after ``make views``.
 
 Wiring
 ------
@@ -288,51 +308,117 @@ Every femtofarad of wiring on a latch node or a clock costs delay and energy at 
 
 The totals alone do not bound the systematic offset. 25 aF from von to clk against 25 aF from vop to clkb leaves the two totals equal, yet moved the flip point by -2.97 mV at tt on the schematic (metastable bench, tests/test_wiring.py), while 25 aF from von to vss alone moved it by -0.77 mV in a run of the same bench. A clock and its complement inject charge of opposite sign, so each neighbour is compared with its mirror. The goal wiring_sum_error_fF holds the bench's own sum within 0.1 fF of signoff's comparator.wiring_fF in every run.
 
-The present layout (commit 920f529) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) did, with less wiring on every budgeted net. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, and the present layout's from the same command on commit 920f529. `make wiring` gives the same figures.
+The compact layout (commit 8214e40) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) and the mirror layout (commit 920f529) did. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, the mirror layout's from the same command on commit 920f529, and the compact layout's from `make wiring` on commit 8214e40, which the wiring bench of the signoff run of that commit repeats (section Datasheet). Each figure of a net counts its capacitors to every other net, and one between two signal nets counts on both.
+
+The floor is the wiring that the kit's PCells carry by themselves (design review finding F4). ``make floor`` draws each of the 41 devices alone at its committed size in a cell of its own (layout/floor.py), with its gate fingers on one bar and one contact, its sources and its drains each joined by a Metal1 comb, its bulk on a tap and its terminals on the design's nets, extracts each as signoff extracts the comparator (`signoff extract`, Magic, capacitance only) and sums every capacitor onto the nets that its ends take (wrasp/floor.py). The figures below are from ``make floor`` on commit 8214e40. A net's wiring less its floor is what the routing adds, 38.9 fF in all, of which 8.3 fF on each latch node.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
+     - Floor
      - First layout
-     - Present layout
+     - Mirror layout
+     - Compact layout
      - Budget
    * - every net together
+     - 19.33 fF
      - 70.77 fF
      - 63.52 fF
+     - 58.22 fF
      - 15 fF
    * - von, vop
+     - 2.28 fF each
      - 11.135 fF, 11.138 fF
      - 10.878 fF, 10.873 fF
+     - 10.626 fF, 10.603 fF
      - 2 fF each
    * - between von and vop
+     - 0.07 fF
      - 5.73 fF
      - 3.75 fF
+     - 3.94 fF
      - 0.3 fF
    * - difference of von and vop
+     - 0
      - 3.8 aF
      - 5.1 aF
+     - 23.3 aF
      - 25 aF
    * - von to a net against vop to its mirror, largest
+     - 0
      - 8.17 aF (vl)
      - 20.7 aF (vss)
+     - 16.6 aF (vss)
      - 5 aF
    * - clk, clk2, clk3
+     - 1.63 fF, 0.76 fF, 1.67 fF
      - 9.41 fF, 8.58 fF, 9.77 fF
      - 7.44 fF, 7.41 fF, 6.91 fF
+     - 6.43 fF, 8.21 fF, 6.46 fF
      - 2 fF each
    * - outp, outn
+     - 1.07 fF each
      - 5.93 fF, 7.48 fF
      - 6.84 fF, 6.32 fF
+     - 4.66 fF, 4.91 fF
      -
    * - sp, sn
+     - 1.31 fF, 1.32 fF
      - 5.95 fF each
      - 3.75 fF, 3.74 fF
+     - 3.99 fF each
      -
    * - clkb
+     - 1.29 fF
      - 5.82 fF
      - 4.76 fF
+     - 5.80 fF
      -
+   * - vl
+     - 0.54 fF
+     -
+     - 4.98 fF
+     - 1.37 fF
+     -
+   * - clkd, clkbd
+     - 0.60 fF each
+     -
+     - 1.75 fF, 3.05 fF
+     - 2.27 fF, 2.88 fF
+     -
+   * - clk3b, rdy
+     - 0.61 fF, 0.16 fF
+     -
+     - 2.66 fF, 1.11 fF
+     - 1.94 fF, 0.88 fF
+     -
+   * - xp, xn
+     - 1.04 fF each
+     -
+     - 1.38 fF each
+     - 1.40 fF each
+     -
+   * - inp, inn
+     - 0.80 fF each
+     -
+     - 1.54 fF, 1.52 fF
+     - 1.59 fF, 1.57 fF
+     -
+   * - vrefp, vrefn
+     - 0.66 fF each
+     -
+     - 0.63 fF each
+     - 0.53 fF each
+     -
+   * - vdd, vss
+     - 9.57 fF, 6.34 fF
+     -
+     - 22.41 fF, 14.69 fF
+     - 20.61 fF, 13.37 fF
+     -
+
+The floor alone puts 2.28 fF on each latch node, over the 2 fF rows before any wire. Of it, M3 and M4 carry 0.68 fF each, M2 and M1 0.43 fF, and each single-finger gate about 0.22 fF, mostly from its poly bar and contact to the substrate or the well. The floor between von and vop is 0.07 fF, so the 3.94 fF between them is routing: a second crossing added 0.96 fF to it (floorplans 6 and 7, section Layouts tried). data/floor/floor.csv keeps the floor of one finger for the sizer, for each kind, each length of the device tables and finger widths of 0.3, 0.5, 1 and 1.5 um, as half the difference between five and three fingers so that the tap, the gate contact and the comb ends drop out (``make floor-table``). One strip pair was held against a hand estimate: a single 4/0.13 um NMOS finger, whose source and drain strips face each other 0.35 um apart over 4 um, gives 392 aF by the Metal1 sidewall term of the kit's Magic technology file (section extract, 28.735 aF/um at an offset of -0.057 um) and 409 aF extracted (tests/test_floor.py). The floor of a net agrees with the wiring bench's reading of the same extraction within 1 aF.
 
 The rows that the present layout misses stand in signoff/pending with its figures. The largest neighbour difference is worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of +0.08 to +0.10 mV, against +0.03 to +0.05 mV on the first layout and -0.58 to -0.90 mV on attempt 4.
 
@@ -357,7 +443,7 @@ The cost of the wiring is nearly a fixed amount for each femtofarad. With the ex
 Layouts tried
 -------------
 
-The present generator is the fifth of five mirror-floorplan attempts. Attempts 1 to 4 were each measured with `make wiring` on their own commit (with the generator then at layout/mirror/comparator.py, built by ``make wiring GENERATOR=layout/mirror/comparator.py``) and were DRC and LVS clean by ``signoff run signoff/comparator.toml --only drc,lvs`` on the same GDS. Attempt 4 is also given as it stood once it drew the whole size range, from `signoff run signoff/comparator.toml` on commit 675a296, and attempt 5 from the same command on commit 920f529. The first layout is the channel router of commit 3be9b31.
+The present generator is the compact floorplan, the sixth to eleventh attempts, which followed five mirror-floorplan attempts. Attempts 1 to 4 were each measured with `make wiring` on their own commit (with the generator then at layout/mirror/comparator.py, built by ``make wiring GENERATOR=layout/mirror/comparator.py``) and were DRC and LVS clean by ``signoff run signoff/comparator.toml --only drc,lvs`` on the same GDS. Attempt 4 is also given as it stood once it drew the whole size range, from `signoff run signoff/comparator.toml` on commit 675a296, and attempt 5 from the same command on commit 920f529. The first layout is the channel router of commit 3be9b31.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +511,7 @@ The present generator is the fifth of five mirror-floorplan attempts. Attempts 1
      - 56.1 aF
      - 7.52, 7.40, 6.91 fF
      - 598.5 um2
-   * - 5 (present): as 4, with the latch nodes crossing on four tracks and clk ending above the crossing
+   * - 5 (mirror layout): as 4, with the latch nodes crossing on four tracks and clk ending above the crossing
      - 920f529
      - 63.52 fF
      - 10.88, 10.87 fF
@@ -434,10 +520,68 @@ The present generator is the fifth of five mirror-floorplan attempts. Attempts 1
      - 20.7 aF
      - 7.44, 7.41, 6.91 fF
      - 595.9 um2
+   * - 6: output devices and the enable switch beside the latch rows inside the outer spines, logic in six columns
+     - 12538f7
+     - 64.12 fF
+     - 10.64, 10.64 fF
+     - 2.87 fF
+     - 1.0 aF
+     - 15.2 aF
+     - 7.26, 7.39, 7.28 fF
+     - 486.4 um2
+   * - 7: as 6, with a second crossing that puts the other net on top
+     - 8c2bbec
+     - 65.91 fF
+     - 12.03, 12.01 fF
+     - 3.83 fF
+     - 19.7 aF
+     - 10.1 aF
+     - 7.16, 7.39, 7.28 fF
+     - 530.6 um2
+   * - 8: as 7, with M7 and M8 as one run on the centre line
+     - ba1ec42
+     - 65.60 fF
+     - 11.32, 11.30 fF
+     - 4.09 fF
+     - 22.2 aF
+     - 15.6 aF
+     - 5.99, 9.67, 7.41 fF
+     - 522.1 um2
+   * - 9: as 8, with the decision gate on the centre line of the logic and the logic's tracks across both its rows
+     - 190976e
+     - 61.08 fF
+     - 11.37, 11.35 fF
+     - 4.09 fF
+     - 21.0 aF
+     - 14.7 aF
+     - 5.83, 10.15, 5.73 fF
+     - 427.2 um2
+   * - 10: as 9, with M11 and M12 as one run on the centre line
+     - 6f88ab5
+     - 58.10 fF
+     - 10.67, 10.65 fF
+     - 3.98 fF
+     - 23.2 aF
+     - 16.5 aF
+     - 6.38, 8.20, 6.45 fF
+     - 427.8 um2
+   * - 11 (present): as 10, drawing the size grid, with the evaluation switch in a row of its own where one switch row would be the widest
+     - 8214e40
+     - 58.22 fF
+     - 10.63, 10.60 fF
+     - 3.94 fF
+     - 23.3 aF
+     - 16.6 aF
+     - 6.43, 8.21, 6.46 fF
+     - 431.3 um2
 
 Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF. Attempt 5 came of finding where attempt 4's neighbour difference arose (next paragraph). It crosses the latch nodes on four tracks 420 nm apart, with equal Metal2 jogs on both nets, lowers the tracks onto the guard ring and stops clk at the reset devices, which cut the neighbour difference to 20.7 aF, the difference of von and vop to 5.1 aF and the area by 2.6 um2.
 
-No layout is within the budgets, and what holds each figure is the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench reads the flip point that these differences move as +0.09 to +0.16 mV at the five corners (section Datasheet).
+Attempts 6 to 11 are the compact floorplan (design review, section Compact floorplan). Each was measured in a clone of its own commit with `make wiring` and ``signoff run signoff/comparator.toml --only drc,lvs``, and each was DRC and LVS clean. Attempt 6 brought the output devices and the enable switch in from outside the outer spines, so that the outer spine stands just outside the latch NMOS row, and regrouped the logic into six columns about the centre line, the enable delay's and the ready buffer's two stages each on one diffusion, which cut the area by 110 um2 at about the same wiring. Attempt 7 added the second crossing of the latch nodes, stacked on the first with the other net on top (design review finding F3). It cut the largest neighbour difference from 15.2 to 10.1 aF but cost 1.4 fF on each latch node and 44 um2, and the two crossings stand in different surroundings (the guard ring below the first, the latch NMOS above the second), so the difference of the totals rose from 1.0 to 19.7 aF. Two other places for the second crossing were drawn on the working tree of this attempt and left out: drawn as the vertical mirror of the first crossing, it gave 531.0 um2, 36.3 aF between the totals and 45.1 aF to clk, and run over the n-well's lower ring between the latch rows, 423.9 um2, 7.0 aF and 23.7 aF (to vss). Attempt 8 drew M7 and M8 as one run on the centre line under clk's Metal4, which took 1.2 fF off clk and the Metal3 branch to the reset devices out of the crossings' surroundings. Attempt 9 put the decision gate on the centre line of the logic, four devices of each kind on one diffusion, and spread the logic's tracks over both logic rows instead of a band of their own, with the logic PMOS tied to the well's ring instead of a rail, which cut the area by 95 um2 and the wiring by 4.5 fF. Attempt 10 drew M11 and M12 as one run on the centre line under the latch PMOS's vl comb, which cut vl from 3.4 to 1.4 fF and clk2 from 10.2 to 8.2 fF. Attempt 11 is attempt 10 made to draw every point of the size grid (section Layout): the switches' contacts and xp stay a pitch apart at any run height, the output devices' vias clear the well's ring and the latch nodes' Metal3, the inner spines move out with the runs on the centre line, the lower pair row's dummies have their contacts below them, and the evaluation switch stands in a row of its own above the hold switch where one switch row would be the widest of the core. At the first-cut sizes it differs from attempt 10 by the lower dummies' contacts and the inner spines 20 nm further out, which cost 3.5 um2 and 0.1 fF.
+
+The compact floorplan's targets are at most 300 um2 at the first-cut sizes, at most 600 um2 at the largest size point of tests/cases, and at most 30 fF of wiring in all at the first-cut sizes (architecture, section Compact floorplan). Attempt 11 takes 431.3 um2, 920.8 um2 and 58.2 fF, and misses all three. At the first-cut sizes the cell is 18.8 um wide and 23.0 um tall. Its width is set by the logic, whose decision gate on the centre line, enable delay and enable NAND reach 7.55 um to the left (each of the last two a run of two devices with a contact at each end), and by the latch NMOS row with M27 beside it (7.2 um). Its height goes to the two crossings under the latch NMOS (eight tracks, 3.7 um with the guard ring), the latch rows and the well's lower ring (5.8 um), the input pair with its gate contacts (4.3 um), the crossing of the sources (2.0 um), the switches (2.1 um) and the logic with the well's upper ring and the guard ring (5.2 um). At the largest point the latch NMOS, eight fingers of 1 um length a side in one run, reach 17.5 um from the centre line with M27, and the switches, each eight fingers of 1 um length, stand in two rows of 12.8 um a side. Folding the latch pair into two rows, as the input pair is folded, would leave the switch rows the widest. Of the 58.2 fF, 19.3 fF is the floor of the devices (section Wiring). Each latch node carries 8.3 fF of routing: two Metal2 spines of 10 to 11 um, a stub from each of its pins and its share of the two crossings, which leave 3.9 fF between von and vop. clk2 carries 8.2 fF, most of it on its two Metal4 risers of 11 um from the latch enables to the logic.
+
+None of the mirror layouts was within the budgets, and what held each figure was the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench reads the flip point that these differences move as +0.09 to +0.16 mV at the five corners (section Datasheet).
 
 The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: all three on commit 920f529. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings are those of the Design review of the architecture. Its sections Ordinary operation, Budgets and Limits, errors and mode changes examined the plan before the first block was built, its section Revised clocking the clocking that came of them, and its section Wiring budget and the layout redraw the plan as it stood after the first layout was extracted. A second review of the plan added the cases of the last table. The tables give, for every finding, the case that failed, its severity, the fix that the design carries, and the test or run that covers it. A finding that no test covers yet names the issue part that will cover it.
+The findings are those of the Design review of the architecture. Its sections Ordinary operation, Budgets and Limits, errors and mode changes examined the plan before the first block was built, its section Revised clocking the clocking that came of them, its section Wiring budget and the layout redraw the plan as it stood after the first layout was extracted, and its section Compact floorplan the plan after the mirror layout. The three minor findings of that section are numbered F5 to F7 here. A second review of the plan added the cases of the last table. The tables give, for every finding, the case that failed, its severity, the fix that the design carries, and the test or run that covers it. A finding that no test covers yet names the issue part that will cover it.
 
 Ordinary operation
 ------------------
@@ -173,22 +173,72 @@ The findings below concern the wiring budget, the wiring bench and the redrawn l
      - The wiring costs a fixed amount for each femtofarad, not a share of the figures, so a 15% allowance over the schematic understated it.
      - serious
      - The budget is stated in femtofarads (15 fF in all), and the targets of the devices are set without wiring.
-     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 63.5 fF on the present layout (70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
+     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 58.2 fF on the compact layout (63.5 fF on the mirror layout, 70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
    * - W2
      - Each latch node drives a gate on the other side, and the centroid puts a drain of each input device on both sides, so von and vop must cross, and a mirror that swaps them would short them at the centre line.
      - serious
-     - von and vop cross once, in pieces that lie within 0.9 um of the centre line, with equal Metal2 jogs on both nets. The review's alternating crossings and the vss line between side-by-side lanes are not drawn (comparator chapter, sections Layout and Layouts tried).
-     - The row latch_coupling (0.3 fF), pending at 3.75 fF on the present layout (5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the present layout at 5.1 aF. tests/test_layout.py, test_cuts_that_magic_merges_are_mirrored, holds the Via cuts that Magic merges to mirror pairs, since a merged pair in the crossing of attempt 4 gave vop about 25 aF more than von to vss.
+     - von and vop cross twice, in pieces that lie within 0.9 um of the centre line, with equal Metal2 jogs on both nets and the other net on top at the second crossing (finding F3). The vss line between side-by-side lanes is not drawn (comparator chapter, sections Layout and Layouts tried).
+     - The row latch_coupling (0.3 fF), pending at 3.94 fF on the compact layout (3.75 fF on the mirror layout, 5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the compact layout at 23.3 aF (5.1 aF on the mirror layout, with one crossing). tests/test_layout.py, test_cuts_that_magic_merges_are_mirrored, holds the Via cuts that Magic merges to mirror pairs, since a merged pair in the crossing of attempt 4 gave vop about 25 aF more than von to vss.
    * - W3
      - 25 aF from von to clk and 25 aF from vop to clkb leave the totals equal, yet moved the flip point by about 3 mV at tt.
      - serious
      - von's wiring to every net must equal vop's wiring to that net's mirror within 5 aF.
-     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 20.7 aF on the present layout (8.17 aF on the first, 56.1 aF in attempt 4).
+     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 16.6 aF on the compact layout (20.7 aF on the mirror layout, 8.17 aF on the first, 56.1 aF in attempt 4).
    * - W4
      - A layout with 25 fF in all can still carry 5.5 fF on each latch node and 4.2 to 4.8 fF on each clock.
      - serious
      - The wiring bench prints each budgeted net, and a row holds each of them.
-     - tests/test_wiring.py, test_one_total_within_budget_while_latch_nodes_are_not, and the rows wiring_von, wiring_vop, wiring_clk, wiring_clk2 and wiring_clk3, pending on the present layout.
+     - tests/test_wiring.py, test_one_total_within_budget_while_latch_nodes_are_not, and the rows wiring_von, wiring_vop, wiring_clk, wiring_clk2 and wiring_clk3, pending on the compact layout.
+
+Compact floorplan
+-----------------
+
+The findings below concern the compact floorplan, which the plan gained after the mirror layout had met DRC and LVS at 595.9 um2 and 63.5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Two switches of two fingers on one strip leave xp in two islands, and vl touches M11 and M12 on opposite sides of the centre line, while netgen merges the kit's devices in parallel only.
+     - serious
+     - Devices in series keep runs of their own. M11 and M12, which are in parallel, share one run on the centre line with vl on its middle strip, and M7 and M8 and the decision gate's halves share runs whose every node is one strip or is joined in Metal1 (comparator chapter, section Layout).
+     - ``make grid`` on the final commit of the compact floorplan: DRC and LVS at every point of the size grid inside the generator's range (comparator chapter, section Layout).
+   * - F2
+     - The largest size point keeps the other groups at first-cut sizes, so it does not bound every size that the generator draws.
+     - serious
+     - The 600 um2 target names the largest size point of tests/cases as it stands, and the generator's range of the other groups is stated at 2 um, 0.5 um and 4 fingers, which the size grid spans with one point at its top.
+     - The size grid in tests/test_grid.py and ``make grid``. The largest point takes 920.8 um2, over the target (comparator chapter, section Layouts tried). The sizer's area constraint comes with the sizer.
+   * - F3
+     - One crossing cannot meet the 5 aF neighbour row, since all of its difference lies in the crossing.
+     - serious
+     - von and vop cross twice at the centre line, the other net on top at the second crossing.
+     - The row neighbour_difference, pending at 16.6 aF (vss) on the compact layout (10.1 aF when the second crossing was added in attempt 7, 15.2 aF with one crossing in attempt 6), and latch_difference, met at 23.3 aF against 25 aF (comparator chapter, section Layouts tried).
+   * - F4
+     - The kit's PCells carry wiring of their own that grows with the devices, so at large sizes a net's floor passes its row before any wire.
+     - serious
+     - The floor is measured net by net with each device drawn alone at its sizes and its terminals joined as in the design, given beside each row, and kept per finger for the sizer.
+     - ``make floor`` and data/floor/floor.csv (``make floor-table``), tests/test_floor.py (the floor of a net against the wiring bench within 1 aF, and one strip pair against a hand estimate within a factor of 1.5), and the floor column of the comparator chapter's per-net table: 2.28 fF on each latch node at the first-cut sizes, over the 2 fF rows. The optimizer's constraint on the floor comes with the sizer.
+   * - F5
+     - A device extracted alone with each gate finger as its own net carries capacitance between its own fingers that joining them removes.
+     - minor
+     - layout/floor.py draws each device with its fingers on one bar and its strips joined as in the design.
+     - tests/test_floor.py.
+   * - F6
+     - The fault patches anchor on the generator's lines and no longer apply to a redrawn generator.
+     - minor
+     - tests/faults/guard_ring_removed.patch and hold_gate_short.patch are rewritten for the compact generator.
+     - tests/test_faults.py, test_every_fault_applies_to_the_current_tree, and the faults of the signoff run of commit 8214e40 (comparator chapter, section Datasheet).
+   * - F7
+     - At the smallest size point the latch NMOS row is wider than the input row, so the input pair does not set the cell's width.
+     - minor
+     - The outer spine stands outside the widest of the latch rows and the input pair, and the cell is as wide as its widest row, the logic included.
+     - The size grid, whose smallest point takes 324.0 um2.
 
 Second review of the plan
 -------------------------

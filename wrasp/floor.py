@@ -211,11 +211,15 @@ class Floor:
     def total(self):
         return sum(part.total() for part in self.found.values())
 
+    def between(self, one, other):
+        return sum(part.between(one, other) for part in self.found.values())
+
     def lines(self):
         lines = ["net floor_ff"]
         for net in sorted(self.nets(), key=lambda net: (-self.on(net), net)):
             lines.append(f"{net} {self.on(net):.4f}")
         lines.append(f"total_ff = {self.total():.4f}")
+        lines.append(f"von_to_vop_ff = {self.between('von', 'vop'):.4f}")
         lines.append("device floor_ff")
         for name, part in self.found.items():
             lines.append(f"{name} {part.total():.4f}")

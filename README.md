@@ -13,7 +13,7 @@ On a fresh machine with the tools below, two commands are needed:
 
 pytest lists as xfailed, with its reason, each test case that fails at present. Such a listed miss stays in the suite and does not fail `make check`.
 
-`make` prints the transient figures at tt as a short table. `make check` is what .ci/run calls. `make wiring` draws and extracts the layout and prints the wiring of every net, which is what the wiring rows of the sign-off judge.
+`make` prints the transient figures at tt as a short table. `make check` is what .ci/run calls. `make wiring` draws and extracts the layout and prints the wiring of every net, which is what the wiring rows of the sign-off judge. `make floor` prints the floor under that wiring, each device drawn alone and extracted the same way, and `make floor-table` remakes the per-finger floor of data/floor. `make grid` runs DRC and LVS at every point of the layout generator's size grid (tests/cases/size_grid.toml and the review's draw in tests/fixtures), each in a copy of the tree under build/grid, CORES at a time (about 20 s a point on one core).
 
 The offset model predicts the offset sigma, the systematic offset and the term of every matched pair from a netlist:
 
