@@ -284,7 +284,8 @@ class Core:
 
     def stack(self):
         self.ring_bottom = 0
-        self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in range(8))
+        # the crossings' tracks, a free track between them, where their jogs beside the centre line would meet
+        self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in (0, 1, 2, 3, 5, 6, 7, 8))
         self.row_n.place(snap(self.twist_low[-1] + ABOVE_CROSSING - self.row_n.low()))
         nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
@@ -702,9 +703,10 @@ class Wiring:
         core = self.core
         self.v("metal2", "von", -core.inner, core.twist_low[3], self.von_top)
         self.v("metal2", "vop", core.outer, core.twist_low[0], self.vop_top)
-        # the second crossing puts the other net on top, so that the two cancel
+        # the second crossing is the first's image across the track between them, with the other net on top, so that
+        # each net has the middle track nearer the guard ring in one crossing and nearer the latch nmos in the other
         self.cross(core.twist_low[:4], "von", "vop", -core.inner, core.outer)
-        self.cross(core.twist_low[4:], "vop", "von", core.outer, -core.inner)
+        self.cross(core.twist_low[4:][::-1], "vop", "von", core.outer, -core.inner)
 
 
 def logic_rows(core, risers):
