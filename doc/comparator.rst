@@ -211,7 +211,7 @@ layout/comparator.py draws the cell in KLayout from sizes.toml and the connectio
      - On the centre line
      - Left half, from the centre line outward
    * - crossings of von and vop
-     - two crossings on eight Metal3 tracks
+     - two crossings on nine Metal3 tracks
      - the lanes to the spines
    * - latch NMOS
      - M7 and M8 on one diffusion, sources shared in the middle
@@ -236,7 +236,7 @@ The input pair is a cross quad. M3 takes the upper left and the lower right quar
 
 Devices in parallel or with a shared source that meet at the centre line share one diffusion across it: M7 and M8 with vss in the middle and one gate contact on top of their bar where clk comes down the centre line, M11 and M12 with vl in the middle under the latch PMOS's vl comb and a gate contact at each end of their bar, and the decision gate, whose NMOS (M32, M33, M37, M36) and PMOS (M30, M31, M35, M34) each form one run of four fingers with outp and outn alternating. Devices in series keep runs of their own, so no node is left in islands of one strip (design review finding F1). The logic's other gates stand outward from the decision gate, each NMOS above its PMOS, and two devices of a gate share their run where they have one size.
 
-Each latch node has a Metal2 spine in each half. The inner spine stands at least 1.5 um from the centre line and clear of the runs on it, the outer one just outside the latch rows and the input pair, and every pin reaches its spine on a Metal3 stub. The halves of von and vop cross twice at the centre line below the latch NMOS, each crossing on four Metal3 tracks 420 nm apart, and the second crossing puts the other net on top (design review finding F3). In each crossing the net from the top track drops to the second on Metal2 0.3 um left of the centre line, under the other net's piece on the third track, and on to the bottom track 0.75 um right of it, while the other net climbs from the bottom track to the third 0.75 um left of the centre line and to the top one 0.3 um right of it, so both have the same Metal2, Metal3 and line ends. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two.
+Each latch node has a Metal2 spine in each half. The inner spine stands at least 1.5 um from the centre line and clear of the runs on it, the outer one just outside the latch rows and the input pair, and every pin reaches its spine on a Metal3 stub. The halves of von and vop cross twice at the centre line below the latch NMOS, each crossing on four Metal3 tracks 420 nm apart with a free track between them. The second crossing is the image of the first across that track and puts the other net on top (design review finding F3), so each net has the middle track nearer the guard ring in one crossing and nearer the latch NMOS in the other. In each crossing the net from the top track drops to the second on Metal2 0.3 um left of the centre line, under the other net's piece on the third track, and on to the bottom track 0.75 um right of it, while the other net climbs from the bottom track to the third 0.75 um left of the centre line and to the top one 0.3 um right of it, so both have the same Metal2, Metal3 and line ends. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two.
 
 clk runs down the centre line on Metal4 from the logic to the reset devices' contact, with a Metal3 branch to the contact of each evaluation switch, a pitch clear of the xp Metal3. clk2 climbs from the two contacts of the latch enables on Metal4, clk3 from each hold switch (on Metal2 to a pitch above clk's branch, then Metal4), and outp and outn from their output devices, each to its track in the logic. The nets of the logic run on Metal3 tracks spread over both logic rows about the n-well's upper ring, where the only Metal3 is that of the pins' own vias. clkb climbs from the equaliser on Metal2 on the centre line. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well, which is one rectangle from the latch PMOS row to the logic PMOS row. Every port is labelled on its metal in the top cell.
 
@@ -308,9 +308,9 @@ Every femtofarad of wiring on a latch node or a clock costs delay and energy at 
 
 The totals alone do not bound the systematic offset. 25 aF from von to clk against 25 aF from vop to clkb leaves the two totals equal, yet moved the flip point by -2.97 mV at tt on the schematic (metastable bench, tests/test_wiring.py), while 25 aF from von to vss alone moved it by -0.77 mV in a run of the same bench. A clock and its complement inject charge of opposite sign, so each neighbour is compared with its mirror. The goal wiring_sum_error_fF holds the bench's own sum within 0.1 fF of signoff's comparator.wiring_fF in every run.
 
-The compact layout (commit 8214e40) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) and the mirror layout (commit 920f529) did. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, the mirror layout's from the same command on commit 920f529, and the compact layout's from `make wiring` on commit 8214e40, which the wiring bench of the signoff run of that commit repeats (section Datasheet). Each figure of a net counts its capacitors to every other net, and one between two signal nets counts on both.
+The compact layout (commit 4978fa0) misses every budget but the difference of von and vop, as the first layout (commit 3be9b31) and the mirror layout (commit 920f529) did. The first layout's figures are from `signoff run signoff/comparator.toml` on commit ebcb70d, the mirror layout's from the same command on commit 920f529, and the compact layout's from `make wiring` on commit 4978fa0, which the wiring bench of the signoff run of that commit repeats (section Datasheet). Each figure of a net counts its capacitors to every other net, and one between two signal nets counts on both.
 
-The floor is the wiring that the kit's PCells carry by themselves (design review finding F4). ``make floor`` draws each of the 41 devices alone at its committed size in a cell of its own (layout/floor.py), with its gate fingers on one bar and one contact, its sources and its drains each joined by a Metal1 comb, its bulk on a tap and its terminals on the design's nets, extracts each as signoff extracts the comparator (`signoff extract`, Magic, capacitance only) and sums every capacitor onto the nets that its ends take (wrasp/floor.py). The figures below are from ``make floor`` on commit 8214e40. A net's wiring less its floor is what the routing adds, 38.9 fF in all, of which 8.3 fF on each latch node.
+The floor is the wiring that the kit's PCells carry by themselves (design review finding F4). ``make floor`` draws each of the 41 devices alone at its committed size in a cell of its own (layout/floor.py), with its gate fingers on one bar and one contact, its sources and its drains each joined by a Metal1 comb, its bulk on a tap and its terminals on the design's nets, extracts each as signoff extracts the comparator (`signoff extract`, Magic, capacitance only) and sums every capacitor onto the nets that its ends take (wrasp/floor.py). The figures below are from ``make floor`` on commit 4978fa0. A net's wiring less its floor is what the routing adds, 39.1 fF in all, of which 8.4 fF on each latch node.
 
 .. list-table::
    :header-rows: 1
@@ -325,37 +325,37 @@ The floor is the wiring that the kit's PCells carry by themselves (design review
      - 19.33 fF
      - 70.77 fF
      - 63.52 fF
-     - 58.22 fF
+     - 58.40 fF
      - 15 fF
    * - von, vop
      - 2.28 fF each
      - 11.135 fF, 11.138 fF
      - 10.878 fF, 10.873 fF
-     - 10.626 fF, 10.603 fF
+     - 10.711 fF, 10.715 fF
      - 2 fF each
    * - between von and vop
      - 0.07 fF
      - 5.73 fF
      - 3.75 fF
-     - 3.94 fF
+     - 3.95 fF
      - 0.3 fF
    * - difference of von and vop
      - 0
      - 3.8 aF
      - 5.1 aF
-     - 23.3 aF
+     - 3.2 aF
      - 25 aF
    * - von to a net against vop to its mirror, largest
      - 0
      - 8.17 aF (vl)
      - 20.7 aF (vss)
-     - 16.6 aF (vss)
+     - 16.1 aF (clk)
      - 5 aF
    * - clk, clk2, clk3
      - 1.63 fF, 0.76 fF, 1.67 fF
      - 9.41 fF, 8.58 fF, 9.77 fF
      - 7.44 fF, 7.41 fF, 6.91 fF
-     - 6.43 fF, 8.21 fF, 6.46 fF
+     - 6.42 fF, 8.21 fF, 6.46 fF
      - 2 fF each
    * - outp, outn
      - 1.07 fF each
@@ -415,10 +415,10 @@ The floor is the wiring that the kit's PCells carry by themselves (design review
      - 9.57 fF, 6.34 fF
      -
      - 22.41 fF, 14.69 fF
-     - 20.61 fF, 13.37 fF
+     - 20.60 fF, 13.55 fF
      -
 
-The floor alone puts 2.28 fF on each latch node, over the 2 fF rows before any wire. Of it, M3 and M4 carry 0.68 fF each, M2 and M1 0.43 fF, and each single-finger gate about 0.22 fF, mostly from its poly bar and contact to the substrate or the well. The floor between von and vop is 0.07 fF, so the 3.94 fF between them is routing: a second crossing added 0.96 fF to it (floorplans 6 and 7, section Layouts tried). data/floor/floor.csv keeps the floor of one finger for the sizer, for each kind, each length of the device tables and finger widths of 0.3, 0.5, 1 and 1.5 um, as half the difference between five and three fingers so that the tap, the gate contact and the comb ends drop out (``make floor-table``). One strip pair was held against a hand estimate: a single 4/0.13 um NMOS finger, whose source and drain strips face each other 0.35 um apart over 4 um, gives 392 aF by the Metal1 sidewall term of the kit's Magic technology file (section extract, 28.735 aF/um at an offset of -0.057 um) and 409 aF extracted (tests/test_floor.py). The floor of a net agrees with the wiring bench's reading of the same extraction within 1 aF.
+The floor alone puts 2.28 fF on each latch node, over the 2 fF rows before any wire. Of it, M3 and M4 carry 0.68 fF each, M2 and M1 0.43 fF, and each single-finger gate about 0.22 fF, mostly from its poly bar and contact to the substrate or the well. The floor between von and vop is 0.07 fF, so the 3.95 fF between them is routing: a second crossing added 0.96 fF to it (floorplans 6 and 7, section Layouts tried). data/floor/floor.csv keeps the floor of one finger for the sizer, for each kind, each length of the device tables and finger widths of 0.3, 0.5, 1 and 1.5 um, as half the difference between five and three fingers so that the tap, the gate contact and the comb ends drop out (``make floor-table``). One strip pair was held against a hand estimate: a single 4/0.13 um NMOS finger, whose source and drain strips face each other 0.35 um apart over 4 um, gives 392 aF by the Metal1 sidewall term of the kit's Magic technology file (section extract, 28.735 aF/um at an offset of -0.057 um) and 409 aF extracted (tests/test_floor.py). The floor of a net agrees with the wiring bench's reading of the same extraction within 1 aF.
 
 The rows that the present layout misses stand in signoff/pending with its figures. The largest neighbour difference is worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of +0.08 to +0.10 mV, against +0.03 to +0.05 mV on the first layout and -0.58 to -0.90 mV on attempt 4.
 
@@ -565,7 +565,7 @@ The present generator is the compact floorplan, the sixth to eleventh attempts, 
      - 16.5 aF
      - 6.38, 8.20, 6.45 fF
      - 427.8 um2
-   * - 11 (present): as 10, drawing the size grid, with the evaluation switch in a row of its own where one switch row would be the widest
+   * - 11: as 10, drawing the size grid, with the evaluation switch in a row of its own where one switch row would be the widest
      - 8214e40
      - 58.22 fF
      - 10.63, 10.60 fF
@@ -574,16 +574,25 @@ The present generator is the compact floorplan, the sixth to eleventh attempts, 
      - 16.6 aF
      - 6.43, 8.21, 6.46 fF
      - 431.3 um2
+   * - 12 (present): as 11, with the second crossing drawn as the image of the first across a free track
+     - 4978fa0
+     - 58.40 fF
+     - 10.71, 10.71 fF
+     - 3.95 fF
+     - 3.2 aF
+     - 16.1 aF
+     - 6.42, 8.21, 6.46 fF
+     - 439.2 um2
 
 Attempt 1 put the outer spines outside every device that touches a latch node, so each crossing ran its lanes over about 9 um, and the logic needed seven tracks over the ring. A vss line along the full lanes of its crossings gave 82.10 fF in all and 16.07 fF on each latch node in a run of the same command, and was taken out before commit e73c6f9. Attempt 2 moved the outer spines in beside the latch pairs, with the output devices outside them, and kept one crossing, which saved 4 fF but left von and vop 63 aF apart. Attempt 3 brought back the second crossing with the other net on top, which cut that difference to 13.2 aF and cost 3.2 fF and 43 um2. Attempt 4 drew the one crossing with equal lengths of Metal2 and Metal3 on both nets, put the decision gate's two halves beside the centre line and let parallel devices of the logic share their drain, which shortened clk3 by 4.4 fF. Attempt 5 came of finding where attempt 4's neighbour difference arose (next paragraph). It crosses the latch nodes on four tracks 420 nm apart, with equal Metal2 jogs on both nets, lowers the tracks onto the guard ring and stops clk at the reset devices, which cut the neighbour difference to 20.7 aF, the difference of von and vop to 5.1 aF and the area by 2.6 um2.
 
-Attempts 6 to 11 are the compact floorplan (design review, section Compact floorplan). Each was measured in a clone of its own commit with `make wiring` and ``signoff run signoff/comparator.toml --only drc,lvs``, and each was DRC and LVS clean. Attempt 6 brought the output devices and the enable switch in from outside the outer spines, so that the outer spine stands just outside the latch NMOS row, and regrouped the logic into six columns about the centre line, the enable delay's and the ready buffer's two stages each on one diffusion, which cut the area by 110 um2 at about the same wiring. Attempt 7 added the second crossing of the latch nodes, stacked on the first with the other net on top (design review finding F3). It cut the largest neighbour difference from 15.2 to 10.1 aF but cost 1.4 fF on each latch node and 44 um2, and the two crossings stand in different surroundings (the guard ring below the first, the latch NMOS above the second), so the difference of the totals rose from 1.0 to 19.7 aF. Two other places for the second crossing were drawn on the working tree of this attempt and left out: drawn as the vertical mirror of the first crossing, it gave 531.0 um2, 36.3 aF between the totals and 45.1 aF to clk, and run over the n-well's lower ring between the latch rows, 423.9 um2, 7.0 aF and 23.7 aF (to vss). Attempt 8 drew M7 and M8 as one run on the centre line under clk's Metal4, which took 1.2 fF off clk and the Metal3 branch to the reset devices out of the crossings' surroundings. Attempt 9 put the decision gate on the centre line of the logic, four devices of each kind on one diffusion, and spread the logic's tracks over both logic rows instead of a band of their own, with the logic PMOS tied to the well's ring instead of a rail, which cut the area by 95 um2 and the wiring by 4.5 fF. Attempt 10 drew M11 and M12 as one run on the centre line under the latch PMOS's vl comb, which cut vl from 3.4 to 1.4 fF and clk2 from 10.2 to 8.2 fF. Attempt 11 is attempt 10 made to draw every point of the size grid (section Layout): the switches' contacts and xp stay a pitch apart at any run height, the output devices' vias clear the well's ring and the latch nodes' Metal3, the inner spines move out with the runs on the centre line, the lower pair row's dummies have their contacts below them, and the evaluation switch stands in a row of its own above the hold switch where one switch row would be the widest of the core. At the first-cut sizes it differs from attempt 10 by the lower dummies' contacts and the inner spines 20 nm further out, which cost 3.5 um2 and 0.1 fF.
+Attempts 6 to 12 are the compact floorplan (design review, section Compact floorplan). Each was measured in a clone of its own commit with `make wiring` and ``signoff run signoff/comparator.toml --only drc,lvs``, and each was DRC and LVS clean. Attempt 6 brought the output devices and the enable switch in from outside the outer spines, so that the outer spine stands just outside the latch NMOS row, and regrouped the logic into six columns about the centre line, the enable delay's and the ready buffer's two stages each on one diffusion, which cut the area by 110 um2 at about the same wiring. Attempt 7 added the second crossing of the latch nodes, stacked on the first with the other net on top (design review finding F3). It cut the largest neighbour difference from 15.2 to 10.1 aF but cost 1.4 fF on each latch node and 44 um2, and the two crossings stand in different surroundings (the guard ring below the first, the latch NMOS above the second), so the difference of the totals rose from 1.0 to 19.7 aF. Two other places for the second crossing were drawn on the working tree of this attempt and left out: drawn as the vertical mirror of the first crossing, it gave 531.0 um2, 36.3 aF between the totals and 45.1 aF to clk, and run over the n-well's lower ring between the latch rows, 423.9 um2, 7.0 aF and 23.7 aF (to vss). Attempt 8 drew M7 and M8 as one run on the centre line under clk's Metal4, which took 1.2 fF off clk and the Metal3 branch to the reset devices out of the crossings' surroundings. Attempt 9 put the decision gate on the centre line of the logic, four devices of each kind on one diffusion, and spread the logic's tracks over both logic rows instead of a band of their own, with the logic PMOS tied to the well's ring instead of a rail, which cut the area by 95 um2 and the wiring by 4.5 fF. Attempt 10 drew M11 and M12 as one run on the centre line under the latch PMOS's vl comb, which cut vl from 3.4 to 1.4 fF and clk2 from 10.2 to 8.2 fF. Attempt 11 is attempt 10 made to draw every point of the size grid (section Layout): the switches' contacts and xp stay a pitch apart at any run height, the output devices' vias clear the well's ring and the latch nodes' Metal3, the inner spines move out with the runs on the centre line, the lower pair row's dummies have their contacts below them, and the evaluation switch stands in a row of its own above the hold switch where one switch row would be the widest of the core. At the first-cut sizes it differs from attempt 10 by the lower dummies' contacts and the inner spines 20 nm further out, which cost 3.5 um2 and 0.1 fF. Its two crossings gave the two nets the middle tracks in the same order, von's nearer the guard ring in the first and nearer the latch NMOS in the second, so von carried 23.3 aF more than vop, and the offset bench of the signoff run of commit 8214e40 read a flip point of -0.97 to -1.34 mV at the five corners (-1.17 mV at tt). Attempt 12 draws the second crossing as the image of the first across a free track between them, still with the other net on top, so that each net has the middle track nearer the guard ring in one crossing and nearer the latch NMOS in the other. That cut the difference of the totals to 3.2 aF at a cost of 7.9 um2, and the flip point at tt to -0.02 mV (`signoff sim signoff/comparator.toml offset --corner tt` on the working tree of the attempt). The other arrangements of two stacked crossings on the tree of attempt 11 gave 39.7 aF with the nets' roles exchanged in both crossings, and 48.7 aF, and a DRC failure, with the second crossing the image of the first but the same net on top.
 
-The compact floorplan's targets are at most 300 um2 at the first-cut sizes, at most 600 um2 at the largest size point of tests/cases, and at most 30 fF of wiring in all at the first-cut sizes (architecture, section Compact floorplan). Attempt 11 takes 431.3 um2, 920.8 um2 and 58.2 fF, and misses all three. At the first-cut sizes the cell is 18.8 um wide and 23.0 um tall. Its width is set by the logic, whose decision gate on the centre line, enable delay and enable NAND reach 7.55 um to the left (each of the last two a run of two devices with a contact at each end), and by the latch NMOS row with M27 beside it (7.2 um). Its height goes to the two crossings under the latch NMOS (eight tracks, 3.7 um with the guard ring), the latch rows and the well's lower ring (5.8 um), the input pair with its gate contacts (4.3 um), the crossing of the sources (2.0 um), the switches (2.1 um) and the logic with the well's upper ring and the guard ring (5.2 um). At the largest point the latch NMOS, eight fingers of 1 um length a side in one run, reach 17.5 um from the centre line with M27, and the switches, each eight fingers of 1 um length, stand in two rows of 12.8 um a side. Folding the latch pair into two rows, as the input pair is folded, would leave the switch rows the widest. Of the 58.2 fF, 19.3 fF is the floor of the devices (section Wiring). Each latch node carries 8.3 fF of routing: two Metal2 spines of 10 to 11 um, a stub from each of its pins and its share of the two crossings, which leave 3.9 fF between von and vop. clk2 carries 8.2 fF, most of it on its two Metal4 risers of 11 um from the latch enables to the logic.
+The compact floorplan's targets are at most 300 um2 at the first-cut sizes, at most 600 um2 at the largest size point of tests/cases, and at most 30 fF of wiring in all at the first-cut sizes (architecture, section Compact floorplan). Attempt 12 takes 439.2 um2, 937.2 um2 and 58.4 fF, and misses all three. At the first-cut sizes the cell is 18.8 um wide and 23.4 um tall. Its width is set by the logic, whose decision gate on the centre line, enable delay and enable NAND reach 7.55 um to the left (each of the last two a run of two devices with a contact at each end), and by the latch NMOS row with M27 beside it (7.2 um). Its height goes to the two crossings under the latch NMOS (nine tracks, 4.1 um with the guard ring), the latch rows and the well's lower ring (5.8 um), the input pair with its gate contacts (4.3 um), the crossing of the sources (2.0 um), the switches (2.1 um) and the logic with the well's upper ring and the guard ring (5.2 um). At the largest point the latch NMOS, eight fingers of 1 um length a side in one run, reach 17.5 um from the centre line with M27, and the switches, each eight fingers of 1 um length, stand in two rows of 12.8 um a side. Folding the latch pair into two rows, as the input pair is folded, would leave the switch rows the widest. Of the 58.4 fF, 19.3 fF is the floor of the devices (section Wiring). Each latch node carries 8.4 fF of routing: two Metal2 spines of 10 to 11 um, a stub from each of its pins and its share of the two crossings, which leave 4.0 fF between von and vop. clk2 carries 8.2 fF, most of it on its two Metal4 risers of 11 um from the latch enables to the logic.
 
 None of the mirror layouts was within the budgets, and what held each figure was the floorplan and the devices, not a rule. Each latch node has a pin in every core row and in both halves: the drains of its input quarter, a latch drain and a latch gate in each latch row, a reset drain and an output gate. Its two Metal2 spines run most of the height of the core (7.8 and 8.6 um at the first-cut sizes), and each pin reaches a spine on its own stub. von and vop each sit on a diffusion strip beside the other's gate finger in every latch pair, which no wiring can move. A clock must reach devices at the top and the bottom of the core, the switches and the reset for clk and the switches and the logic for clk3. The difference between von and vop comes from the crossing, the one part of their wiring that is not its own mirror: one crossing left 63.0 aF (attempt 2), two with the net on top alternating left 13.2 aF (attempt 3), one with equal lengths of metal 21.6 aF (attempt 4) and one with equal jogs 5.1 aF (attempt 5). The largest neighbour difference, von to vss against vop to vss, stayed between 45 and 57 aF in attempts 1 to 4. Magic runs on copies of attempt 4's GDS placed all of its 56.1 aF in the crossing, since cutting the crossing's Metal2, Via2 and Metal3 out and labelling the four pieces left both nets with 2277.81 aF to vss. About 25 aF came from the kit's Magic input rules, which merged each pair of vop's stacked Via2 cuts 0.22 um apart into one contact that filled the Metal3 gap between its tracks (a copy of the rules without that merge gave 30.7 aF), and the rest from vop's two Metal2 jogs against von's one, which gave vop two more line ends. In attempt 5 both nets have the same area and perimeter of Metal2 and Metal3 in Magic's extraction, and the 20.7 aF left also stand in the crossing, since cutting it out in the same way on the GDS of commit 920f529 left both nets with 2299.90 aF to vss. There the two nets differ only in the track of the middle piece and in vop's Metal3 passing over von's Metal2. A crossing cannot be its own mirror, so only a second crossing with the other net on top could cancel what is left, and attempt 3 drew one at a cost of 3.2 fF and 43 um2, more area than the row leaves. The offset bench reads the flip point that these differences move as +0.09 to +0.16 mV at the five corners (section Datasheet).
 
-The generator was run through `signoff run signoff/comparator.toml` outside CI at the three size points of tests/cases, each in a clone with the point's sizes as design/comparator/sizes.toml after `make views rebuilt`: all three on commit 920f529. DRC and LVS passed at all three. The rows below are the wiring bench's figures and the area of those runs, and every other row those runs missed is listed after the table.
+``make grid`` on commit 4978fa0 ran ``signoff run signoff/comparator.toml --only drc,lvs`` at the 30 points of the size grid inside the generator's range, each in a copy of the tree with the point's sizes after ``make views``. DRC and LVS passed at all 30. The areas were 331.8 to 947.0 um2, and the twelve points of the review's draw took 433.2 to 871.5 um2, against 663 to 1063 um2 for the six that the generator of commit f7eda2e drew. The three size points of tests/cases are given below, each with the wiring bench run on the extraction of its copy (`signoff extract`, then ``python3 -m wrasp.wiring --nets``). Their delay, energy and offset were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -593,36 +602,40 @@ The generator was run through `signoff run signoff/comparator.toml` outside CI a
      - von, vop
      - von to vop
      - von minus vop
+     - Neighbour
      - clk, clk2, clk3
      - Area
    * - smallest (input pair, latch NMOS and switches 0.5/0.13 um in 1 finger)
-     - 48.83 fF
-     - 7.52, 7.51 fF
-     - 2.44 fF
-     - 2.7 aF
-     - 6.81, 6.23, 6.60 fF
-     - 441.9 um2
+     - 44.20 fF
+     - 7.88, 7.88 fF
+     - 3.31 fF
+     - 2.2 aF
+     - 17.2 aF (clk)
+     - 5.36, 6.83, 6.15 fF
+     - 331.8 um2
    * - largest (input pair and latch NMOS 8/1 um, switches 6/1 um, 8 fingers each)
-     - 115.63 fF
-     - 23.11, 23.11 fF
-     - 9.07 fF
-     - 1.3 aF
-     - 18.63, 9.90, 12.95 fF
-     - 1210.1 um2
+     - 98.93 fF
+     - 20.20, 20.21 fF
+     - 6.27 fF
+     - 8.5 aF
+     - 16.1 aF (clk)
+     - 14.42, 8.43, 12.21 fF
+     - 937.2 um2
    * - mixed (input pair 8/0.13 um in 8, latch NMOS 0.5/1 um in 1, hold switch 6/0.13 um in 2, evaluation switch 0.5/1 um in 1)
-     - 66.43 fF
-     - 11.16, 11.15 fF
-     - 3.68 fF
-     - 1.0 aF
-     - 7.79, 7.72, 6.71 fF
-     - 637.0 um2
+     - 61.52 fF
+     - 10.93, 10.93 fF
+     - 3.74 fF
+     - 2.3 aF
+     - 17.6 aF (clk)
+     - 6.82, 8.51, 6.26 fF
+     - 458.1 um2
 
-All three runs end SIGNOFF OPEN or FAIL on the same unbuilt and unmet rows as the design point, and in addition the largest point misses area (1210.1 um2) and the mixed point misses area (637.0 um2). Their largest neighbour differences are 24.2 aF (vss), 15.2 aF (clk) and 21.1 aF (vss). Their delay and energy are far from the rows (worst delay 1412 ps at ss_cold, 4179 ps and 4095 ps at ss_hot, worst energy 195, 1171 and 332 fJ at ff_hot), as sizes chosen only to span the range would be. On attempt 4 (commits 0760fa7 and dfef311) the largest point also missed latch_difference with 30.9 aF.
+On the mirror layout (commit 920f529) the same three points took 441.9, 1210.1 and 637.0 um2 and 48.83, 115.63 and 66.43 fF. At the largest point the evaluation switches stand in a row of their own, which took its bounding box from 1228.9 um2 on commit 6533541 to 920.8 um2 on commit 8ccafa1 (the record of tests/test_grid.py on each commit).
 
 Datasheet
 ---------
 
-The figures below are from `signoff run signoff/comparator.toml` on commit 920f529, with the extracted layout (Magic, capacitance only, 63.5 fF of wiring) and the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` for the schematic columns. Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV.
+The figures below are from `signoff run signoff/comparator.toml` on commit 4978fa0, with the extracted compact layout (Magic, capacitance only, 58.4 fF of wiring) and the first-cut sizes, and from `signoff sim signoff/comparator.toml transient metastable --schematic` on commit 920f529 for the schematic columns (the schematic has not changed since). Delays are given for the first decision after 100 ns of reset, +10 mV after -10 mV, and -10 mV after +10 mV, and energies for +10 mV and -10 mV. The offset bench's flip point is the mean of its two searches without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -632,73 +645,95 @@ The figures below are from `signoff run signoff/comparator.toml` on commit 920f5
      - Delay, schematic (ps)
      - Energy, extracted (fJ)
      - Energy, schematic (fJ)
-     - Flip point, extracted (mV)
+     - Flip point, metastable bench (mV)
+     - Flip point, offset bench (mV)
    * - tt, 1.2 V, 27 C
-     - 516, 505, 493
+     - 515, 504, 500
      - 317, 306, 306
-     - 263, 258
+     - 261, 258
      - 154, 154
-     - +0.101
+     - -0.058
+     - -0.018
    * - ss, 1.14 V, 85 C
-     - 749, 731, 714
+     - 748, 730, 724
      - 450, 433, 433
-     - 232, 228
+     - 231, 228
      - 133, 133
-     - +0.094
+     - -0.047
+     - +0.000
    * - ss, 1.14 V, -40 C
-     - 691, 665, 649
+     - 691, 664, 657
      - 415, 388, 388
-     - 219, 214
+     - 218, 215
      - 124, 124
-     - +0.089
+     - -0.097
+     - -0.037
    * - ff, 1.26 V, -40 C
-     - 357, 350, 341
+     - 355, 348, 346
      - 225, 218, 218
-     - 300, 294
+     - 297, 294
      - 181, 181
-     - +0.095
+     - -0.077
+     - -0.055
    * - ff, 1.26 V, 85 C
-     - 425, 421, 412
+     - 422, 418, 416
      - 265, 261, 261
-     - 326, 321
+     - 322, 319
      - 197, 197
-     - +0.076
+     - +0.009
+     - +0.018
 
-The layout measures 595.9 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the first layout, the worst delay fell from 772 to 749 ps at ss_hot and the worst energy from 354 to 326 fJ at ff_hot. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset. It moved from -0.58 to -0.90 mV on attempt 4 to +0.08 to +0.10 mV when the crossing was redrawn (section Layouts tried). That is a figure of the metastable bench. The offset bench, which the offset_systematic row reads, gives +0.09 to +0.16 mV (below).
+The layout measures 439.2 um2 against the 600 um2 row. Delay (300 ps) and energy (100 fJ) are missed at every corner, on the schematic already and by about 1.7 times more after extraction, and both stand in signoff/pending. Against the mirror layout (signoff run of commit 920f529), the worst delay went from 749 to 748 ps at ss_hot and the worst energy from 326 to 322 fJ at ff_hot: the 5.1 fF of wiring that the compact layout saves lies mostly on vl, outp, outn and clk, while von and vop carry 10.71 fF each against 10.88 fF. The first-cut sizes were not chosen for speed or energy. The flip point on the schematic is within 0.02 uV of zero at every corner, so the extracted flip point is the layout's own systematic offset: -0.055 to +0.018 mV by the offset bench, which the offset_systematic row reads, against +0.09 to +0.16 mV on the mirror layout, and -0.97 to -1.34 mV on attempt 11, whose crossings gave von 23.3 aF more than vop (section Layouts tried).
 
-The higher output stays above 93.4% of vdd in every evaluation of the transient bench and above 93.1% within 40 nV of the flip point, against the project's rows of 50%.
+The Monte Carlo of the offset bench, 40 samples at tt, gives a sigma of 8.66 mV on this layout, against 8.60 mV on the mirror layout, and the offset model predicts 8.60 mV from the same extracted netlist (offset_prediction_error 0.008). The samples are drawn device by device in the order of the extracted netlist, which the compact layout changed, so the two Monte Carlos are different draws: on attempt 11 the same seeds gave 7.03 mV.
 
-The noise row (1 mV rms at most) is judged by the noise bench after extraction at every corner. The figures below are the bench's 400 decisions in the signoff run of `.ci/run` on a fresh clone of commit d6cc785 and its long form, 1000 decisions, from ``make netlist datasheet CORES=3`` on a clone of the same commit, each with the standard error of its fit, and the model's figure from the bench predict of the same signoff run.
+The higher output stays above 99.4% of vdd in every evaluation of the transient bench and above 99.2% within 40 nV of the flip point, against the project's rows of 50%.
+
+The faults of the same run: guard_ring_removed was caught by the kit's DRC (LU.b), hold_gate_short by offset_systematic (+58.9 to +98.7 mV) and half_width_input by offset_systematic (-76.9 to -124.5 mV). hold_gate_pair_short stays pending because the clean design misses the energy row too, and its copy, built with ``make schematic netlist layout``, passed DRC and LVS by ``signoff run signoff/comparator.toml --only drc,lvs`` on commit 4978fa0.
+
+The noise row (1 mV rms at most) is judged by the noise bench after extraction at every corner. The mirror layout's figures below are the bench's 400 decisions in the signoff run of `.ci/run` on a fresh clone of commit d6cc785 and its long form, 1000 decisions, from ``make netlist datasheet CORES=3`` on a clone of the same commit, and the compact layout's are the 400 decisions of the signoff run of commit 4978fa0, each with the standard error of its fit, beside the model's figure from the bench predict of the same run. The long form was not run on the compact layout. Its 400 decisions differ from the mirror layout's by less than two standard errors of the difference at every corner, the model moved by at most 0.02 mV, and the generators are drawn in the order of the extracted netlist, which the compact layout changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - noise_mv, 400 decisions
-     - noise_mv, 1000 decisions
-     - Model
+     - Mirror layout, 400 decisions
+     - Mirror layout, 1000 decisions
+     - Mirror layout, model
+     - Compact layout, 400 decisions
+     - Compact layout, model
    * - tt, 1.2 V, 27 C
      - 1.21 +- 0.11
      - 1.19 +- 0.07
      - 1.05
+     - 1.35 +- 0.11
+     - 1.07
    * - ss, 1.14 V, 85 C
      - 1.29 +- 0.11
      - 1.24 +- 0.07
      - 1.06
+     - 1.38 +- 0.11
+     - 1.07
    * - ss, 1.14 V, -40 C
      - 0.81 +- 0.07
      - 0.88 +- 0.05
      - 0.80
+     - 1.00 +- 0.08
+     - 0.81
    * - ff, 1.26 V, -40 C
      - 1.26 +- 0.10
      - 1.11 +- 0.06
      - 1.01
+     - 1.13 +- 0.10
+     - 1.02
    * - ff, 1.26 V, 85 C
      - 1.53 +- 0.12
      - 1.41 +- 0.07
      - 1.25
+     - 1.23 +- 0.11
+     - 1.27
 
-The first-cut sizes miss the noise row at four corners and meet it at ss_cold, where the integration is slowest (210 ps against 80 ps at the fast corners) and averages the noise longest. The input pair gives the largest share, and the two switch pairs in series with it together give more (doc/model.rst, section Noise), so the switch pairs that lead the offset budget also lead the noise. The row stands in signoff/pending with these figures. No transient was run again (noise_retries = 0). At tt and the fast corners an output fell in every decision. At ss_hot no output had fallen 1 ns after the edge in 110 of the 400 decisions and 280 of the 1000, and at ss_cold in 23 and 52, and those were read from the latch nodes' lean.
+On the mirror layout the first-cut sizes missed the noise row at four corners and met it at ss_cold, where the integration is slowest (210 ps against 80 ps at the fast corners) and averages the noise longest. The input pair gives the largest share, and the two switch pairs in series with it together give more (doc/model.rst, section Noise), so the switch pairs that lead the offset budget also lead the noise. On the compact layout the row is missed at four corners and met only just at ss_cold (0.999 mV), and it stands in signoff/pending with those figures. No transient was run again on either layout (noise_retries = 0), and on the compact layout 126 decisions at ss_hot and 23 at ss_cold were read from the latch nodes' lean. On the mirror layout, at tt and the fast corners an output fell in every decision, and at ss_hot no output had fallen 1 ns after the edge in 110 of the 400 decisions and 280 of the 1000, and at ss_cold in 23 and 52, and those were read from the latch nodes' lean.
 
 Three choices of the bench were tried on copies of commit d6cc785 on the extracted netlist, 1000 decisions each. At tt with seed 3 it gave 1.26 +- 0.07 mV as committed, 1.12 +- 0.06 mV with the noise starting 1 ns ahead of the edge instead of 300 ps, and 1.26 +- 0.07 mV with a noise step of at most 10 ps instead of 20 ps. At ss_hot with seed 1, decisions read 2 ns after the edge instead of 1 ns gave 1.13 +- 0.06 mV with an output fallen in every one, against 1.24 +- 0.07 mV as committed. None moves the figure by more than two standard errors, so the reset's noise lies within the 300 ps ahead of the edge, the 20 ps step resolves the integration, and reading a decision from the latch nodes' lean 1 ns after the edge moves the figure by less than its spread.
 

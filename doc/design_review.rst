@@ -67,7 +67,7 @@ Budgets
      - 0.5 fF on von alone moved the flip point by 28.7 mV.
      - serious
      - Symmetric logic, mirrored routing of von and vop in the layout, and a layout limit of 25 aF between them.
-     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout and 5.1 aF on the present one, wiring bench), and the metastable bench reads a flip point of +0.08 to +0.10 mV after extraction on the present layout (+0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. The row offset_systematic, judged by the offset bench, reads +0.09 to +0.16 mV at the five corners. wrasp predict prints the extracted capacitances of von and vop (10.878 and 10.873 fF) and their difference (5.13 aF), and its node-capacitance term gives +0.19 mV at tt. tests/test_model.py, test_node_capacitance_moves_the_flip_point_as_simulated, holds the term against 1 fF added on von and on vop in simulation (-29.1 and +29.1 mV against -29.0 and +29.0 mV).
+     - The row latch_difference holds the wiring of von and vop within 25 aF of each other after extraction (3.8 aF on the first layout, 5.1 aF on the mirror layout and 3.2 aF on the compact one, wiring bench), and the metastable bench reads a flip point of -0.10 to +0.01 mV after extraction on the compact layout (+0.08 to +0.10 mV on the mirror layout, +0.03 to +0.05 mV on the first), signoff run of the comparator chapter's datasheet. The row offset_systematic, judged by the offset bench, reads -0.055 to +0.018 mV at the five corners, and read -0.97 to -1.34 mV on attempt 11 of the compact floorplan, whose crossings left 23.3 aF between the totals. wrasp predict printed the extracted capacitances of von and vop on the mirror layout (10.878 and 10.873 fF) and their difference (5.13 aF), and its node-capacitance term gave +0.19 mV at tt. tests/test_model.py, test_node_capacitance_moves_the_flip_point_as_simulated, holds the term against 1 fF added on von and on vop in simulation (-29.1 and +29.1 mV against -29.0 and +29.0 mV).
    * - B4
      - 7,590 transients at 0.5 to 1 s exceed the CI budget.
      - serious
@@ -173,17 +173,17 @@ The findings below concern the wiring budget, the wiring bench and the redrawn l
      - The wiring costs a fixed amount for each femtofarad, not a share of the figures, so a 15% allowance over the schematic understated it.
      - serious
      - The budget is stated in femtofarads (15 fF in all), and the targets of the devices are set without wiring.
-     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 58.2 fF on the compact layout (63.5 fF on the mirror layout, 70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
+     - The goal on comparator.wiring_fF and the rows of the wiring bench in signoff/comparator.toml, pending at 58.4 fF on the compact layout (63.5 fF on the mirror layout, 70.8 fF on the first). The cost was measured once on the first layout: 5.1 ps a femtofarad at ss_hot and 2.7 fJ at ff_hot with the wiring scaled to 15 fF (comparator chapter, section Wiring).
    * - W2
      - Each latch node drives a gate on the other side, and the centroid puts a drain of each input device on both sides, so von and vop must cross, and a mirror that swaps them would short them at the centre line.
      - serious
      - von and vop cross twice, in pieces that lie within 0.9 um of the centre line, with equal Metal2 jogs on both nets and the other net on top at the second crossing (finding F3). The vss line between side-by-side lanes is not drawn (comparator chapter, sections Layout and Layouts tried).
-     - The row latch_coupling (0.3 fF), pending at 3.94 fF on the compact layout (3.75 fF on the mirror layout, 5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the compact layout at 23.3 aF (5.1 aF on the mirror layout, with one crossing). tests/test_layout.py, test_cuts_that_magic_merges_are_mirrored, holds the Via cuts that Magic merges to mirror pairs, since a merged pair in the crossing of attempt 4 gave vop about 25 aF more than von to vss.
+     - The row latch_coupling (0.3 fF), pending at 3.95 fF on the compact layout (3.75 fF on the mirror layout, 5.73 fF on the first layout). Two crossings with the net on top alternating gave 13.2 aF between the totals, one crossing 21.6 aF, and one with equal jogs 5.1 aF (comparator chapter, section Layouts tried, runs of attempts 3, 4 and 5), and the row latch_difference holds the compact layout at 3.2 aF (5.1 aF on the mirror layout, with one crossing). tests/test_layout.py, test_cuts_that_magic_merges_are_mirrored, holds the Via cuts that Magic merges to mirror pairs, since a merged pair in the crossing of attempt 4 gave vop about 25 aF more than von to vss.
    * - W3
      - 25 aF from von to clk and 25 aF from vop to clkb leave the totals equal, yet moved the flip point by about 3 mV at tt.
      - serious
      - von's wiring to every net must equal vop's wiring to that net's mirror within 5 aF.
-     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 16.6 aF on the compact layout (20.7 aF on the mirror layout, 8.17 aF on the first, 56.1 aF in attempt 4).
+     - tests/test_wiring.py, test_clock_and_complement_move_the_flip_point_with_equal_totals (-2.97 mV at tt on the schematic, and a neighbour difference of 25 aF with a latch difference of 0) and test_equal_totals_with_clock_and_complement, and the row neighbour_difference, pending at 16.1 aF on the compact layout (20.7 aF on the mirror layout, 8.17 aF on the first, 56.1 aF in attempt 4).
    * - W4
      - A layout with 25 fF in all can still carry 5.5 fF on each latch node and 4.2 to 4.8 fF on each clock.
      - serious
@@ -213,12 +213,12 @@ The findings below concern the compact floorplan, which the plan gained after th
      - The largest size point keeps the other groups at first-cut sizes, so it does not bound every size that the generator draws.
      - serious
      - The 600 um2 target names the largest size point of tests/cases as it stands, and the generator's range of the other groups is stated at 2 um, 0.5 um and 4 fingers, which the size grid spans with one point at its top.
-     - The size grid in tests/test_grid.py and ``make grid``. The largest point takes 920.8 um2, over the target (comparator chapter, section Layouts tried). The sizer's area constraint comes with the sizer.
+     - The size grid in tests/test_grid.py and ``make grid``. The largest point takes 937.2 um2, over the target (comparator chapter, section Layouts tried). The sizer's area constraint comes with the sizer.
    * - F3
      - One crossing cannot meet the 5 aF neighbour row, since all of its difference lies in the crossing.
      - serious
-     - von and vop cross twice at the centre line, the other net on top at the second crossing.
-     - The row neighbour_difference, pending at 16.6 aF (vss) on the compact layout (10.1 aF when the second crossing was added in attempt 7, 15.2 aF with one crossing in attempt 6), and latch_difference, met at 23.3 aF against 25 aF (comparator chapter, section Layouts tried).
+     - von and vop cross twice at the centre line, the second crossing the image of the first across a free track and the other net on top, so that each net has the middle track nearer the guard ring in one crossing and nearer the latch NMOS in the other.
+     - The row neighbour_difference, pending at 16.1 aF (clk) on the compact layout (10.1 aF when the second crossing was added in attempt 7, 15.2 aF with one crossing in attempt 6), and latch_difference, met at 3.2 aF, where two crossings with the middle tracks in the same order left 23.3 aF and a flip point of -1.17 mV at tt (comparator chapter, section Layouts tried).
    * - F4
      - The kit's PCells carry wiring of their own that grows with the devices, so at large sizes a net's floor passes its row before any wire.
      - serious
@@ -233,12 +233,12 @@ The findings below concern the compact floorplan, which the plan gained after th
      - The fault patches anchor on the generator's lines and no longer apply to a redrawn generator.
      - minor
      - tests/faults/guard_ring_removed.patch and hold_gate_short.patch are rewritten for the compact generator.
-     - tests/test_faults.py, test_every_fault_applies_to_the_current_tree, and the faults of the signoff run of commit 8214e40 (comparator chapter, section Datasheet).
+     - tests/test_faults.py, test_every_fault_applies_to_the_current_tree, and the faults of the signoff run of commit 4978fa0 (comparator chapter, section Datasheet).
    * - F7
      - At the smallest size point the latch NMOS row is wider than the input row, so the input pair does not set the cell's width.
      - minor
      - The outer spine stands outside the widest of the latch rows and the input pair, and the cell is as wide as its widest row, the logic included.
-     - The size grid, whose smallest point takes 324.0 um2.
+     - The size grid, whose smallest point takes 331.8 um2.
 
 Second review of the plan
 -------------------------
