@@ -420,7 +420,7 @@ The floor is the wiring that the kit's PCells carry by themselves (design review
 
 The floor alone puts 2.28 fF on each latch node, over the 2 fF rows before any wire. Of it, M3 and M4 carry 0.68 fF each, M2 and M1 0.43 fF, and each single-finger gate about 0.22 fF, mostly from its poly bar and contact to the substrate or the well. The floor between von and vop is 0.07 fF, so the 3.95 fF between them is routing: a second crossing added 0.96 fF to it (floorplans 6 and 7, section Layouts tried). data/floor/floor.csv keeps the floor of one finger for the sizer, for each kind, each length of the device tables and finger widths of 0.3, 0.5, 1 and 1.5 um, as half the difference between five and three fingers so that the tap, the gate contact and the comb ends drop out (``make floor-table``). One strip pair was held against a hand estimate: a single 4/0.13 um NMOS finger, whose source and drain strips face each other 0.35 um apart over 4 um, gives 392 aF by the Metal1 sidewall term of the kit's Magic technology file (section extract, 28.735 aF/um at an offset of -0.057 um) and 409 aF extracted (tests/test_floor.py). The floor of a net agrees with the wiring bench's reading of the same extraction within 1 aF.
 
-The rows that the present layout misses stand in signoff/pending with its figures. The largest neighbour difference is worse than the first layout's, because the latch nodes now cross once, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of +0.08 to +0.10 mV, against +0.03 to +0.05 mV on the first layout and -0.58 to -0.90 mV on attempt 4.
+The rows that the compact layout misses stand in signoff/pending with its figures. The largest neighbour difference (16.1 aF, von to clk against vop to clk) is worse than the first layout's, because the latch nodes cross at the centre line, and a crossing cannot be its own mirror (section Layouts tried). After extraction the metastable bench reads a flip point of -0.10 to +0.01 mV, against +0.08 to +0.10 mV on the mirror layout, +0.03 to +0.05 mV on the first layout and -0.58 to -0.90 mV on attempt 4.
 
 The cost of the wiring is nearly a fixed amount for each femtofarad. With the extracted netlist of the first layout and every capacitor scaled by the same factor (shared/probes/extraction/energy_split.py with --wiring 0, 0.212 and 1, run on the extracted netlist of the signoff run above), the first-cut sizes gave the figures below. At 15 fF the wiring costs 5.1 ps a femtofarad at ss_hot and 2.7 fJ a femtofarad at ff_hot, and at 70.8 fF 5.3 ps and 2.7 fJ, so the devices must leave that much of each row to the wiring.
 

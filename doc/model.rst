@@ -309,7 +309,7 @@ The input pair alone, held at its integration bias (tests/cases/input_pair.sp), 
 Node capacitance
 ----------------
 
-1 fF from von to vss moves the flip point by -29.1 mV in a single-evaluation simulation of the schematic at tt and by -29.0 mV in the model, and 1 fF on vop by +29.1 mV against +29.0 mV (test_node_capacitance_moves_the_flip_point_as_simulated). More capacitance on von slows side p, so the input must favour it. The extracted netlist of the present layout carries 10.878 fF on von and 10.873 fF on vop, 5.13 aF apart, and the model's node-capacitance term from all of its capacitors is +0.19 mV at tt, where the offset bench's offset_systematic reads +0.16 mV (design review B3).
+1 fF from von to vss moves the flip point by -29.1 mV in a single-evaluation simulation of the schematic at tt and by -29.0 mV in the model, and 1 fF on vop by +29.1 mV against +29.0 mV (test_node_capacitance_moves_the_flip_point_as_simulated). More capacitance on von slows side p, so the input must favour it. The extracted netlist of the mirror layout (commit 920f529) carries 10.878 fF on von and 10.873 fF on vop, 5.13 aF apart, and the model's node-capacitance term from all of its capacitors is +0.19 mV at tt, where the offset bench's offset_systematic read +0.16 mV (design review B3).
 
 Range
 -----
@@ -325,9 +325,9 @@ The channel's thermal noise is a current of one-sided density 4 k T gamma g acro
 
 with beta = K W/L and theta the fitted mobility degradation. It equals gms at vds = 0, 2/3 n gm in strong inversion saturation and 2 q I in weak inversion saturation. PSP gives more: the kit's pmos carries a thermal noise factor of 1.85, and PSP's noise of both types grows with the field along the channel. So the form is multiplied by exp(a + b u + c vds + d ln(1 + qs + qd)), u = (qs - qd)/(qs + qd + 1), with a to d fitted by least squares to the logarithm of the tables' sid at each tabulated length, over the rows that carry at least 10 nA, and interpolated in 1/L like the current. A fit that leaves more than 25% rms in the logarithm, or that has fewer than eight such rows, is refused. Over those rows the fit follows the committed tables (commit d6cc785) within 7 to 9% rms at every corner and for both types, and within 4.6 to 7.0% above 0.6 V of gate and 0.2 V of drain voltage, with largest single errors of 30 to 42%. tests/test_model.py, test_fitted_noise_follows_the_table, holds the short lengths at tt to 12% rms. Flicker noise, the shot noise of gate and junction leakage and induced gate noise are left out.
 
-The tables are drawn at fingers of 1 um. A single finger of 4 um carried 21% more current and 16% more noise per um than the tables' finger in ngspice at tt (l = 0.25 um, vgs = 0.55 V, vds = 0.63 V), so the model reads wider fingers low; the present layout's fingers are 0.2 to 1.5 um.
+The tables are drawn at fingers of 1 um. A single finger of 4 um carried 21% more current and 16% more noise per um than the tables' finger in ngspice at tt (l = 0.25 um, vgs = 0.55 V, vds = 0.63 V), so the model reads wider fingers low; the fingers of the first-cut sizes are 0.15 to 1.5 um.
 
-The noise term follows the offset terms' path. The balanced trajectory of the evaluation under test is solved from 300 ps ahead of the clock edge, the window in which the noise bench injects noise, and the adjoint of the decision is solved back along it. A white current held over one step of length h has the variance 4 k T gamma g / (2 h), and it moves the decision by h times the difference of the adjoint between the channel's ends, so each step adds h (difference)^2 2 k T gamma g to the decision's variance. The input pair's noise, integrated on the latch nodes, and the latch's, referred back through the integration gain, are both in that sum, with the reset devices, the switches and the logic. The input-referred noise is the root of the summed variance over the decision's sensitivity to the input. The bench's clock inverter carries no noise. ``wrasp predict`` prints noise_mv, each pair's share and the unpaired devices' share, and ``--table`` lists them. On the extracted netlist at tt (tests/fixtures/comparator_extracted.spice, the netlist signoff extracts from the present layout), in mV:
+The noise term follows the offset terms' path. The balanced trajectory of the evaluation under test is solved from 300 ps ahead of the clock edge, the window in which the noise bench injects noise, and the adjoint of the decision is solved back along it. A white current held over one step of length h has the variance 4 k T gamma g / (2 h), and it moves the decision by h times the difference of the adjoint between the channel's ends, so each step adds h (difference)^2 2 k T gamma g to the decision's variance. The input pair's noise, integrated on the latch nodes, and the latch's, referred back through the integration gain, are both in that sum, with the reset devices, the switches and the logic. The input-referred noise is the root of the summed variance over the decision's sensitivity to the input. The bench's clock inverter carries no noise. ``wrasp predict`` prints noise_mv, each pair's share and the unpaired devices' share, and ``--table`` lists them. On the extracted netlist at tt (tests/fixtures/comparator_extracted.spice, the netlist signoff extracted from the mirror layout), in mV:
 
 .. list-table::
    :header-rows: 1
