@@ -85,7 +85,7 @@ datasheet: install netlist layout
 # as long (doc/comparator.rst, section CI time), and each process has its own temporary folder
 TESTS_A := tests/test_model.py tests/test_layout.py tests/test_devices.py tests/test_flips.py tests/test_kit.py \
 	tests/test_netlist.py tests/test_netlist_reader.py tests/test_schematic.py tests/test_topology.py \
-	tests/test_faults.py tests/test_wiring.py tests/test_floor.py
+	tests/test_faults.py tests/test_wiring.py
 TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
 PYTEST := $(BIN)/python -m pytest -q -rx -p no:cacheprovider
 

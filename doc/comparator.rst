@@ -238,7 +238,7 @@ Devices in parallel or with a shared source that meet at the centre line share o
 
 Each latch node has a Metal2 spine in each half. The inner spine stands at least 1.5 um from the centre line and clear of the runs on it, the outer one just outside the latch rows and the input pair, and every pin reaches its spine on a Metal3 stub. The halves of von and vop cross twice at the centre line below the latch NMOS, each crossing on four Metal3 tracks 420 nm apart with a free track between them. The second crossing is the image of the first across that track and puts the other net on top (design review finding F3), so each net has the middle track nearer the guard ring in one crossing and nearer the latch NMOS in the other. In each crossing the net from the top track drops to the second on Metal2 0.3 um left of the centre line, under the other net's piece on the third track, and on to the bottom track 0.75 um right of it, while the other net climbs from the bottom track to the third 0.75 um left of the centre line and to the top one 0.3 um right of it, so both have the same Metal2, Metal3 and line ends. The tracks of a crossing are 420 nm apart, because the kit's Magic input rules merge Via2 cuts up to 0.22 um apart into one contact, and on the 410 nm routing pitch the stacked vias of a jog became a contact that bridged the Metal3 between two tracks. sp and sn cross above the input pair on three tracks, sp dropping across the centre line on one Metal2 piece and sn climbing beside it in two.
 
-clk runs down the centre line on Metal4 from the logic to the reset devices' contact, with a Metal3 branch to the contact of each evaluation switch, a pitch clear of the xp Metal3. clk2 climbs from the two contacts of the latch enables on Metal4, clk3 from each hold switch (on Metal2 to a pitch above clk's branch, then Metal4), and outp and outn from their output devices, each to its track in the logic. The nets of the logic run on Metal3 tracks spread over both logic rows about the n-well's upper ring, where the only Metal3 is that of the pins' own vias. clkb climbs from the equaliser on Metal2 on the centre line. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well, which is one rectangle from the latch PMOS row to the logic PMOS row. Every port is labelled on its metal in the top cell.
+clk runs down the centre line on Metal4 from the logic to the reset devices' contact, with a Metal3 branch to the contact of each evaluation switch, a pitch clear of the xp Metal3. clk2 climbs from the two contacts of the latch enables on Metal4, clk3 from each hold switch (on Metal2 to a pitch above clk's branch, then Metal4, or on Metal4 from the contact where the evaluation switch stands in the row above), and outp and outn from their output devices, each to its track in the logic. The nets of the logic run on Metal3 tracks spread over both logic rows about the n-well's upper ring, where the only Metal3 is that of the pins' own vias. clkb climbs from the equaliser on Metal2 on the centre line. A continuous ptap ring surrounds the cell and is its only substrate tie, and a continuous ntap ring surrounds the n-well, which is one rectangle from the latch PMOS row to the logic PMOS row. Every port is labelled on its metal in the top cell.
 
 Dummies have gate, source, drain and bulk on their rail, so LVS drops them. Magic assigns the diffusion of each ring to one dummy of its rail in the extracted netlist, which has no effect in simulation because all its terminals sit on that rail.
 
@@ -272,7 +272,7 @@ The generator draws the sizes below and refuses others with a message that names
      - 0.13 to 0.5 um
      - 1 to 4
 
-The equaliser and the decision gate take one finger a device because each is one run across the centre line: a second finger of M13 would put sp on both sides of it, and the decision gate's devices in series cannot keep a strip of their own for each device and the mirror at once. The other groups outside the core were held to 2 um, 0.5 um and 4 fingers, the range that the size grid covers (below), where the earlier statement of 8 um, 1 um and 8 fingers had never been drawn. A finger that the width cannot be split into on the 5 nm grid is refused, and so is a finger under 0.3 um that is not a multiple of 10 nm, for which the kit's PCell draws its strips without contacts (tests/test_layout.py).
+The equaliser and the decision gate take one finger a device because each is one run across the centre line: a second finger of M13 would put sp on both sides of it, and the decision gate's devices in series cannot keep a strip of their own for each device and the mirror at once. The other groups outside the core were held to 2 um, 0.5 um and 4 fingers, the range that the size grid covers (below), where the earlier statement of 8 um, 1 um and 8 fingers was covered by no size point. A finger that the width cannot be split into on the 5 nm grid is refused, and so is a finger under 0.3 um that is not a multiple of 10 nm, for which the kit's PCell draws its strips without contacts (tests/test_layout.py).
 
 The size grid holds 35 points: the twelve of the review's random draw of the earlier range (tests/fixtures/layout-draw-2026-12-26.toml), the three size points of tests/cases, and twenty of tests/cases/size_grid.toml that span every core group's width, length and finger count (0.5 um and the top of the range, 0.13 and 1 um, 1 to 8 fingers, odd counts included) and touch every other group at three sizes or more, with one point at the top of the other groups' range. tests/test_grid.py draws every point in one KLayout run and asserts that each point inside the range is drawn and that the five points whose equaliser or decision gate has more than one finger are refused with that reason (tests/grid.py, OUTSIDE). ``make grid`` runs ``signoff run signoff/comparator.toml --only drc,lvs`` at every point inside the range, each in a copy of the tree with the point's sizes after ``make views``.
 
@@ -740,24 +740,24 @@ Three choices of the bench were tried on copies of commit d6cc785 on the extract
 CI time
 -------
 
-`.ci/run` on a fresh clone of commit d6cc785, restricted to two cores with taskset and with an empty HOME, took 38 minutes 35 seconds against the budget of 45 minutes. The offset model's issue left it at 35 minutes 11 seconds on commit 1446497. The noise bench added about 7 minutes to the specification's part and its tests about 4 minutes of one core to pytest, which now runs its test files in two processes, one a core (Makefile, target test), so that pytest takes 11.6 minutes against 15.2 on commit 1446497. Since then the known input noise test runs 2500 decisions (about 200 s on one core), and test_faults.py and test_wiring.py run in the first process.
+`.ci/run` on a fresh clone of commit 8a865b5, restricted to two cores with taskset and with an empty HOME, took 46 minutes 9 seconds, over the budget of 45 minutes. On the mirror layout (commit 209b1ab) it had taken 41 minutes 23 seconds. Two parts grew. The noise bench took 137 to 223 s a corner on one core, against 120 to 174 s on the mirror layout, because the compact layout integrates faster (70 ps at ff_cold against 80 ps) and the bench's noise step is a sixth of the integration time (11 ps against 13 ps), and pytest's first process took 942 s. After that run the layout tests draw their sizes in one KLayout run, as the size grid does, and test_floor.py runs in the second process. The two processes then took 792 s and 803 s in ``make test`` on two cores of their own (taskset, tree of commit 8a865b5 with those changes).
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Time
-   * - pytest, tests/test_model.py, test_layout.py, test_devices.py, test_flips.py, test_kit.py, test_netlist.py, test_netlist_reader.py, test_schematic.py and test_topology.py (341 tests, 2 of them listed misses), of which the offset model's 200-sample Monte Carlo takes about 215 s
-     - 684 s
-   * - pytest, tests/test_noise.py, test_offset.py, test_benches.py, test_faults.py and test_wiring.py beside it (156 tests, 3 of them listed misses), of which the noise bench's known input noise (1000 decisions at that commit) takes about 80 s and its comparison with the model about 140 s
-     - 696 s
+     - Time, commit 8a865b5
+   * - pytest, tests/test_model.py, test_layout.py, test_devices.py, test_flips.py, test_kit.py, test_netlist.py, test_netlist_reader.py, test_schematic.py, test_topology.py, test_faults.py, test_wiring.py and test_floor.py (425 tests, 2 of them listed misses), of which the offset model's 200-sample Monte Carlo takes 215 to 370 s, as the other process lets it
+     - 942 s
+   * - pytest, tests/test_noise.py, test_offset.py, test_benches.py and test_grid.py (181 tests, 3 of them listed misses), of which the noise bench's known input noise (2500 decisions) takes about 230 s and its comparison with the model about 150 s
+     - 827 s
    * - kit DRC deck, LVS and extraction
-     - about 10 s
+     - about 35 s
    * - offset and ripple benches (5 corners and 40 samples each), noise, transient and metastable benches at five corners, the wiring bench, and the bench predict at five corners, extracted
-     - 1414 s
+     - 1609 s
    * - faults guard_ring_removed, hold_gate_pair_short, hold_gate_short and half_width_input, each built and run in a copy
-     - 188 s
+     - 194 s
 
-One run of the noise bench (400 decisions) took 120 to 129 s on one core at tt, ss_hot and ss_cold and 170 to 174 s at ff_cold and ff_hot, where an integration time of 80 ps sets a noise step of 13 ps (from the files of each run in that signoff run). About 0.28 s of it is one decision with the generators, against about 0.1 s for the same transient without them, because each noise step is a breakpoint of the transient.
+On the mirror layout one run of the noise bench (400 decisions) took 120 to 129 s on one core at tt, ss_hot and ss_cold and 170 to 174 s at ff_cold and ff_hot, where an integration time of 80 ps sets a noise step of 13 ps (from the files of each run in the signoff run of commit d6cc785). About 0.28 s of it is one decision with the generators, against about 0.1 s for the same transient without them, because each noise step is a breakpoint of the transient.
 
 One run of the offset bench (28 steps of 16 ns) took about 17 s on one core on the extracted layout, and one of the ripple bench (78 steps of 6 ns) about 20 s, in `signoff sim` at tt and ff_hot, or about 0.6 s and 0.25 s a step.

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 from grid import BASE, OUTSIDE, GridError, grid, read_points
-from layouts import ROOT, environment, generate, klayout_path
+from layouts import ROOT, DrawError, draw_all, environment, generate, klayout_path, read_draws
 
 from wrasp import sizes as sizes_file
 from wrasp import topology
@@ -26,63 +26,10 @@ FINGERS = range(1, 9)
 OTHER_LIMITS = {"w": 2.0, "l": 0.5, "ng": 4}
 OTHER_SIZES = 3
 
-# every point in one klayout run, since loading the kit's PCells takes longer than drawing a point
-DRAW = """
-import sys
-from pathlib import Path
-sys.path.insert(0, root)
-import layout.comparator as generator
-folder = Path(folder)
-# the generator caches PCells by the id of their layout, so every layout is kept until the end to keep ids unique
-kept = []
-for sizes in sorted(folder.glob("*.toml")):
-    try:
-        layout, _ = generator.draw(sizes)
-        kept.append(layout)
-    except (generator.LayoutError, generator.sizes_file.SizesError) as error:
-        print("refused", sizes.stem, str(error).replace(chr(10), " "))
-        continue
-    layout.write(str(folder / (sizes.stem + ".gds")))
-    tops = layout.top_cells()
-    box = tops[0].dbbox()
-    print("drawn", sizes.stem, len(tops), f"{box.width() * box.height():.1f}")
-"""
-
-
-class DrawError(Exception):
-    pass
-
-
-def read_draws(text, names):
-    """The outcome of each point from the draw script's lines: ("drawn", top cells, area) or ("refused", message)."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split(" ", 2)
-        if len(words) == 3 and words[0] == "refused" and words[1] in names:
-            found[words[1]] = ("refused", words[2])
-        elif len(words) == 3 and words[0] == "drawn" and words[1] in names and \
-                re.fullmatch(r"\d+ \d+\.\d", words[2]):
-            count, area = words[2].split()
-            found[words[1]] = ("drawn", int(count), float(area))
-        else:
-            raise DrawError(f"the draw script printed a line that is not read: {line!r}")
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise DrawError(f"the draw script gave no outcome for {', '.join(missing)}")
-    return found
-
-
 @pytest.fixture(scope="session")
 def draws(tmp_path_factory):
     folder = tmp_path_factory.mktemp("grid")
-    for point in POINTS:
-        (folder / f"{point.name}.toml").write_text(point.text)
-    script = folder / "draw.py"
-    script.write_text(DRAW)
-    run = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"folder={folder}", "-r", str(script)],
-                         cwd=ROOT, env=environment(folder), capture_output=True, text=True, timeout=1800)
-    assert run.returncode == 0, run.stderr
-    outcomes = read_draws(run.stdout, [point.name for point in POINTS])
+    outcomes = draw_all(folder, {point.name: point.text for point in POINTS})
     lines = [f"{name} {outcome[2]:.1f}" if outcome[0] == "drawn" else f"{name} not drawn: {outcome[1]}"
              for name, outcome in outcomes.items()]
     AREAS.parent.mkdir(parents=True, exist_ok=True)

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 from copies import FAULTS, patched_copy
-from layouts import ROOT, SIZES, environment, generate, sizes_with
+from layouts import ROOT, SIZES, draw_all, environment, generate, sizes_with
 
 from wrasp import topology
 
@@ -154,45 +154,6 @@ layout.write("{gds}")
     assert found == ({(29, 95, 95), (29, 95, 285 + gap)} if merged else set())
 
 
-@pytest.mark.parametrize("old, new, group", [
-    ("[reset]\nw = 0.3", "[reset]\nw = 0.255", "reset"),
-    ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }", "ready_buffer.nmos"),
-])
-def test_unsupported_fingers_are_refused_without_a_layout(tmp_path, old, new, group):
-    out = tmp_path / "comparator.gds"
-    run = generate(sizes_with(tmp_path, old, new), out)
-    assert run.returncode != 0
-    assert group in run.stderr, run.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("old, new", [
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6"),
-    ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3"),
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3"),
-    ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 0.5\nl = 0.25\nng = 1"),
-])
-def test_finger_counts_outside_the_first_floorplan_are_drawn(tmp_path, old, new):
-    out = tmp_path / "comparator.gds"
-    run = generate(sizes_with(tmp_path, old, new), out)
-    assert run.returncode == 0, run.stderr
-
-
-@pytest.mark.parametrize("point", ["smallest", "largest", "mixed"])
-def test_the_corners_of_the_size_range_are_drawn(tmp_path, point):
-    out = tmp_path / "comparator.gds"
-    run = generate(ROOT / "tests" / "cases" / f"sizes_{point}.toml", out)
-    assert run.returncode == 0, run.stderr
-
-
-def test_a_finger_just_wide_enough_is_drawn(tmp_path):
-    # 0.3 um is the narrowest finger that the PCell contacts on any 5 nm step
-    out = tmp_path / "comparator.gds"
-    run = generate(sizes_with(tmp_path, "[reset]\nw = 0.3", "[reset]\nw = 0.305"), out)
-    assert run.returncode == 0, run.stderr
-    assert out.stat().st_size > 0
-
-
 @pytest.mark.parametrize("contents", [None, "[input_pair\nw = "])
 def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
     sizes = tmp_path / "sizes.toml"
@@ -206,7 +167,7 @@ def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
 
 
 # each case lies just past a limit of the range that the generator draws
-@pytest.mark.parametrize("old, new, words", [
+RANGE_CASES = [
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 8.2\nl = 0.25\nng = 2", ("input_pair", "w = 8.2")),
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 0.45\nl = 0.25\nng = 2", ("input_pair", "w = 0.45")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 8.2\nl = 0.25\nng = 2", ("latch_nmos", "w = 8.2")),
@@ -228,8 +189,62 @@ def test_missing_or_garbled_sizes_fail_without_a_layout(tmp_path, contents):
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 4.5\nl = 0.25\nng = 9", ("latch_nmos", "ng = 9")),
     ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 2.0\nl = 0.25\nng = 0", ("latch_nmos", "ng")),
     ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 4.0\nl = 0.25\nng = 6", ("input_pair", "5 nm grid")),
-])
-def test_sizes_outside_the_range_are_refused_without_a_layout(tmp_path, old, new, words):
+]
+
+
+# finger counts and widths that the generator draws, and fingers that the kit's PCell would draw without contacts
+DRAWN_CASES = {
+    "input_pair_six": ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 6.0\nl = 0.25\nng = 6"),
+    "latch_nmos_three": ("[latch_nmos]\nw = 2.0\nl = 0.25\nng = 2", "[latch_nmos]\nw = 3.0\nl = 0.25\nng = 3"),
+    "input_pair_three": ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 3.0\nl = 0.25\nng = 3"),
+    "input_pair_one": ("[input_pair]\nw = 4.0\nl = 0.25\nng = 4", "[input_pair]\nw = 0.5\nl = 0.25\nng = 1"),
+    # 0.3 um is the narrowest finger that the PCell contacts on any 5 nm step
+    "reset_just_wide_enough": ("[reset]\nw = 0.3", "[reset]\nw = 0.305"),
+}
+UNSUPPORTED_CASES = {
+    "reset": ("[reset]\nw = 0.3", "[reset]\nw = 0.255"),
+    "ready_buffer.nmos": ("nmos = { w = 0.2, l = 0.13, ng = 1 }", "nmos = { w = 0.55, l = 0.13, ng = 2 }"),
+}
+
+
+@pytest.fixture(scope="module")
+def batch(tmp_path_factory):
+    """Every case of RANGE_CASES, DRAWN_CASES and UNSUPPORTED_CASES drawn in one klayout run."""
+    text = SIZES.read_text()
+    cases = {f"case{index:02d}": (old, new) for index, (old, new, _) in enumerate(RANGE_CASES)}
+    cases |= {f"drawn_{name}": pair for name, pair in DRAWN_CASES.items()}
+    cases |= {f"unsupported_{index}": pair for index, pair in enumerate(UNSUPPORTED_CASES.values())}
+    texts = {}
+    for name, (old, new) in cases.items():
+        assert old in text, f"the committed sizes have no {old!r}"
+        texts[name] = text.replace(old, new, 1)
+    return draw_all(tmp_path_factory.mktemp("batch"), texts)
+
+
+@pytest.mark.parametrize("name", sorted(DRAWN_CASES))
+def test_finger_counts_and_widths_inside_the_range_are_drawn(batch, name):
+    outcome = batch[f"drawn_{name}"]
+    assert outcome[0] == "drawn", outcome
+    assert outcome[1] == 1 and outcome[2] > 0
+
+
+@pytest.mark.parametrize("index", range(len(UNSUPPORTED_CASES)), ids=list(UNSUPPORTED_CASES))
+def test_unsupported_fingers_are_refused(batch, index):
+    group = list(UNSUPPORTED_CASES)[index]
+    outcome = batch[f"unsupported_{index}"]
+    assert outcome[0] == "refused" and group in outcome[1], outcome
+
+
+@pytest.mark.parametrize("index", range(len(RANGE_CASES)), ids=lambda index: RANGE_CASES[index][2][0])
+def test_sizes_outside_the_range_are_refused(batch, index):
+    outcome = batch[f"case{index:02d}"]
+    assert outcome[0] == "refused", outcome
+    for word in RANGE_CASES[index][2]:
+        assert word in outcome[1], outcome
+
+
+def test_a_size_outside_the_range_is_refused_without_a_layout(tmp_path):
+    old, new, words = RANGE_CASES[0]
     out = tmp_path / "comparator.gds"
     run = generate(sizes_with(tmp_path, old, new), out)
     assert run.returncode != 0
