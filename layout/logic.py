@@ -32,14 +32,9 @@ def single(sizes, layout, name, side):
     return run.prepare(layout)
 
 
-def double(sizes, layout, names, side):
-    """Two devices on one diffusion: in series through their shared strip, or in parallel with a shared drain."""
-    first, second = (topology.device(name) for name in names)
-    size = sizes[first.name]
-    if sizes[second.name] != size:
-        raise LayoutError(f"{first.name} and {second.name} share a diffusion, so they must have one size")
-    count = size.ng
-    # two devices in parallel share their drain, which keeps the output strip away from both gate contacts
+def shared_strip(first, second):
+    """The net of the strip that two devices on one diffusion share, first's other net and second's other net. Two
+    devices in parallel share their drain, which keeps the output strip away from both gate contacts."""
     if first.drain == second.drain:
         shared = first.drain
     elif first.source in (second.drain, second.source):
@@ -47,8 +42,19 @@ def double(sizes, layout, names, side):
     else:
         shared = first.drain
     other = first.drain if shared == first.source else first.source
-    left = [shared if (count - index) % 2 == 0 else other for index in range(count + 1)]
     far = second.source if shared == second.drain else second.drain
+    return shared, other, far
+
+
+def double(sizes, layout, names, side):
+    """Two devices on one diffusion: in series through their shared strip, or in parallel with a shared drain."""
+    first, second = (topology.device(name) for name in names)
+    size = sizes[first.name]
+    if sizes[second.name] != size:
+        raise LayoutError(f"{first.name} and {second.name} share a diffusion, so they must have one size")
+    count = size.ng
+    shared, other, far = shared_strip(first, second)
+    left = [shared if (count - index) % 2 == 0 else other for index in range(count + 1)]
     right = [shared if index % 2 == 0 else far for index in range(count + 1)]
     run = Run("_".join(names), first.kind, nm(size.w) // count, nm(size.l), [first.gate] * count + [second.gate] * count,
               left + right[1:], {first.gate: side, second.gate: side}, {first.gate: -1, second.gate: 1})
@@ -67,14 +73,7 @@ def decision(sizes, layout, names, side):
     if size.ng != 1:
         raise LayoutError(f"{names[0]}: the decision gate is drawn with one finger a device, not {size.ng}")
     first, second = devices[0], devices[1]
-    if first.drain == second.drain:
-        shared = first.drain
-    elif first.source in (second.drain, second.source):
-        shared = first.source
-    else:
-        shared = first.drain
-    outer = first.drain if shared == first.source else first.source
-    far = second.source if shared == second.drain else second.drain
+    shared, outer, far = shared_strip(first, second)
     left = [outer, shared, far]
     strips = left + [topology.mirror(net) for net in left[::-1]][1:]
     gates = [first.gate, second.gate, topology.mirror(second.gate), topology.mirror(first.gate)]
