@@ -287,7 +287,8 @@ class Core:
         # the crossings' tracks, a free track between them, where their jogs beside the centre line would meet
         self.twist_low = tuple(LOW_TRACK + CROSSING_PITCH * step for step in (0, 1, 2, 3, 5, 6, 7, 8))
         self.row_n.place(snap(self.twist_low[-1] + ABOVE_CROSSING - self.row_n.low()))
-        nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs)
+        self.reset.y = self.row_n.y
+        nmos_top = max(self.row_n.y + run.height for run in self.row_n.runs + [self.reset])
         self.well_bottom = snap(max(nmos_top + WELL_TO_NMOS + NWELL_OVER_RING + RING // 2,
                                     self.row_n.y + self.row_n.high() + WIDE_SPACE + RING // 2,
                                     self.reset.y + self.reset.reach()[3] + WIDE_SPACE + RING // 2,
@@ -313,7 +314,6 @@ class Core:
         if self.folded:
             self.row_evaluation.place(snap(self.row_switch.y + self.row_switch.high() + ROW_GAP - self.row_evaluation.low()))
         self.equaliser.y = self.row_switch.y
-        self.reset.y = self.row_n.y
         self.rows_core = [row for row in (self.row_n, self.row_p, self.row_lower, self.row_upper, self.row_switch,
                                           self.row_evaluation) if row]
 
