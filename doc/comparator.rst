@@ -122,10 +122,10 @@ Ports
      - differential input
    * - vrefp, vrefn
      - input
-     - reference lines that feed the input pair through the switches, at vdd in the testbenches
+     - reference lines that feed the input pair through the switches, held equal, and at vdd in the testbenches. A difference between them is not referred to the input at unit weight: it moves the flip point by more than the difference itself, mostly because the switches' gates are at ground in evaluation, so a lower reference also weakens its switches, which charge the input device's source from its reset level while the latch decides. They must never be above vdd, also while the supplies ramp, because each feeds the p+ source of an evaluation switch (M14, M15) in the n-well at vdd; they come up with vdd or after it.
    * - outp, outn
      - output
-     - both high in reset; outn falls when inp minus vrefp is above inn minus vrefn, otherwise outp falls
+     - both high in reset; outn falls when inp is above inn, otherwise outp falls
    * - rdy
      - output
      - high once a decision is made
